@@ -1,0 +1,52 @@
+# ==========================================================================================
+# Makefile  build, tests and sign-off of jackdaw-edge
+# ==========================================================================================
+
+BUILD    := build
+IVERILOG := iverilog -g2012
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL      := rtl/jd_search.sv
+
+.PHONY: all rtl trigger test reset-test search-test signoff clean
+
+all: rtl
+
+# ---- search logic for d_cosim --------------------------------------------------------------
+rtl: $(BUILD)/rtl/jd_search_cosim
+
+$(BUILD)/rtl/jd_search_cosim: rtl/jd_search_cosim.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
+
+# ---- main job: the channel at typical, one pe ------------------------------------------------
+trigger: rtl
+	signoff sim signoff/jackdaw.toml trigger --corner tt
+
+# ---- tests ---------------------------------------------------------------------------------
+$(BUILD)/tests/tb_reset: tests/rtl/tb_reset.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
+
+$(BUILD)/tests/tb_search: tests/rtl/tb_search.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
+
+# The reset bench of the sign-off configuration runs this target and reads its last line.
+reset-test: $(BUILD)/tests/tb_reset
+	@vvp -n $< | tee $(BUILD)/tests/reset.log | grep -E '^(unknown_outputs|checked_cycles) = '
+	@grep -q '^unknown_outputs = ' $(BUILD)/tests/reset.log
+
+search-test: $(BUILD)/tests/tb_search
+	@vvp -n $< | tee $(BUILD)/tests/search.log | grep -v 'finish called'
+	@grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/tests/search.log
+
+test: rtl search-test reset-test
+	@grep -q '^unknown_outputs = 0$$' $(BUILD)/tests/reset.log
+	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+
+# ---- sign-off ------------------------------------------------------------------------------
+signoff: rtl
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf $(BUILD)

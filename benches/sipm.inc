@@ -1,0 +1,35 @@
+* ------------------------------------------------------------------------------------------
+* sipm.inc  SiPM sensor model and channel stimulus
+* ------------------------------------------------------------------------------------------
+*
+* One photoelectron is 160 fC of Gaussian current, 1 ns FWHM (sigma 0.4247 ns), from a
+* 30 pF terminal capacitance that reaches the pin through 1 nH and 1 ohm. Current flows into
+* the pin, so IN rises and PA falls.
+
+* ---- single pulse -----------------------------------------------------------------------
+.subckt jd_sipm out npe=1 t0=10n
+.param qpe=160f sig=0.4247n
+Bsig  0 s  I = {npe*qpe/(sig*sqrt(2*pi))} * exp(-((time-t0)*(time-t0))/(2*sig*sig))
+Cd    s 0  30p
+Lw    s m  1n
+Rw    m out 1
+.ends jd_sipm
+
+* ---- pulse train ------------------------------------------------------------------------
+* n1 pulses of a1 pe, then pulses of a2 pe, every period from tstart; nothing before tstart
+.subckt jd_sipm_train out tstart=1u period=200n n1=10 a1=0.25 a2=0.8 ntot=20
+.param qpe=160f sig=0.4247n
+Bsig  0 s  I = (time > tstart-5*sig) * (time < tstart+ntot*period) *
++        ((time - tstart) < n1*period ? a1 : a2) * {qpe/(sig*sqrt(2*pi))} *
++        exp(-pow(time - tstart - period*floor((time - tstart)/period + 0.5), 2)/(2*sig*sig))
+Cd    s 0  30p
+Lw    s m  1n
+Rw    m out 1
+.ends jd_sipm_train
+
+* ---- reference current ------------------------------------------------------------------
+* 10 uA with 10 Mohm in parallel, from vdd into the IREF pin
+.subckt jd_iref vdd out
+Iref  vdd out 10u
+Rpar  vdd out 10meg
+.ends jd_iref

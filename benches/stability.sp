@@ -1,0 +1,104 @@
+preamplifier and replica loop stability
+* ------------------------------------------------------------------------------------------
+* stability.sp  loop gain of jd_pa and jd_parep by the Tian probe
+* ------------------------------------------------------------------------------------------
+.include benches/sipm.inc
+.include spice/jd_pa.spice
+.include spice/jd_parep.spice
+.include spice/wires/jd_pa_wires.spice
+.include spice/wires/jd_parep_wires.spice
+
+* ---- supplies and bias ------------------------------------------------------------------
+Vdd    vdd    0  {vdd}
+Ven    en     0  {vdd}
+Xi     vdd    iref  jd_iref
+Xb     vdd    0     iref  en  vbp  vbpc  vbn  jd_bias
+
+* ---- preamplifier loop ------------------------------------------------------------------
+
+* The loop opens between the feedback resistor (fb, driving side) and the input gate (in).
+* The sensor and the input wiring stay on the gate side, as at the pin.
+Xs     in     jd_sipm  npe=0
+Xpa    vdd    0  in  fb  pa  vbp  vbpc  jd_pa_amp
+Xwpa   in     pa  0  jd_pa_wires
+Vpa    in     fb  dc 0 ac 1
+Ipa    0      fb  dc 0 ac 0
+
+* gain-stage input, assumed 60 fF until jd_core replaces it
+Cgs    pa     0  60f
+
+* ---- replica loop -----------------------------------------------------------------------
+Xrep   vdd    0  gr  fr  rep  vbp  vbpc  jd_parep_amp
+Xwrep  rep    0  jd_parep_wires
+Vrep   gr     fr  dc 0 ac 1
+Irep   0      fr  dc 0 ac 0
+
+* gain-stage input on REF side, assumed 60 fF until jd_core replaces it
+Cgsr   rep    0  60f
+
+* DAC standing draw, 47 units of about 0.4 uA
+XMsink rep    vbn  0  0  sky130_fd_pr__nfet_01v8  w=48 l=4 nf=8  ad=6.96 as=8.7 pd=50.32 ps=62.9
+
+.control
+set num_threads=1
+save fb fr vpa#branch vrep#branch
+
+* ---- voltage injection ------------------------------------------------------------------
+ac dec 40 10k 10g
+let vx_pa = v(fb)
+let ix_pa = i(vpa)
+let vx_rep = v(fr)
+let ix_rep = i(vrep)
+
+* ---- current injection ------------------------------------------------------------------
+alter vpa ac = 0
+alter vrep ac = 0
+alter ipa ac = 1
+alter irep ac = 1
+ac dec 40 10k 10g
+
+* Tv is the voltage return ratio, Ti the current return ratio, T = (Tv Ti - 1)/(Tv + Ti + 2)
+let tv_pa = -ac1.vx_pa/(ac1.vx_pa + 1)
+let ti_pa = -(1 + i(vpa))/i(vpa)
+let t_pa = (tv_pa*ti_pa - 1)/(tv_pa + ti_pa + 2)
+let tv_rep = -ac1.vx_rep/(ac1.vx_rep + 1)
+let ti_rep = -(1 + i(vrep))/i(vrep)
+let t_rep = (tv_rep*ti_rep - 1)/(tv_rep + ti_rep + 2)
+
+* ---- phase margin -----------------------------------------------------------------------
+* A loop whose gain never falls through 1, or whose low-frequency loop gain is not positive
+* (positive feedback), prints -999 so the row fails.
+let mag_pa = mag(t_pa)
+let mag_rep = mag(t_rep)
+let ph_pa = 180/pi*cph(t_pa)
+let ph_rep = 180/pi*cph(t_rep)
+let dc_pa = real(t_pa[0])
+let dc_rep = real(t_rep[0])
+let f_pa = -1
+let f_rep = -1
+meas ac f_pa when mag_pa=1 fall=last
+meas ac f_rep when mag_rep=1 fall=last
+let pm_preamp_deg = -999
+let pm_replica_deg = -999
+let pmx = -999
+if f_pa > 0 and dc_pa > 1
+  meas ac pmx find ph_pa at=f_pa
+  let pm_preamp_deg = 180 + pmx
+end
+let pmx = -999
+if f_rep > 0 and dc_rep > 1
+  meas ac pmx find ph_rep at=f_rep
+  let pm_replica_deg = 180 + pmx
+end
+let loop_dc_preamp = dc_pa
+let loop_dc_replica = dc_rep
+let fc_preamp_mhz = f_pa*1e-6
+let fc_replica_mhz = f_rep*1e-6
+echo "loop_dc_preamp = $&loop_dc_preamp"
+echo "loop_dc_replica = $&loop_dc_replica"
+echo "fc_preamp_mhz = $&fc_preamp_mhz"
+echo "fc_replica_mhz = $&fc_replica_mhz"
+echo "pm_preamp_deg = $&pm_preamp_deg"
+echo "pm_replica_deg = $&pm_replica_deg"
+.endc
+.end

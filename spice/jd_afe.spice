@@ -1,0 +1,16 @@
+* ------------------------------------------------------------------------------------------
+* jd_afe.spice  analog macro: core, threshold DAC and bias
+* ------------------------------------------------------------------------------------------
+
+.include spice/jd_core.spice
+.include spice/wires/jd_dac_wires.spice
+
+.subckt jd_afe vdd vss in iref en d0 d1 d2 d3 d4 d5 arm hit trig
+
+Xcore   vdd vss in rep ref arm hit trig vbp vbpc        jd_core
+Xdac    vdd vss rep ref d0 d1 d2 d3 d4 d5 vbn vbp       jd_dac
+Xbias   vdd vss iref en vbp vbpc vbn                    jd_bias
+
+Xwdac   vss rep ref d0 d1 d2 d3 d4 d5                   jd_dac_wires
+
+.ends jd_afe

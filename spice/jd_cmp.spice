@@ -1,0 +1,47 @@
+* ------------------------------------------------------------------------------------------
+* jd_cmp.spice  two-stage comparator with HIT and gated TRIG
+* ------------------------------------------------------------------------------------------
+*
+* HIT rises when inp < inn. The inputs sit near vdd - 0.4 V (the gain stage's loads), so
+* the first stage is an NMOS pair with PMOS diode loads. The second stage mirrors the two
+* diode currents, one of them through an NMOS mirror, into a single-ended node. No hysteresis.
+
+.subckt jd_cmp vdd vss inp inn arm hit trig vbp
+
+* ---- local bias -------------------------------------------------------------------------
+XMb1    nb    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=8   l=0.5            ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMb2    nb    nb    vss   vss   sky130_fd_pr__nfet_01v8     w=2   l=0.3            ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* ---- first stage ------------------------------------------------------------------------
+* tail 0.16 mA (x16 of nb)
+XMt     cs    nb    vss   vss   sky130_fd_pr__nfet_01v8     w=32  l=0.3  nf=4    ad=4.64 as=6.96 pd=33.16 ps=49.74
+XM1     c1n   inp   cs    vss   sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 nf=2    ad=1.16 as=2.32 pd=8.58  ps=17.16
+XM2     c1p   inn   cs    vss   sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 nf=2    ad=1.16 as=2.32 pd=8.58  ps=17.16
+
+* wide lvt diodes: gain near 2, fast c1p and c1n, and 0.15 V across the pair at ss_cold
+XMl1    c1n   c1n   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 nf=2    ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMl2    c1p   c1p   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 nf=2    ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+* ---- second stage -----------------------------------------------------------------------
+XMpa    na    c1n   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 nf=2    ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMpb    out   c1p   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 nf=2    ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMna    na    na    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=0.15           ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMnb    out   na    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=0.15           ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* ---- HIT buffer -------------------------------------------------------------------------
+XMi1n   hb    out   vss   vss   sky130_fd_pr__nfet_01v8     w=0.65 l=0.15          ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMi1p   hb    out   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1.3  l=0.15          ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMi2n   hit   hb    vss   vss   sky130_fd_pr__nfet_01v8     w=2   l=0.15           ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMi2p   hit   hb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=0.15           ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* ---- TRIG gate --------------------------------------------------------------------------
+XMg1n   tb    hit   gm    vss   sky130_fd_pr__nfet_01v8     w=4   l=0.15           ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMg2n   gm    arm   vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=0.15           ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMg1p   tb    hit   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=0.15           ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMg2p   tb    arm   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=0.15           ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* sized for edges under 100 ps into 50 fF and a flip-flop pin at ss_cold
+XMon    trig  tb    vss   vss   sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=2    ad=1.16 as=2.32 pd=8.58  ps=17.16
+XMop    trig  tb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=16  l=0.15 nf=2    ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+.ends jd_cmp

@@ -1,0 +1,13 @@
+* ------------------------------------------------------------------------------------------
+* jd_cmp_wires.spice  estimated wire loads around the comparator
+* ------------------------------------------------------------------------------------------
+
+.subckt jd_cmp_wires vss arm hit trig
+
+* ---- logic side -------------------------------------------------------------------------
+* HIT and ARM run to the search logic, TRIG to the macro pin, each about 100 um
+Carm    arm   vss   15f
+Chit    hit   vss   15f
+Ctrig   trig  vss   15f
+
+.ends jd_cmp_wires
