@@ -22,10 +22,11 @@ Vo4     ofs4  0  {vdd*(floor(offset/16) - 2*floor(offset/32))}
 * ---- sensor, pulses only after the search ------------------------------------------------
 Xsipm   in    jd_sipm_train  tstart={tstart} period={period} n1=10 a1=0.25 a2=0.8 ntot=20
 
-* Seeded input noise: trnoise cannot be seeded, trrandom repeats with the run's seed. The
-* Gaussian current is sized so that PA carries the rms noise that .noise gives there.
-.param noise_na = 60
-Inoise  0 in  dc 0 trrandom(2 100p {noise_na*1n} 0 0)
+* Seeded input noise: trnoise cannot be seeded, trrandom repeats with the run's seed. A
+* Gaussian current of 2 uA every 200 ps gives about 0.77 mV rms at PA at tt, the comparator
+* noise of the jitter bench (6.7 mV at c1p-c1n over a gain of 8.8 from PA).
+.param noise_ua = 2
+Inoise  0 in  dc 0 trrandom(2 200p 0 {noise_ua*1u} 0)
 
 * ---- search logic ---------------------------------------------------------------------
 * One threshold at vdd/2 on every bridge into the logic, so HIT is never unknown.
@@ -49,7 +50,7 @@ Xqcal   qcal  0 0 vdig vdig arm  sky130_fd_sc_hd__buf_2
 
 .control
 save v(trig) v(arm) v(xafe.xcore.pa) v(xafe.ref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(vdd)
-tran 10p 6.7u 0 20p
+tran 50p 6.7u
 
 let half = 0.5*v(vdd)[0]
 let points = length(time)
@@ -92,10 +93,11 @@ let edges_0p8pe = floor(mean(rising*after_cal*(1 - first_group))*(points-1) + 0.
 
 * ---- that corner's pe and the applied threshold ---------------------------------------
 meas tran pa_quiet avg v(xafe.xcore.pa) from=4.4u to=4.55u
-meas tran pa_noise_mv rms v(xafe.xcore.pa) from=4.4u to=4.55u
+let pa_deviation = v(xafe.xcore.pa) - pa_quiet
+meas tran pa_noise rms pa_deviation from=4.4u to=4.55u
 meas tran pa_low min v(xafe.xcore.pa) from=5.55u to=6.6u
 let pe_mv = 1000*(pa_quiet - pa_low)/0.8
-let pa_noise_mv = 1000*sqrt(abs(pa_noise_mv^2 - pa_quiet^2))
+let pa_noise_mv = 1000*pa_noise
 let lsb_mv = 1000*(ref_trial - ref_final)/(code_final - code_trial)
 let threshold_pe = 10*lsb_mv/pe_mv
 

@@ -10,6 +10,10 @@ jackdaw-edge jitter: comparator first-stage noise over its slope
 Ven     enin 0  {vdd}
 Xsipm   in   jd_sipm  npe=1 t0=20n
 
+* .noise needs an input source with an AC value; only the output noise is used
+Vnref   nref 0  dc 0 ac 1
+Rnref   nref 0  1k
+
 * ngspice devices are silent in transient, so the jitter is the .noise estimate of the
 * first-stage output over the transient slope of the same node at the 0.5 pe crossing.
 .control
@@ -19,8 +23,9 @@ let noise_mv = 0
 * ---- noise at the balanced point (DAC at the baseline code) ---------------------------
 alterparam code = $&baseline
 reset
-noise v(xafe.xcore.xcmp.c1p, xafe.xcore.xcmp.c1n) vdd dec 20 10k 10G
-setplot noise2
+op
+noise v(xafe.xcore.xcmp.c1p, xafe.xcore.xcmp.c1n) vnref dec 20 10k 10G
+* the integrated totals are the current plot once .noise ends
 let noise_mv = 1000*onoise_total
 
 * ---- slope at the 0.5 pe crossing -----------------------------------------------------

@@ -11,18 +11,6 @@ Ven     enin 0  {vdd}
 Xsipm   in   jd_sipm  npe={npe} t0=4n
 Itrip   0    in  dc 0
 
-* ---- that corner's pe ---------------------------------------------------------------------
-* The 1 pe peak at PA from a transient, with this sample's mismatch, sets the pe used below.
-.control
-setplot const
-let pe_mv = 0
-save v(xafe.xcore.pa)
-tran 20p 16n
-let pa_rest = v(xafe.xcore.pa)[0]
-let pe_mv = 1000*(pa_rest - vecmin(v(xafe.xcore.pa)))
-echo "pe_mv = $&pe_mv"
-.endc
-
 .include benches/search.inc
 
 * ---- trip point at a code -----------------------------------------------------------------
@@ -40,7 +28,7 @@ let offsets = vector(3)
 let offsets[0] = 0
 let offsets[1] = 10
 let offsets[2] = 20
-let trip_pe = vector(3)
+let trip_mv = vector(3)
 op
 let pa_rest_dc = v(xafe.xcore.pa)
 while index < 3
@@ -76,10 +64,25 @@ while index < 3
   let middle = 0.5*(low + high)
   alter itrip = $&middle
   op
-  let trip_pe[index] = 1000*(pa_rest_dc - v(xafe.xcore.pa))/pe_mv
+  let trip_mv[index] = 1000*(pa_rest_dc - v(xafe.xcore.pa))
   alter itrip = 0
   let index = index + 1
 end
+
+.endc
+
+* ---- that corner's pe ---------------------------------------------------------------------
+* The 1 pe peak at PA from a transient, with this sample's mismatch, sets the pe used below.
+.control
+setplot const
+let pe_mv = 0
+alter itrip = 0
+save v(xafe.xcore.pa)
+tran 20p 16n
+let pa_rest = v(xafe.xcore.pa)[0]
+let pe_mv = 1000*(pa_rest - vecmin(v(xafe.xcore.pa)))
+echo "pe_mv = $&pe_mv"
+let trip_pe = trip_mv/pe_mv
 
 * ---- errors against baseline plus programmed offset -------------------------------------
 * The programmed offset is 0.05 pe of this corner for each code of OFS.
@@ -97,4 +100,5 @@ echo "error_10_pe = $&error_10"
 echo "error_20_pe = $&error_20"
 echo "within = $&within"
 .endc
+
 .end

@@ -1,18 +1,15 @@
 * ------------------------------------------------------------------------------------------
 * jd_bias.spice  cascode bias distribution from IREF
 * ------------------------------------------------------------------------------------------
-*
-* vbp   gate of a diode pfet_01v8 W=8 L=0.5 carrying 10 uA (1.25 uA per um at L=0.5)
-* vbpc  cascode gate, one weak PMOS diode below vbp
-* vbn   gate of a diode nfet_01v8 W=25 L=4 carrying 10 uA (0.4 uA per um at L=4)
+
 * The IREF diode conducts while EN is low, so the pin stays near one V_GS. Only the outputs
-* are cut: vbn to vss, vbp and vbpc to vdd.
+* are cut, vbn to vss and vbp and vbpc to vdd.
 
 .subckt jd_bias vdd vss iref en vbp vbpc vbn
 
 * ---- reference diode --------------------------------------------------------------------
 * W=25 L=4 as five 5 um fingers, the same L as the DAC units so I_u tracks IREF
-XMref   iref  iref  vss  vss  sky130_fd_pr__nfet_01v8  w=25 l=4 nf=5  ad=3.63 as=4.35 pd=30.8 ps=37.0
+XMref   iref  iref  vss  vss  sky130_fd_pr__nfet_01v8  w=25 l=4 nf=5  ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * ---- enable -----------------------------------------------------------------------------
 * en drives a local inverter, so enb is full swing whatever the source of en
@@ -25,15 +22,16 @@ XMtgp   iref  enb   vbn  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as
 XMclpn  vbn   enb   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- PMOS bias --------------------------------------------------------------------------
-* two 10 uA sinks, copies of the reference, gated by the switched vbn
-XMsp    vbp   vbn   vss  vss  sky130_fd_pr__nfet_01v8  w=25 l=4 nf=5  ad=3.63 as=4.35 pd=30.8 ps=37.0
-XMsc    vbpc  vbn   vss  vss  sky130_fd_pr__nfet_01v8  w=25 l=4 nf=5  ad=3.63 as=4.35 pd=30.8 ps=37.0
+* sinks at 4x the reference: 40 uA slews the filter and cascode-gate capacitance of the
+* blocks within the settle time of the search
+XMsp    vbp   vbn   vss  vss  sky130_fd_pr__nfet_01v8  w=100 l=4 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+XMsc    vbpc  vbn   vss  vss  sky130_fd_pr__nfet_01v8  w=100 l=4 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 
-* vbp: unit diode of every PMOS source in the channel
-XMdp    vbp   vbp   vdd  vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.5   ad=2.32 as=2.32 pd=16.6 ps=16.6
+* vbp: diode at 1.25 uA per um, the density of every PMOS source on vbp
+XMdp    vbp   vbp   vdd  vdd  sky130_fd_pr__pfet_01v8  w=32   l=0.5 nf=4  ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * vbpc: W/8 diode sets the cascode gate about one overdrive below vbp plus margin
-XMdc    vbpc  vbpc  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdc    vbpc  vbpc  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pull-ups while disabled
 XMoffp  vbp   en    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -4,20 +4,21 @@
 
 .subckt jd_dac vdd vss rep ref d0 d1 d2 d3 d4 d5 vbn vbp
 
-* vbp is left unused. A source mirrored from vbp drifts up to 11 % against narrow units on
-* vbn over the corners, which is nearly two codes, so REF is fed from units of its own.
+* vbp is left unused. A source on vbp would drift about 5 % against the vbn units over the
+* corners (0.8 code at the baseline), so REF is fed from a mirror of the units themselves.
 
 * ---- threshold resistor and filter --------------------------------------------------------
-* LSB = I_u R_th. Trim the LSB by the length of XRth alone (about 225 ohm per um at w=1.41,
-* plus 0.22 kohm of heads).
-XRth    rep   ref   vss   sky130_fd_pr__res_high_po    w=1.41 l=38.5
+* LSB = I_u R_th, sized to 0.05 of the simulated 1 pe peak at PA at tt (67.3 mV, so
+* 3.37 mV). Trim it by the length of XRth alone (about 230 ohm per um at w=1.41, plus
+* 0.22 kohm of heads).
+XRth    rep   ref   vss   sky130_fd_pr__res_high_po    w=1.41 l=35.2
 * R_th C_ref near 19 ns
 XCref   ref   vss         sky130_fd_pr__cap_mim_m3_1   w=32   l=32
 
 * ---- REF source ---------------------------------------------------------------------------
 * Four sink units feed a pfet diode of four units, mirrored 1:4 into REF, so the source is
-* 16 sink units at every corner. W=4 L=4 halves the pfet mismatch of a W=2 L=2 unit and
-* holds the ratio from VSD 0.7 V to 1.7 V.
+* 16 sink units at every corner. W=4 L=4 keeps the pfet mismatch near 0.2 LSB of baseline
+* shift and the ratio flat from VSD 0.7 V to 1.7 V.
 XMr0    pg    vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=2    l=8     ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMr1    pg    vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=2    l=8     ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMr2    pg    vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=2    l=8     ad=0.58  as=0.58  pd=4.58  ps=4.58

@@ -22,8 +22,9 @@ XRf    pa    fb    vss   sky130_fd_pr__res_high_po  w=1    l=9
 
 * load gate filter
 * The shared vbp diode carries 10 uA, so its noise reached PA through a 35:1 mirror and
-* outweighed the input device. The RC corner is near 0.8 MHz.
-XRfl   vbp   vbpf  vss   sky130_fd_pr__res_high_po  w=0.35 l=100
+* outweighed the input device. The RC corner is near 3 MHz, short against the search's
+* settle time.
+XRfl   vbp   vbpf  vss   sky130_fd_pr__res_high_po  w=0.35 l=25
 XCfl   vbpf  vdd         sky130_fd_pr__cap_mim_m3_1  w=32   l=32
 
 .ends jd_pa_amp

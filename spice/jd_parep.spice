@@ -32,7 +32,7 @@ XRf4   f3    fb    vss   sky130_fd_pr__res_high_po  w=1    l=9
 XCrep  gate  vss         sky130_fd_pr__cap_mim_m3_1  w=45   l=45
 
 * load gate filter
-XRfl   vbp   vbpf  vss   sky130_fd_pr__res_high_po  w=0.35 l=100
+XRfl   vbp   vbpf  vss   sky130_fd_pr__res_high_po  w=0.35 l=25
 XCfl   vbpf  vdd         sky130_fd_pr__cap_mim_m3_1  w=16   l=16
 
 .ends jd_parep_amp
