@@ -7,7 +7,7 @@ IVERILOG := iverilog -g2012
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/jd_search.sv
 
-.PHONY: all rtl trigger test reset-test search-test signoff clean
+.PHONY: all rtl trigger test reset-test search-test logic-test model-params model-test signoff clean
 
 all: rtl
 
@@ -40,7 +40,31 @@ search-test: $(BUILD)/tests/tb_search
 	@vvp -n $< | tee $(BUILD)/tests/search.log | grep -v 'finish called'
 	@grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/tests/search.log
 
-test: rtl search-test reset-test
+# ---- channel model ---------------------------------------------------------------------------
+CORNERS := tt ss_cold ss_hot ff_cold
+MODEL   := model/jd_channel_model.sv
+
+# Refits every corner from block runs and commits nothing by itself; the parameter files
+# under model/params are written here and committed with their generator.
+model-params:
+	@for corner in $(CORNERS); do \
+	    signoff sim signoff/jackdaw.toml model --corner $$corner || exit 1; \
+	    cp build/signoff/jackdaw.sim.model/spec/model/$$corner/params.svh model/params/$$corner.svh; \
+	done
+
+$(BUILD)/tests/tb_logic: model/tb_logic.sv $(RTL) $(MODEL) $(wildcard model/params/*.svh)
+	@mkdir -p $(@D)
+	$(IVERILOG) -I model/params -o $@ model/tb_logic.sv $(RTL) $(MODEL)
+
+# The logic bench of the sign-off configuration runs this target and reads failures.
+logic-test: $(BUILD)/tests/tb_logic
+	@vvp -n $< | tee $(BUILD)/tests/logic.log | grep -v 'finish called'
+	@grep -q '^failures = ' $(BUILD)/tests/logic.log
+
+model-test:
+	python3 -m unittest discover -s tests/scripts -t . -v
+
+test: rtl search-test reset-test model-test
 	@grep -q '^unknown_outputs = 0$$' $(BUILD)/tests/reset.log
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 

@@ -6,8 +6,8 @@ jackdaw-edge channel: search from reset, then 0.25 pe and 0.8 pe pulses
 .include benches/afe.inc
 
 .param offset = 10
-.param period = 100n
-.param tstart = 4.6u
+.param period = 50n
+.param tstart = 4.4u
 
 * ---- clock, enable and offset pins ------------------------------------------------------
 Vclkin  clkin 0  pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
@@ -23,10 +23,11 @@ Vo4     ofs4  0  {vdd*(floor(offset/16) - 2*floor(offset/32))}
 Xsipm   in    jd_sipm_train  tstart={tstart} period={period} n1=10 a1=0.25 a2=0.8 ntot=20
 
 * Seeded input noise: trnoise cannot be seeded, trrandom repeats with the run's seed. A
-* Gaussian current of 2 uA every 200 ps gives about 0.77 mV rms at PA at tt, the comparator
-* noise of the jitter bench (6.7 mV at c1p-c1n over a gain of 8.8 from PA).
-.param noise_ua = 2
-Inoise  0 in  dc 0 trrandom(2 200p 0 {noise_ua*1u} 0)
+* Gaussian current every 500 ps, still well above the PA bandwidth, is sized for about
+* 0.77 mV rms at PA at tt, the comparator noise of the jitter bench (6.7 mV at c1p-c1n over
+* a gain of 8.8 from PA).
+.param noise_ua = 1.3
+Inoise  0 in  dc 0 trrandom(2 500p 0 {noise_ua*1u} 0)
 
 * ---- search logic ---------------------------------------------------------------------
 * One threshold at vdd/2 on every bridge into the logic, so HIT is never unknown.
@@ -50,7 +51,7 @@ Xqcal   qcal  0 0 vdig vdig arm  sky130_fd_sc_hd__buf_2
 
 .control
 save v(trig) v(arm) v(xafe.xcore.pa) v(xafe.ref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(vdd)
-tran 50p 6.7u
+tran 1n 5.5u
 
 let half = 0.5*v(vdd)[0]
 let points = length(time)
@@ -77,7 +78,7 @@ let code_final = bits[points-1]
 let t_trial = t_cal - 20*20n
 meas tran code_trial find bits at=$&t_trial
 meas tran ref_trial find v(xafe.ref) at=$&t_trial
-meas tran ref_final find v(xafe.ref) at=4.55u
+meas tran ref_final find v(xafe.ref) at=4.35u
 let baseline_code = code_final - 10
 
 * ---- TRIG edges from the rise of CAL_DONE ---------------------------------------------
@@ -86,16 +87,16 @@ let step_up = high[1,points-1] - high[0,points-2]
 let rising = (step_up + abs(step_up))/2
 let later = time[1,points-1]
 let after_cal = later gt t_cal
-let t_split = 4.6u + 9.5*100n
+let t_split = 4.4u + 9.5*50n
 let first_group = later lt t_split
 let edges_0p25pe = floor(mean(rising*after_cal*first_group)*(points-1) + 0.5)
 let edges_0p8pe = floor(mean(rising*after_cal*(1 - first_group))*(points-1) + 0.5)
 
 * ---- that corner's pe and the applied threshold ---------------------------------------
-meas tran pa_quiet avg v(xafe.xcore.pa) from=4.4u to=4.55u
+meas tran pa_quiet avg v(xafe.xcore.pa) from=4.2u to=4.37u
 let pa_deviation = v(xafe.xcore.pa) - pa_quiet
-meas tran pa_noise rms pa_deviation from=4.4u to=4.55u
-meas tran pa_low min v(xafe.xcore.pa) from=5.55u to=6.6u
+meas tran pa_noise rms pa_deviation from=4.2u to=4.37u
+meas tran pa_low min v(xafe.xcore.pa) from=4.88u to=5.4u
 let pe_mv = 1000*(pa_quiet - pa_low)/0.8
 let pa_noise_mv = 1000*pa_noise
 let lsb_mv = 1000*(ref_trial - ref_final)/(code_final - code_trial)

@@ -7,6 +7,8 @@ preamplifier and replica loop stability
 .include spice/jd_parep.spice
 .include spice/wires/jd_pa_wires.spice
 .include spice/wires/jd_parep_wires.spice
+.include spice/wires/jd_gs_wires.spice
+.include spice/wires/jd_dac_wires.spice
 
 * ---- supplies and bias ------------------------------------------------------------------
 Vdd    vdd    0  {vdd}
@@ -24,8 +26,13 @@ Xwpa   in     pa  0  jd_pa_wires
 Vpa    in     fb  dc 0 ac 1
 Ipa    0      fb  dc 0 ac 0
 
-* gain-stage input, assumed 60 fF until jd_core replaces it
-Cgs    pa     0  60f
+* ---- loads: gain stage, comparator and DAC at code 16 ------------------------------------
+Xgs    vdd    0  pa  ref  gp  gn  vbp  jd_gs
+Xwgs   0      pa  ref  gp  gn  jd_gs_wires
+Xcmp   vdd    0  gp  gn  0  hit  trig  vbp  jd_cmp
+Vd     dhigh  0  {vdd}
+Xdac   vdd    0  rep  ref  0  0  0  0  dhigh  0  vbn  vbp  jd_dac
+Xwdac  0      rep  ref  0  0  0  0  dhigh  0  jd_dac_wires
 
 * ---- replica loop -----------------------------------------------------------------------
 Xrep   vdd    0  gr  fr  rep  vbp  vbpc  jd_parep_amp
@@ -33,11 +40,6 @@ Xwrep  rep    0  jd_parep_wires
 Vrep   gr     fr  dc 0 ac 1
 Irep   0      fr  dc 0 ac 0
 
-* gain-stage input on REF side, assumed 60 fF until jd_core replaces it
-Cgsr   rep    0  60f
-
-* DAC standing draw, 47 units of about 0.4 uA
-XMsink rep    vbn  0  0  sky130_fd_pr__nfet_01v8  w=48 l=4 nf=8  ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 .control
 set num_threads=1
@@ -66,29 +68,25 @@ let ti_rep = -(1 + i(vrep))/i(vrep)
 let t_rep = (tv_rep*ti_rep - 1)/(tv_rep + ti_rep + 2)
 
 * ---- phase margin -----------------------------------------------------------------------
-* A loop whose gain never falls through 1, or whose low-frequency loop gain is not positive
-* (positive feedback), prints -999 so the row fails.
+* A loop whose gain never falls through 1 voids the run at its meas. One whose
+* low-frequency loop gain is not above 1 prints no margin, so its row fails as unmeasured.
 let mag_pa = mag(t_pa)
 let mag_rep = mag(t_rep)
 let ph_pa = 180/pi*cph(t_pa)
 let ph_rep = 180/pi*cph(t_rep)
 let dc_pa = real(t_pa[0])
 let dc_rep = real(t_rep[0])
-let f_pa = -1
-let f_rep = -1
 meas ac f_pa when mag_pa=1 fall=last
 meas ac f_rep when mag_rep=1 fall=last
-let pm_preamp_deg = -999
-let pm_replica_deg = -999
-let pmx = -999
 if f_pa > 0 and dc_pa > 1
-  meas ac pmx find ph_pa at=f_pa
-  let pm_preamp_deg = 180 + pmx
+  meas ac ph_cross_pa find ph_pa at=f_pa
+  let pm_preamp_deg = 180 + ph_cross_pa
+  echo "pm_preamp_deg = $&pm_preamp_deg"
 end
-let pmx = -999
 if f_rep > 0 and dc_rep > 1
-  meas ac pmx find ph_rep at=f_rep
-  let pm_replica_deg = 180 + pmx
+  meas ac ph_cross_rep find ph_rep at=f_rep
+  let pm_replica_deg = 180 + ph_cross_rep
+  echo "pm_replica_deg = $&pm_replica_deg"
 end
 let loop_dc_preamp = dc_pa
 let loop_dc_replica = dc_rep
@@ -98,7 +96,5 @@ echo "loop_dc_preamp = $&loop_dc_preamp"
 echo "loop_dc_replica = $&loop_dc_replica"
 echo "fc_preamp_mhz = $&fc_preamp_mhz"
 echo "fc_replica_mhz = $&fc_replica_mhz"
-echo "pm_preamp_deg = $&pm_preamp_deg"
-echo "pm_replica_deg = $&pm_replica_deg"
 .endc
 .end

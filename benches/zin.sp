@@ -4,6 +4,7 @@ preamplifier input impedance
 * ------------------------------------------------------------------------------------------
 .include benches/sipm.inc
 .include spice/wires/jd_pa_wires.spice
+.include spice/wires/jd_gs_wires.spice
 
 * ---- supplies and bias ------------------------------------------------------------------
 Vdd    vdd    0  {vdd}
@@ -20,8 +21,9 @@ Vsense pad    in    0
 Xpa    vdd    0  in  pa  vbp  vbpc  jd_pa
 Xwpa   in     pa  0  jd_pa_wires
 
-* gain-stage input, assumed 60 fF until jd_core replaces it
-Cgs    pa     0  60f
+* gain-stage load, both inputs on PA to hold its operating point
+Xgs    vdd    0  pa  pa  gp  gn  vbp  jd_gs
+Xwgs   0      pa  pa  gp  gn  jd_gs_wires
 
 * ---- sensitivity probes -----------------------------------------------------------------
 * Small extra conductances, zero in the main run. They add to the input transconductance,

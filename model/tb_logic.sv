@@ -1,0 +1,110 @@
+// ==========================================================================================
+// tb_logic.sv  search logic around the channel model, every corner
+// ==========================================================================================
+
+`timescale 1ns / 1ps
+
+module tb_logic;
+
+    logic       clk = 1'b0;
+    logic       en  = 1'b0;
+    logic [4:0] ofs = 5'd10;
+    logic [5:0] dac;
+    logic       arm;
+    logic       cal_done;
+    logic [5:0] thr;
+    logic       hit;
+    logic       trig;
+
+    int failures = 0;
+    int edges;
+    int final_code;
+    int baseline;
+    int dac_changes;
+    real last_dac_change;
+    real cal_time;
+
+    jd_search search (
+        .clk(clk), .en(en), .hit(hit), .ofs(ofs),
+        .dac(dac), .arm(arm), .cal_done(cal_done), .thr(thr)
+    );
+
+    jd_channel_model channel (.dac(dac), .arm(arm), .hit(hit), .trig(trig));
+
+    always #10 clk = ~clk;
+
+    always @(posedge trig) edges++;
+    always @(dac) last_dac_change = $realtime;
+
+    task automatic check(input bit condition, input string text);
+        if (!condition) begin
+            failures++;
+            $display("FAIL %s", text);
+        end
+    endtask
+
+    // ---- one corner: search from reset, then 10 pulses of 0.25 pe and 10 of 0.8 pe ---------
+    task automatic run_corner(input string corner);
+        en = 1'b0;
+        channel.calibrate();
+        repeat (4) @(negedge clk);
+        en = 1'b1;
+
+        fork
+            @(posedge cal_done);
+            #10000;
+        join_any
+        disable fork;
+        check(cal_done === 1'b1, {corner, ": the search did not complete"});
+        cal_time = $realtime;
+
+        // CAL_DONE must follow the final code by at least 16 clock cycles
+        check(cal_time - last_dac_change >= 16 * 20 - 1, {corner, ": armed too soon after the final code"});
+
+        final_code = thr;
+        baseline   = final_code - ofs;
+        check(dac === thr, {corner, ": DAC code and THR differ"});
+        check(real'(baseline) > channel.balance_code - 1.5 && real'(baseline) < channel.balance_code + 2.5,
+              $sformatf("%s: baseline code %0d far from the balance %0.2f", corner, baseline, channel.balance_code));
+
+        edges = 0;
+        for (int pulse = 0; pulse < 10; pulse++) begin
+            #45;
+            channel.inject(0.25, 5.0);
+            #50;
+        end
+        check(edges == 0, $sformatf("%s: %0d edges for 10 pulses of 0.25 pe", corner, edges));
+
+        edges = 0;
+        for (int pulse = 0; pulse < 10; pulse++) begin
+            #45;
+            channel.inject(0.8, 5.0);
+            #50;
+        end
+        check(edges == 10, $sformatf("%s: %0d edges for 10 pulses of 0.8 pe", corner, edges));
+
+        $display("%s: baseline %0d, code %0d, balance %0.2f, lsb %0.3f mV, pe %0.2f mV",
+                 corner, baseline, final_code, channel.balance_code, channel.lsb_mv, channel.pe_mv);
+    endtask
+
+    initial begin
+        channel.seed = 7;
+        `include "tt.svh"
+        run_corner("tt");
+        `include "ss_cold.svh"
+        run_corner("ss_cold");
+        `include "ss_hot.svh"
+        run_corner("ss_hot");
+        `include "ff_cold.svh"
+        run_corner("ff_cold");
+
+        // EN low must reset the logic and drop ARM at once
+        en = 1'b0;
+        #1;
+        check(arm === 1'b0 && cal_done === 1'b0, "EN low did not drop ARM");
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
