@@ -7,7 +7,7 @@ IVERILOG := iverilog -g2012
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/jd_search.sv
 
-.PHONY: all rtl trigger test reset-test search-test logic-test model-params model-test signoff clean
+.PHONY: results all rtl trigger test reset-test search-test logic-test model-params model-records model-test signoff clean
 
 all: rtl
 
@@ -61,6 +61,17 @@ logic-test: $(BUILD)/tests/tb_logic
 	@vvp -n $< | tee $(BUILD)/tests/logic.log | grep -v 'finish called'
 	@grep -q '^failures = ' $(BUILD)/tests/logic.log
 
+# S-curve, pulse-height sweep and jitter histogram of the model at every corner, too long for
+# CI; the records land in build/records.
+model-records: $(MODEL) model/tb_records.sv
+	@mkdir -p $(BUILD)/records
+	@for corner in $(CORNERS); do \
+	    mkdir -p $(BUILD)/records/$$corner && cp model/params/$$corner.svh $(BUILD)/records/$$corner/params.svh; \
+	    $(IVERILOG) -I $(BUILD)/records/$$corner -o $(BUILD)/records/$$corner/sim model/tb_records.sv $(MODEL) || exit 1; \
+	    vvp -n $(BUILD)/records/$$corner/sim > $(BUILD)/records/$$corner.txt || exit 1; \
+	    echo "$$corner: $$(grep -E '^(mean_delay_ns|jitter_ps)' $(BUILD)/records/$$corner.txt | tr '\n' ' ')"; \
+	done
+
 model-test:
 	python3 -m unittest discover -s tests/scripts -t . -v
 
@@ -71,6 +82,10 @@ test: rtl search-test reset-test model-test
 # ---- sign-off ------------------------------------------------------------------------------
 signoff: rtl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Rewrites the results tables of the README and the datasheet from the last sign-off run.
+results:
+	python3 scripts/results_table.py build/signoff/jackdaw --into README.md --into doc/datasheet.md
 
 clean:
 	rm -rf $(BUILD)

@@ -23,11 +23,11 @@ Vo4     ofs4  0  {vdd*(floor(offset/16) - 2*floor(offset/32))}
 Xsipm   in    jd_sipm_train  tstart={tstart} period={period} n1=10 a1=0.25 a2=0.8 ntot=20
 
 * Seeded input noise: trnoise cannot be seeded, trrandom repeats with the run's seed. A
-* Gaussian current every 500 ps, still well above the PA bandwidth, is sized for about
-* 0.77 mV rms at PA at tt, the comparator noise of the jitter bench (6.7 mV at c1p-c1n over
-* a gain of 8.8 from PA).
-.param noise_ua = 1.3
-Inoise  0 in  dc 0 trrandom(2 500p 0 {noise_ua*1u} 0)
+* Gaussian current every 1 ns, still above the PA bandwidth, is sized for about 0.77 mV rms
+* at PA at tt, the comparator noise of the jitter bench (6.7 mV at c1p-c1n over a gain of
+* 8.8 from PA).
+.param noise_ua = 0.8
+Inoise  0 in  dc 0 trrandom(2 1n 0 {noise_ua*1u} 0)
 
 * ---- search logic ---------------------------------------------------------------------
 * One threshold at vdd/2 on every bridge into the logic, so HIT is never unknown.

@@ -9,30 +9,40 @@ jackdaw-edge startup: supply ramp with EN low, then EN
 Ven     enin 0  pwl(0 0 2u 0 2.001u {vdd})
 Xsipm   in   jd_sipm  npe=0
 
-* The search starts sampling 2 + 64 clock cycles (1.32 us) after EN rises, with its first
-* trial code settled by then. Every node is compared with its value 3 us later.
+* The search starts its first trial 2 + 64 clock cycles (1.32 us) after EN rises. Each node
+* is compared there with its value 3 us later.
 .control
 alterparam supply_start = 0
 alterparam code = 16
 reset
-save v(iref) v(xafe.vbp) v(xafe.vbpc) v(xafe.vbn) v(xafe.xcore.pa) v(xafe.rep) v(xafe.ref)
+save v(iref) v(xafe.vbp) v(xafe.vbpc) v(xafe.vbn) v(xafe.xcore.pa) v(xafe.ref)
 tran 1n 6.4u
-
 meas tran iref_off_v max v(iref) from=1u to=2u
-let worst_mv = 0
-foreach node xafe.vbp xafe.vbpc xafe.vbn xafe.xcore.pa xafe.rep xafe.ref
-  meas tran at_start find v($node) at=3.32u
-  meas tran at_end find v($node) at=6.32u
-  let error_mv = 1000*abs(at_start - at_end)
-  if error_mv > worst_mv
-    let worst_mv = error_mv
-  end
-end
 
-* one tenth of an LSB (about 0.36 mV) is the settling bound
-let settled = worst_mv lt 0.36
+* ---- error at the start of the search against the value 3 us later ---------------------
+let input = v(xafe.xcore.pa) - v(xafe.ref)
+meas tran vbp_start find v(xafe.vbp) at=3.32u
+meas tran vbp_end find v(xafe.vbp) at=6.32u
+meas tran vbn_start find v(xafe.vbn) at=3.32u
+meas tran vbn_end find v(xafe.vbn) at=6.32u
+meas tran vbpc_start find v(xafe.vbpc) at=3.32u
+meas tran vbpc_end find v(xafe.vbpc) at=6.32u
+meas tran input_start find input at=3.32u
+meas tran input_end find input at=6.32u
+let vbp_error_mv = 1000*abs(vbp_start - vbp_end)
+let vbn_error_mv = 1000*abs(vbn_start - vbn_end)
+let vbpc_error_mv = 1000*abs(vbpc_start - vbpc_end)
+let input_error_mv = 1000*abs(input_start - input_end)
+
+* Bounds: the current-setting lines vbp and vbn within 0.5 mV, about 1 % of their branch
+* currents at a gm/Id of 20 or less; the cascode gate vbpc within 2 mV, which moves PA by
+* well under a microvolt; the comparator input PA - REF within 0.1 LSB (0.34 mV).
+let settled = (vbp_error_mv lt 0.5) * (vbn_error_mv lt 0.5) * (vbpc_error_mv lt 2) * (input_error_mv lt 0.34)
 echo "iref_off_v = $&iref_off_v"
-echo "worst_unsettled_mv = $&worst_mv"
+echo "vbp_error_mv = $&vbp_error_mv"
+echo "vbn_error_mv = $&vbn_error_mv"
+echo "vbpc_error_mv = $&vbpc_error_mv"
+echo "input_error_mv = $&input_error_mv"
 echo "settled = $&settled"
 .endc
 .end

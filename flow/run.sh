@@ -27,19 +27,5 @@ openroad -no_init -exit "$root/flow/timing.tcl" > "$work/timing.log" 2>&1 \
     || { tail -n 20 "$work/timing.log"; echo "flow: timing script failed" >&2; exit 1; }
 grep -E '^(setup|hold)_slack_(slow|fast)_ns = ' "$work/timing.log"
 
-setup=$(awk -F' = ' '/^setup_slack_(slow|fast)_ns = /{print $2}' "$work/timing.log" | sort -g | head -n 1)
-hold=$(awk -F' = ' '/^hold_slack_(slow|fast)_ns = /{print $2}' "$work/timing.log" | sort -g | head -n 1)
-[ -n "$setup" ] && [ -n "$hold" ] || { echo "flow: no slack in the timing log" >&2; exit 1; }
-
-# ---- routing and antenna violations ------------------------------------------------------
-drc_report="$reports/5_route_drc.rpt"
-[ -f "$drc_report" ] || { echo "flow: no route DRC report" >&2; exit 1; }
-route_violations=$(grep -c '^ *violation type' "$drc_report" || true)
-antenna_violations=$(awk -F': *' '/^antenna_violations = /{print $2}' "$work/timing.log")
-[ -n "$antenna_violations" ] || { echo "flow: no antenna count in the timing log" >&2; exit 1; }
-
-echo "setup_slack_ns = $setup"
-echo "hold_slack_ns = $hold"
-echo "route_violations = $route_violations"
-echo "antenna_violations = $antenna_violations"
-echo "violations = $(( route_violations + antenna_violations ))"
+# ---- worst slack and violations ----------------------------------------------------------
+python3 "$root/flow/figures.py" "$work/timing.log" "$reports/5_route_drc.rpt"

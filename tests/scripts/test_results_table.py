@@ -39,7 +39,7 @@ class ResultsTable(unittest.TestCase):
         self.readme.write_text(README)
 
     def run_table(self):
-        return results_table.main([str(self.folder), "--readme", str(self.readme)])
+        return results_table.main([str(self.folder), "--into", str(self.readme)])
 
     def test_values_land_in_their_corner_columns(self):
         self.assertEqual(self.run_table(), 0)
@@ -66,6 +66,13 @@ class ResultsTable(unittest.TestCase):
     def test_missing_markers_fail(self):
         self.readme.write_text("# title\n")
         self.assertEqual(self.run_table(), 1)
+
+    def test_every_target_or_none_is_written(self):
+        other = self.folder / "datasheet.rst"
+        other.write_text("no markers here\n")
+        result = results_table.main([str(self.folder), "--into", str(self.readme), "--into", str(other)])
+        self.assertEqual(result, 1)
+        self.assertIn("old table", self.readme.read_text())
 
 
 if __name__ == "__main__":

@@ -1,0 +1,85 @@
+// ==========================================================================================
+// tb_records.sv  S-curve, pulse-height sweep and jitter histogram on the model
+// ==========================================================================================
+
+`timescale 1ns / 1ps
+
+module tb_records;
+
+    logic [5:0] dac;
+    logic       arm = 1'b1;
+    logic       hit;
+    logic       trig;
+
+    int  baseline;
+    int  fired;
+    int  samples;
+    real trigger_time;
+    real sum;
+    real sum_squares;
+    real delay;
+    int  histogram[0:19];
+
+    jd_channel_model channel (.dac(dac), .arm(arm), .hit(hit), .trig(trig));
+
+    always @(posedge trig) begin
+        fired++;
+        trigger_time = $realtime;
+    end
+
+    initial begin
+        channel.seed = 11;
+        `include "params.svh"
+        channel.calibrate();
+        baseline = $rtoi($floor(channel.balance_code)) + 1;
+
+        // ---- noisy S-curve at DC: share of 400 samples, 20 ns apart, with HIT high -----------
+        $display("# s-curve: code, share of samples with HIT high");
+        for (int code = baseline - 3; code <= baseline + 2; code++) begin
+            dac = 6'(code);
+            #200;
+            samples = 0;
+            for (int sample = 0; sample < 400; sample++) begin
+                #20;
+                if (hit) samples++;
+            end
+            $display("scurve %0d %0.3f", code, samples / 400.0);
+        end
+
+        // ---- pulse-height sweep at the 0.5 pe code: share of 100 pulses that fire -------------
+        $display("# pulse height: pe, share of pulses that fire");
+        dac = 6'(baseline + 10);
+        #200;
+        for (int step = 4; step <= 24; step++) begin
+            fired = 0;
+            for (int pulse = 0; pulse < 100; pulse++) begin
+                channel.inject(0.05 * step, 5.0);
+                #50;
+            end
+            $display("height %0.2f %0.2f", 0.05 * step, fired / 100.0);
+        end
+
+        // ---- jitter histogram: 1 pe at the 0.5 pe code, 1000 pulses ---------------------------
+        sum = 0.0;
+        sum_squares = 0.0;
+        foreach (histogram[bin]) histogram[bin] = 0;
+        for (int pulse = 0; pulse < 1000; pulse++) begin
+            fired = 0;
+            channel.inject(1.0, 5.0);
+            #50;
+            if (fired == 1) begin
+                delay = trigger_time - ($realtime - 45.0);
+                sum += delay;
+                sum_squares += delay * delay;
+                samples = $rtoi($floor((delay - 1.0) / 0.01 + 10.0));
+                if (samples >= 0 && samples < 20) histogram[samples]++;
+            end
+        end
+        $display("# jitter: delay histogram in 10 ps bins, centred on 1 ns");
+        foreach (histogram[bin]) $display("bin %0.3f %0d", 1.0 + 0.01 * (bin - 10), histogram[bin]);
+        $display("mean_delay_ns = %0.4f", sum / 1000.0);
+        $display("jitter_ps = %0.2f", 1000.0 * $sqrt(sum_squares / 1000.0 - (sum / 1000.0) ** 2));
+        $finish;
+    end
+
+endmodule

@@ -22,7 +22,7 @@ and a poly feedback resistor. Its replica at a quarter of the size, with no sens
 baseline that tracks process, supply and temperature. The DAC sets REF a programmed number of
 steps below the replica output, the gain stage amplifies PA minus REF, and the comparator fires
 when PA falls below REF. The search runs a binary search over codes 0 to 31 with a 16-sample
-majority at each step, then adds the offset pins. The datasheet in `doc/datasheet.rst` gives the
+majority at each step, then adds the offset pins. The datasheet in `doc/datasheet.md` gives the
 pins, the operation and the figures in full.
 
 ## Results
@@ -71,7 +71,7 @@ The folders are listed in the following table.
 | `tests/` | logic and reset tests, tests of the project's scripts, planted faults |
 | `doc/` | datasheet, design review table and design notes |
 
-## Regenerating this file's table
+## Results table
 
-`python3 scripts/results_table.py build/signoff/jackdaw` rewrites the table above from the
-last `signoff run`.
+`make results` rewrites the results tables of this file and of the datasheet from the last
+`signoff run` (`scripts/results_table.py`, which reads its `values.csv` and `report.json`).
