@@ -13,63 +13,20 @@ Itrip   0    in  dc 0
 
 .include benches/search.inc
 
-* ---- trip point at a code -----------------------------------------------------------------
-* A DC current into IN moves PA by about Rf per amp. Bisection finds the current where HIT
-* rises, between -40 uA and 60 uA (about -2 to 3 pe), to a 0.01 pe step.
+* ---- trip points at code 16 (untrimmed) and at offsets 10 and 20 -------------------------
 .control
 setplot const
-let pa_rest_dc = 0
-let code_run = 0
-let low = 0
-let high = 0
-let middle = 0
-let index = 0
 let offsets = vector(3)
 let offsets[0] = 0
 let offsets[1] = 10
 let offsets[2] = 20
-let trip_mv = vector(3)
-op
-let pa_rest_dc = v(xafe.xcore.pa)
-while index < 3
-  if index = 0
-    let code_run = 16
-  else
-    let code_run = baseline + offsets[index]
-  end
-  if code_run > 63
-    let code_run = 63
-  end
-  let bit = 0
-  foreach source vc0 vc1 vc2 vc3 vc4 vc5
-    let level = supply*(floor(code_run/2^bit) - 2*floor(code_run/2^(bit+1)))
-    alter $source = $&level
-    let bit = bit + 1
-  end
-
-  let low = -40u
-  let high = 60u
-  let step = 0
-  while step < 14
-    let middle = 0.5*(low + high)
-    alter itrip = $&middle
-    op
-    if v(hit) > 0.5*supply
-      let high = middle
-    else
-      let low = middle
-    end
-    let step = step + 1
-  end
-  let middle = 0.5*(low + high)
-  alter itrip = $&middle
-  op
-  let trip_mv[index] = 1000*(pa_rest_dc - v(xafe.xcore.pa))
-  alter itrip = 0
-  let index = index + 1
-end
-
+let trip_codes = vector(3)
+let trip_codes[0] = 16
+let trip_codes[1] = baseline + 10
+let trip_codes[2] = baseline + 20
 .endc
+
+.include benches/trip.inc
 
 * ---- that corner's pe ---------------------------------------------------------------------
 * The 1 pe peak at PA from a transient, with this sample's mismatch, sets the pe used below.

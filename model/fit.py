@@ -271,46 +271,16 @@ Itrip   0    in  dc 0
 
 .control
 setplot const
-let trips = vector(2)
-let index = 0
-let code_run = 0
-let low = 0
-let high = 0
-let middle = 0
-let pa_rest_dc = 0
-op
-let pa_rest_dc = v(xafe.xcore.pa)
-while index < 2
-  let code_run = baseline + 10*index
-  let bit = 0
-  foreach source vc0 vc1 vc2 vc3 vc4 vc5
-    let level = supply*(floor(code_run/2^bit) - 2*floor(code_run/2^(bit+1)))
-    alter $source = $&level
-    let bit = bit + 1
-  end
-  let low = -40u
-  let high = 60u
-  let step = 0
-  while step < 20
-    let middle = 0.5*(low + high)
-    alter itrip = $&middle
-    op
-    if v(hit) > 0.5*supply
-      let high = middle
-    else
-      let low = middle
-    end
-    let step = step + 1
-  end
-  let middle = 0.5*(low + high)
-  alter itrip = $&middle
-  op
-  let trips[index] = 1000*(pa_rest_dc - v(xafe.xcore.pa))
-  alter itrip = 0
-  let index = index + 1
-end
-let trip_base = trips[0]
-let trip_offset = trips[1]
+let trip_codes = vector(2)
+let trip_codes[0] = baseline
+let trip_codes[1] = baseline + 10
+.endc
+
+.include {root}/benches/trip.inc
+
+.control
+let trip_base = trip_mv[0]
+let trip_offset = trip_mv[1]
 echo "trip_base_mv = $&trip_base"
 echo "trip_offset_mv = $&trip_offset"
 

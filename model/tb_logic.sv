@@ -43,6 +43,17 @@ module tb_logic;
         end
     endtask
 
+    // ---- 10 pulses of one height, counted on TRIG --------------------------------------------
+    task automatic pulse_group(input string corner, input real npe, input int expected);
+        edges = 0;
+        for (int pulse = 0; pulse < 10; pulse++) begin
+            #45;
+            channel.inject(npe, 5.0);
+            #50;
+        end
+        check(edges == expected, $sformatf("%s: %0d edges for 10 pulses of %0.2f pe", corner, edges, npe));
+    endtask
+
     // ---- one corner: search from reset, then 10 pulses of 0.25 pe and 10 of 0.8 pe ---------
     task automatic run_corner(input string corner);
         en = 1'b0;
@@ -67,21 +78,8 @@ module tb_logic;
         check(real'(baseline) > channel.balance_code - 1.5 && real'(baseline) < channel.balance_code + 2.5,
               $sformatf("%s: baseline code %0d far from the balance %0.2f", corner, baseline, channel.balance_code));
 
-        edges = 0;
-        for (int pulse = 0; pulse < 10; pulse++) begin
-            #45;
-            channel.inject(0.25, 5.0);
-            #50;
-        end
-        check(edges == 0, $sformatf("%s: %0d edges for 10 pulses of 0.25 pe", corner, edges));
-
-        edges = 0;
-        for (int pulse = 0; pulse < 10; pulse++) begin
-            #45;
-            channel.inject(0.8, 5.0);
-            #50;
-        end
-        check(edges == 10, $sformatf("%s: %0d edges for 10 pulses of 0.8 pe", corner, edges));
+        pulse_group(corner, 0.25, 0);
+        pulse_group(corner, 0.8, 10);
 
         $display("%s: baseline %0d, code %0d, balance %0.2f, lsb %0.3f mV, pe %0.2f mV",
                  corner, baseline, final_code, channel.balance_code, channel.lsb_mv, channel.pe_mv);

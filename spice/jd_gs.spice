@@ -10,12 +10,12 @@
 .subckt jd_gs vdd vss inp inn gp gn vbp
 
 * ---- local bias -------------------------------------------------------------------------
-* 10 uA from vbp into a local NMOS diode
+* 10 uA from vbp into a local NMOS diode at half the tail's current density
 XMb1    nb    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=8   l=0.5            ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMb2    nb    nb    vss   vss   sky130_fd_pr__nfet_01v8     w=2   l=0.3            ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMb2    nb    nb    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=0.3            ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * follower source diode, 10 uA; its overdrive trades source noise against ss_cold headroom
-XMb3    pb    nb    vss   vss   sky130_fd_pr__nfet_01v8     w=2   l=0.3            ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMb3    pb    nb    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=0.3            ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMb4    pb    pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=2   l=0.5            ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * ---- level-shift followers --------------------------------------------------------------
@@ -23,16 +23,17 @@ XMb4    pb    pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=2   l=0.5         
 XMsp    fp    pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=20  l=0.5  nf=2    ad=2.9  as=5.8  pd=20.58 ps=41.16
 XMsn    fn    pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=20  l=0.5  nf=2    ad=2.9  as=5.8  pd=20.58 ps=41.16
 
-* each follower sits in its own n-well tied to its source, which keeps V_SG near 0.6 V at
-* ss_cold; 14 um2 of gate holds its share of the offset near 4 mV
-XMfp    vss   inp   fp    fp    sky130_fd_pr__pfet_01v8_lvt w=40  l=0.35 nf=4    ad=5.8  as=8.7  pd=41.16 ps=61.74
-XMfn    vss   inn   fn    fn    sky130_fd_pr__pfet_01v8_lvt w=40  l=0.35 nf=4    ad=5.8  as=8.7  pd=41.16 ps=61.74
+* each follower sits in its own n-well tied to its source. W=14 sets V_SG high enough that
+* the tail keeps 130 mV above V_dsat at ff, 1.62 V and 85 C, and low enough that the
+* follower sources keep 165 mV at ss_cold; 4.9 um2 of gate gives about 5 mV of offset each
+XMfp    vss   inp   fp    fp    sky130_fd_pr__pfet_01v8_lvt w=14  l=0.35 nf=2    ad=2.03 as=4.06 pd=14.58 ps=29.16
+XMfn    vss   inn   fn    fn    sky130_fd_pr__pfet_01v8_lvt w=14  l=0.35 nf=2    ad=2.03 as=4.06 pd=14.58 ps=29.16
 
 * ---- pair and loads ---------------------------------------------------------------------
-* tail 0.3 mA (x30 of nb)
-XMt     cs    nb    vss   vss   sky130_fd_pr__nfet_01v8     w=60  l=0.3  nf=6    ad=8.7  as=11.6 pd=61.74 ps=82.32
+* tail 0.3 mA (x30 of nb), wide for a low V_dsat
+XMt     cs    nb    vss   vss   sky130_fd_pr__nfet_01v8     w=120 l=0.3  nf=12   ad=17.4 as=20.3 pd=123.5 ps=144.1
 
-* lvt pair leaves the tail 0.1 V above V_dsat with PA at 0.45 V (ff_cold)
+* lvt pair, small to keep its gate off the followers' bandwidth
 XM1     gn    fp    cs    vss   sky130_fd_pr__nfet_01v8_lvt w=20  l=0.25 nf=2    ad=2.9  as=5.8  pd=20.58 ps=41.16
 XM2     gp    fn    cs    vss   sky130_fd_pr__nfet_01v8_lvt w=20  l=0.25 nf=2    ad=2.9  as=5.8  pd=20.58 ps=41.16
 
