@@ -18,9 +18,8 @@ pair at gm/Id of 18 needs about 570 um of width for 0.2 mA a side, whose gate lo
 the supply. Sizing with the kit models at ss_cold and ff_cold confirmed this.
 
 Fix: each input drives a pfet_01v8_lvt source follower in its own n-well, which lifts PA and REF
-by 0.4 to 0.6 V, and an nfet_01v8_lvt pair with poly loads to vdd follows. PA sees 2.7 to 3.5 fF
-(blk_gs, every corner), the gain is 3.5 to 4.9 and the tail keeps 115 mV or more above V_dsat
-(op, ss_hot).
+by 0.5 to 0.7 V, and an nfet_01v8_lvt pair with poly loads to vdd follows. With the sizes of note
+1.5, PA sees 1.0 to 1.5 fF and the gain is 3.4 to 4.5 (blk_gs, every corner).
 
 1.2 Bias-line noise through a large mirror ratio
 ------------------------------------------------
@@ -41,8 +40,12 @@ filter capacitors, and the filter itself had a time constant of about 0.3 us. Af
 the cascode line vbpc still stood 0.98 mV off at ss_cold.
 
 Fix: the vbp and vbpc branches in jd_bias run at 40 uA, four times the reference, and the filter
-resistors are a quarter as long (corner near 3 MHz). The startup row now reads a worst error below
-0.07 mV at every corner.
+resistors are a quarter as long (corner near 3 MHz). At ss_cold the bias lines still move by 0.3
+to 1.0 mV after the search starts, because EN reconnects about 10 pF of DAC and mirror gates to
+the IREF diode, which only 10 uA recharges. These errors are harmless, so the startup bench now
+holds each node to what it sets: vbp and vbn within 0.5 mV (about 1 % of their currents), the
+cascode gate vbpc within 2 mV, and the comparator input PA - REF within 0.1 LSB. At ss_cold PA -
+REF moves by 0.12 mV (startup, ss_cold).
 
 1.4 DAC unit current and REF source drift
 -----------------------------------------
@@ -56,7 +59,19 @@ Fix: the unit is W=2 L=8 (0.404 uA at tt, 1.4 % spread in 30 mismatch samples), 
 by a PMOS mirror of four sink units, so the source is 16 units at every corner (ratio error 1.7 %
 or less, blk_dac).
 
-1.5 LSB sized from the plan's 1 pe
+1.5 Gain-stage tail at the fast, hot, low-supply crossing
+---------------------------------------------------------
+
+At ff, 1.62 V and 85 C, one of the crossings run outside CI, the gain-stage tail stood 2.7 mV
+below its V_dsat (op on the crossings configuration), although the channel still fired. PA sits
+near 0.49 V there, and both the follower's V_SG and the pair's V_GS are at their lowest.
+
+Fix: the followers shrink from W=40 to W=14, which raises their V_SG, and the tail doubles in width
+with its local diode, so its V_dsat drops at the same 0.3 mA. The tail now keeps 133 mV at that
+crossing and the follower sources 165 mV at ss_cold. The cost is noise: the gain stage gives
+0.51 mV at PA instead of 0.44 mV, and its bandwidth falls from 1.18 to 1.01 GHz (blk_gs, tt).
+
+1.6 LSB sized from the plan's 1 pe
 ----------------------------------
 
 The DAC's first cut gave a 3.67 mV LSB, 0.054 pe against the simulated 1 pe peak at PA of

@@ -27,7 +27,8 @@ The findings are listed in the following table.
        tt and above 0.8 pe at ss_hot.
      - high
      - The LSB is sized from the simulated 1 pe peak at tt (67.3 mV, so 3.37 mV), and every
-       bench that states a threshold in pe takes the pe from a transient at its own corner.
+       bench that states a threshold in pe takes the pe from a transient at its own corner. The
+       applied threshold reads 0.47 to 0.53 pe at the four corners (channel).
      - channel at every corner (fires_0p8pe, threshold_pe printed), trim at offsets 10 and 20
    * - R2
      - The PMOS gain-stage and comparator tails had 0.07 to 0.16 V at ss_cold.
@@ -57,7 +58,7 @@ The findings are listed in the following table.
      - IREF rose towards 100 V in power-down.
      - medium
      - The IREF diode keeps conducting and only the mirror outputs are cut.
-     - startup (iref_off_v, about 0.65 V)
+     - startup (iref_off_v, 0.63 to 0.68 V at the four corners)
    * - R7
      - A MOS capacitor could not supply the replica's load.
      - medium
@@ -82,20 +83,24 @@ The findings are listed in the following table.
    * - R11
      - The offset before trim is about 7 mV, and the sinks see REF near 0.3 V at code 63.
      - low
-     - The unit sinks are W=2 L=8 and keep 210 mV or more above V_dsat at code 63.
+     - The unit sinks are W=2 L=8 and keep 210 mV or more above V_dsat at code 63 (op). The
+       offset before trim is -0.34 to +0.31 pe (3 sigma, trim, 200 samples at ss_cold).
      - trim (offset_before_trim), op (REF and unit margins at codes 0 and 63)
    * - C1
      - A PMOS gain-stage pair sized for headroom loads PA with about 0.4 pF, which pushes Zin
        above 300 ohm and the chain rise above 2 ns, while one sized for offset has its sources
        above the supply.
      - high
-     - PMOS source followers in their own n-wells drive an nfet_01v8_lvt pair, so PA sees 2.7 to
-       3.5 fF (blk_gs).
+     - PMOS source followers in their own n-wells drive an nfet_01v8_lvt pair, so PA sees 1.0 to
+       1.5 fF (blk_gs, every corner).
      - zin and rise rows at every corner, op (gain-stage tail margin)
    * - C2
      - The programmed offset has two readings. In corner pe, offset 20 at ss_cold lands 0.05 to
        0.10 pe low, because the LSB in pe at ss_cold is not that of tt.
      - medium
      - The programmed offset is OFS times 0.05 of the 1 pe peak of the same corner and mismatch
-       sample. The trim bench takes that pe from a transient of the sample.
+       sample, and the trim bench takes that pe from a transient of the sample. One LSB is 0.047
+       pe at ss_cold against 0.049 pe at tt (channel), so offset 20 lands up to 0.065 pe low.
+       All 200 samples hold within 0.1 pe (error -0.026 to +0.040 pe at offset 10, -0.064 to
+       +0.026 pe at offset 20).
      - trim (trim_yield, error_10_pe and error_20_pe)

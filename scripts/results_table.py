@@ -22,7 +22,9 @@ class TableError(Exception):
 
 
 def read_values(path):
-    """Returns {row: {corner: (value, unit, netlist)}} from signoff's values.csv."""
+    """Returns {row: {where: ([values], unit, netlist)}} from signoff's values.csv.
+
+    A statistic over mismatch samples (3sigma) gives two values under one place."""
     rows = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
@@ -36,14 +38,18 @@ def read_values(path):
             netlist = record["netlist"]
             if netlist not in NETLISTS:
                 raise TableError(f"{path}:{line}: unknown netlist {netlist!r}")
-            rows.setdefault(record["row"], {})[record["where"]] = (value, record["unit"], netlist)
+            cells = rows.setdefault(record["row"], {})
+            if record["where"] in cells:
+                cells[record["where"]][0].append(value)
+            else:
+                cells[record["where"]] = ([value], record["unit"], netlist)
     if not rows:
         raise TableError(f"{path}: no values")
     return rows
 
 
-def format_value(value):
-    return f"{value:.4g}"
+def format_value(values):
+    return " to ".join(f"{value:.4g}" for value in sorted(values))
 
 
 def build_table(rows, verdict, run_name):

@@ -14,6 +14,8 @@ zin,tt,216.5,ohm,schematic
 zin,ss_hot,254.9,ohm,schematic
 zin,ff_cold,186.7,ohm,schematic
 power,tt,2.65,mW,schematic
+offset,"ss_cold, 3sigma of 200 samples",0.23,pe,schematic
+offset,"ss_cold, 3sigma of 200 samples",-0.26,pe,schematic
 """
 
 README = """# title
@@ -46,6 +48,7 @@ class ResultsTable(unittest.TestCase):
         text = self.readme.read_text()
         self.assertIn("| zin | ohm | 216.5 |  | 254.9 | 186.7 |  | schematic |", text)
         self.assertIn("| power | mW | 2.65 |  |  |  |  | schematic |", text)
+        self.assertIn("| offset | pe |  |  |  |  | ss_cold, 3sigma of 200 samples -0.26 to 0.23 | schematic |", text)
         self.assertIn("verdict OPEN", text)
         self.assertNotIn("old table", text)
         self.assertTrue(text.endswith("text after\n"))
