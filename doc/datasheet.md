@@ -151,6 +151,23 @@ Jitter is an estimate, because ngspice has no periodic noise analysis and its de
 in transient. The channel bench injects seeded Gaussian noise at IN, sized so that PA carries the
 rms noise that .noise gives there.
 
+### 6.1 Crossings of the ranges
+
+Outside CI the shortest benches also ran at the crossings that the ranges allow, with
+`signoff sim tests/crossings/crossings.toml BENCH --corner C` on the schematic. Their results are
+listed in the following table.
+
+| Crossing | TRIG edges, 1 pe | Zin at 100 MHz | Phase margin, preamplifier and replica | Smallest headroom | Start-up settled |
+|---|---|---|---|---|---|
+| ss, 1.62 V, -10 C, low passives | 1 | 185.7 ohm | 83.4, 75.3 deg | 118.8 mV (vbpc sink) | yes |
+| ff, 1.62 V, 85 C, low passives | 1 | 217.9 ohm | 83.9, 74.9 deg | 133.4 mV (gain-stage tail) | yes |
+| ff, 1.98 V, -10 C, high passives | 1 | 202.1 ohm | 83.3, 77.1 deg | 192.4 mV (replica return source) | yes |
+
+The block benches blk_pa, blk_gs, blk_cmp and blk_dac ran there too and worked. The gain-stage
+block bench sets its inputs from a diode above the real PA level, so its follower-source margin
+reads 78 mV at the first crossing, where the whole channel (op) gives 165 mV. The jitter, channel
+and trim benches were not run at the crossings.
+
 ## 7 Open items
 
 Every row not yet met, and every part not yet built, is listed with its reason in
