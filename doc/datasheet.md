@@ -36,15 +36,16 @@ The channel's pins are listed in the following table.
 The preamplifier (jd_pa) is a shunt-feedback common-source stage with an nfet_01v8_lvt input at
 0.38 mA, a cascoded pfet_01v8 load and a 3.3 kohm res_high_po feedback resistor. Its input
 impedance follows 1/gm of the input device, and its output PA falls by about 68 mV for one pe at
-tt. The replica (jd_parep) is the same circuit at a quarter of the size with a 4 pF MIM capacitor
+tt (blk_pa and channel, tt, schematic). The replica (jd_parep) is the same circuit at a quarter of the size with a 4 pF MIM capacitor
 on its input and no sensor, and its output REP tracks the DC level of PA.
 
 The DAC (jd_dac) steers 63 unit sinks of 0.4 uA between REP and REF, and a 16-unit source feeds
-REF, so REF = REP - (code - 16) LSB through R_th of about 8.3 kohm. The replica always carries
+REF, so REF = REP - (code - 16) LSB through R_th of about 8.3 kohm, with an LSB of 3.37 mV at tt
+(channel, tt, schematic). The replica always carries
 47 units. REF is filtered by a 2 pF MIM capacitor.
 
 The gain stage (jd_gs) lifts PA and REF through PMOS source followers into an NMOS pair with poly
-loads and a gain of about 4. The comparator (jd_cmp) has a low-gain NMOS first stage with PMOS
+loads and a gain of about 4 (blk_gs, tt, schematic). The comparator (jd_cmp) has a low-gain NMOS first stage with PMOS
 diode loads (the nodes c1p and c1n), a mirrored second stage and an inverter buffer. HIT is its
 ungated full-swing output and TRIG is HIT gated by ARM. The bias block (jd_bias) derives every
 current from IREF and cuts its outputs while EN is low, with the IREF diode still conducting.
@@ -121,9 +122,11 @@ every corner (model bench against the schematic: 5.3, 5.2, 19.2 and 2.6 ps at tt
 ss_hot and ff_cold).
 
 `make model-records` runs the model's noisy S-curve, a pulse-height sweep and a jitter histogram
-at every corner, records too long for CI. At tt the histogram of 1000 pulses of 1 pe gave
-16.7 ps rms (model, before the gain-stage change of design note 1.5), against 17.1 ps from the
-transistor estimate.
+at every corner, records too long for CI. At tt (`make model-records`, tt only) the histogram of 1000 pulses of 1 pe
+gave 17.2 ps rms around a mean delay of 1.12 ns, against 17.1 ps from the transistor estimate of
+the jitter bench. The S-curve moves from all hits to none between codes 15 and 17, with 17 % of
+hits at code 16, and the pulse-height sweep at code 26 fires on 7 % of 0.50 pe pulses and on every
+pulse of 0.55 pe and above.
 
 ## 6 Verification
 
