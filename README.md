@@ -73,7 +73,9 @@ make trigger      # builds the search logic and runs the channel at typical: one
 make test         # logic, reset and model tests, and a check of every sign-off configuration
 ```
 
-`.ci/run` runs `make test` and then `signoff run` on every configuration in `signoff/`.
+`.ci/run` runs `make test` and then `signoff run` on every configuration in `signoff/`. On a clean
+clone with 8 cores it took 28 minutes, most of it in the channel bench (about 20 minutes a corner,
+the corners in parallel) and the 200 mismatch samples of the trim bench.
 
 ## Sign-off
 
