@@ -44,8 +44,8 @@ search-test: $(BUILD)/tests/tb_search
 CORNERS := tt ss_cold ss_hot ff_cold
 MODEL   := model/jd_channel_model.sv
 
-# Refits every corner from block runs and commits nothing by itself; the parameter files
-# under model/params are written here and committed with their generator.
+# Refits every corner from block runs and writes model/params, whose files are committed
+# with this generator.
 model-params:
 	@for corner in $(CORNERS); do \
 	    signoff sim signoff/jackdaw.toml model --corner $$corner || exit 1; \

@@ -23,9 +23,9 @@ Vo4     ofs4  0  {vdd*(floor(offset/16) - 2*floor(offset/32))}
 Xsipm   in    jd_sipm_train  tstart={tstart} period={period} n1=10 a1=0.25 a2=0.8 ntot=20
 
 * Seeded input noise: trnoise cannot be seeded, trrandom repeats with the run's seed. A
-* Gaussian current every 1 ns, still above the PA bandwidth, is sized for about 0.77 mV rms
-* at PA at tt, the comparator noise of the jitter bench (6.7 mV at c1p-c1n over a gain of
-* 8.8 from PA).
+* Gaussian current every 1 ns, still above the PA bandwidth, was sized for the comparator
+* noise of the jitter bench referred to PA (about 0.8 mV at tt). The bench prints what PA
+* carries (pa_noise_mv, 0.9 mV at tt), so it errs noisy.
 .param noise_ua = 0.8
 Inoise  0 in  dc 0 trrandom(2 1n 0 {noise_ua*1u} 0)
 

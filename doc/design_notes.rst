@@ -138,8 +138,34 @@ With a 20 ps step limit, and later a 200 ps noise sample time, one corner of the
 for more than 20 minutes. The step limit is gone, the noise is sampled every 500 ps and the
 pulses come every 50 ns.
 
-2.9 Routing violations of the search logic
-------------------------------------------
+2.9 Pulse train switching inside a pulse
+----------------------------------------
+
+The channel's pulse train switched from 0.25 pe to 0.8 pe exactly at the centre of the
+eleventh pulse, which then carried half of each height and stayed under the threshold, so the
+bench counted 9 edges for 10 pulses of 0.8 pe (channel, tt). The height now switches half a
+period earlier.
+
+2.10 Model HIT left against the comparator state
+------------------------------------------------
+
+The model first scheduled each HIT edge with its own delay. Where the fall delay (1.23 ns at
+ss_cold) exceeded the rise delay, noise near the balance code could leave HIT low while PA sat
+below the threshold, and the logic bench found baseline code 1 at ss_cold and ss_hot. A new
+crossing now replaces the pending edge, as in the comparator, and the logic bench passes at
+every corner.
+
+2.11 Unknown-value check in Icarus
+----------------------------------
+
+``$isunknown`` reported every fully known output of the reset test as unknown in Icarus 13. The
+test checks the reduction XOR of the outputs against ``x`` instead. The planted reset fault
+gives 71 unknown outputs with it.
+
+2.12 Routing violations of the search logic
+-------------------------------------------
 
 At 35 % core utilisation the stock flow left eight metal-spacing violations on met3 after every
-detailed-routing pass. At 20 % it routes with none.
+detailed-routing pass. At 20 % it routes with none. The first flow script also read the
+antenna count with the wrong separator and stopped; the figures are now read by
+``flow/figures.py``, which has tests.

@@ -8,7 +8,7 @@
 .subckt jd_bias vdd vss iref en vbp vbpc vbn
 
 * ---- reference diode --------------------------------------------------------------------
-* W=25 L=4 as five 5 um fingers, the same L as the DAC units so I_u tracks IREF
+* W=25 L=4 as five 5 um fingers; long L keeps its V_GS near that of the W=2 L=8 DAC units
 XMref   iref  iref  vss  vss  sky130_fd_pr__nfet_01v8  w=25 l=4 nf=5  ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * ---- enable -----------------------------------------------------------------------------

@@ -21,9 +21,9 @@ XMcas  pa    vbpc  src   vdd  sky130_fd_pr__pfet_01v8      w=336 l=0.25 nf=28 ad
 XRf    pa    fb    vss   sky130_fd_pr__res_high_po  w=1    l=9
 
 * load gate filter
-* The shared vbp diode carries 10 uA, so its noise reached PA through a 35:1 mirror and
-* outweighed the input device. The RC corner is near 3 MHz, short against the search's
-* settle time.
+* The load mirrors the shared vbp diode about 9:1 (35:1 when the diode ran at 10 uA), so
+* the diode's noise reaches PA unless the gate is filtered. The RC corner is near 3 MHz,
+* short against the search's settle time.
 XRfl   vbp   vbpf  vss   sky130_fd_pr__res_high_po  w=0.35 l=25
 XCfl   vbpf  vdd         sky130_fd_pr__cap_mim_m3_1  w=32   l=32
 

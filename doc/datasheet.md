@@ -34,7 +34,7 @@ The channel's pins are listed in the following table.
 ### 3.1 Signal path
 
 The preamplifier (jd_pa) is a shunt-feedback common-source stage with an nfet_01v8_lvt input at
-0.38 mA, a cascoded pfet_01v8 load and a 3.3 kohm res_high_po feedback resistor. Its input
+0.38 mA (blk_pa, tt, schematic), a cascoded pfet_01v8 load and a 3.3 kohm res_high_po feedback resistor. Its input
 impedance follows 1/gm of the input device, and its output PA falls by about 68 mV for one pe at
 tt (blk_pa and channel, tt, schematic). The replica (jd_parep) is the same circuit at a quarter of the size with a 4 pF MIM capacitor
 on its input and no sensor, and its output REP tracks the DC level of PA.
