@@ -7,7 +7,7 @@ IVERILOG := iverilog -g2012
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/jd_search.sv
 
-.PHONY: results all rtl trigger test reset-test search-test logic-test model-params model-records model-test signoff clean
+.PHONY: results all rtl layout trigger test reset-test search-test logic-test model-params model-records model-test signoff clean
 
 all: rtl
 
@@ -17,6 +17,15 @@ rtl: $(BUILD)/rtl/jd_search_cosim
 $(BUILD)/rtl/jd_search_cosim: rtl/jd_search_cosim.sv $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $^
+
+# ---- drawn core -----------------------------------------------------------------------------
+PYTHON_EXE ?= python3
+
+layout: $(BUILD)/gds/jd_core.gds
+
+$(BUILD)/gds/jd_core.gds: $(wildcard layout/*.py)
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/jd_core.py $@
 
 # ---- main job: the channel at typical, one pe ------------------------------------------------
 trigger: rtl

@@ -21,7 +21,13 @@ Xiref   vdig iref  jd_iref
 Xben    enin  0 0 vdig vdig en  sky130_fd_sc_hd__buf_2
 
 * ---- channel ----------------------------------------------------------------------------
-Xafe    vdd 0 in iref en d0 d1 d2 d3 d4 d5 arm hit trig  jd_afe
+* The sensor returns to board ground, node 0. VSSIN is bonded beside it, and VSS is node vss,
+* which a deck ties to 0 or steps against it.
+* A ground-step deck sets vss_step and vss_at; 0.5 ns edge.
+.param vss_step = 0
+.param vss_at = 1
+Vvss    vss  0  pwl(0 0 {vss_at} 0 {vss_at + 0.5n} {vss_step})
+Xafe    vdd vss 0 in iref en d0 d1 d2 d3 d4 d5 arm hit trig  jd_afe
 
 * ---- output loads -----------------------------------------------------------------------
 Ctrig   trig  0  50f

@@ -5,8 +5,9 @@
 * HIT rises when inp < inn. The inputs sit near vdd - 0.4 V (the gain stage's loads), so
 * the first stage is an NMOS pair with PMOS diode loads. The second stage mirrors the two
 * diode currents, one of them through an NMOS mirror, into a single-ended node. No hysteresis.
+* c1p and c1n are pins only so that the jitter bench can probe them in the drawn core.
 
-.subckt jd_cmp vdd vss inp inn arm hit trig vbp
+.subckt jd_cmp vdd vss inp inn en arm hit trig vbp c1p c1n
 
 * ---- local bias -------------------------------------------------------------------------
 XMb1    nb    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=8   l=0.5            ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -27,6 +28,13 @@ XMpa    na    c1n   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 nf=2   
 XMpb    out   c1p   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 nf=2    ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMna    na    na    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=0.15           ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMnb    out   na    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=0.15           ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* ---- power-down -------------------------------------------------------------------------
+* With EN low the bias is cut and out would float, so it is pulled to vss: HIT and TRIG rest
+* low and the buffers draw no crowbar current. The pull-down only fights leakage.
+XMen    enb   en    vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15          ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMep    enb   en    vdd   vdd   sky130_fd_pr__pfet_01v8     w=1   l=0.15           ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMoff   out   enb   vss   vss   sky130_fd_pr__nfet_01v8     w=1   l=0.15           ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ---- HIT buffer -------------------------------------------------------------------------
 XMi1n   hb    out   vss   vss   sky130_fd_pr__nfet_01v8     w=0.65 l=0.15          ad=0.189 as=0.189 pd=1.88 ps=1.88

@@ -2,7 +2,7 @@
 * jd_dac.spice  6-bit current-steering threshold DAC
 * ------------------------------------------------------------------------------------------
 
-.subckt jd_dac vdd vss rep ref d0 d1 d2 d3 d4 d5 vbn vbp
+.subckt jd_dac vdd vss vssin rep ref d0 d1 d2 d3 d4 d5 vbn vbp
 
 * vbp is left unused. A source on vbp would drift about 5 % against the vbn units over the
 * corners (0.8 code at the baseline), so REF is fed from a mirror of the units themselves.
@@ -12,8 +12,8 @@
 * 3.37 mV). Trim it by the length of XRth alone (about 230 ohm per um at w=1.41, plus
 * 0.22 kohm of heads).
 XRth    rep   ref   vss   sky130_fd_pr__res_high_po    w=1.41 l=35.2
-* R_th C_ref near 19 ns
-XCref   ref   vss         sky130_fd_pr__cap_mim_m3_1   w=32   l=32
+* R_th C_ref near 19 ns; C_ref returns to vssin, so REF follows the sensor's ground as PA does
+XCref   ref   vssin       sky130_fd_pr__cap_mim_m3_1   w=32   l=32
 
 * ---- REF source ---------------------------------------------------------------------------
 * Four sink units feed a pfet diode of four units, mirrored 1:4 into REF, so the source is

@@ -5,11 +5,13 @@
 * ---- open-loop core ---------------------------------------------------------------------
 * The feedback resistor ends on fb and the input gate is gate, so the stability bench can
 * put its loop probe between them. jd_pa below ties the two together at IN.
-.subckt jd_pa_amp vdd vss gate fb pa vbp vbpc
+.subckt jd_pa_amp vdd vss vssin gate fb pa vbp vbpc
 
 * input device
 * 0.38 mA at gm/Id near 19 gives gm of about 7 mS, which sets Zin. L=0.5 keeps ro near 10 kohm.
-XMin   pa    gate  vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=288 l=0.5  nf=24 ad=41.76 as=45.24 pd=295.0 ps=319.5
+* Source and isolated p-well return to vssin, the sensor's ground, so a step of vss against
+* the sensor's return does not reach V_GS.
+XMin   pa    gate  vssin vssin sky130_fd_pr__nfet_01v8_lvt  w=288 l=0.5  nf=24 ad=41.76 as=45.24 pd=295.0 ps=319.5
 
 * load source, 336 um at 1.25 uA/um
 XMld   src   vbpf  vdd   vdd  sky130_fd_pr__pfet_01v8      w=336 l=0.5  nf=28 ad=48.72 as=52.2  pd=344.1 ps=368.7
@@ -30,6 +32,6 @@ XCfl   vbpf  vdd         sky130_fd_pr__cap_mim_m3_1  w=32   l=32
 .ends jd_pa_amp
 
 * ---- closed loop ------------------------------------------------------------------------
-.subckt jd_pa vdd vss in pa vbp vbpc
-Xamp   vdd   vss   in    in    pa    vbp   vbpc  jd_pa_amp
+.subckt jd_pa vdd vss vssin in pa vbp vbpc
+Xamp   vdd   vss   vssin in    in    pa    vbp   vbpc  jd_pa_amp
 .ends jd_pa

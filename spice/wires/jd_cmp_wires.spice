@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------------------
-* jd_cmp_wires.spice  estimated wire loads around the comparator
+* jd_cmp_wires.spice  estimated routes from the comparator to the logic
 * ------------------------------------------------------------------------------------------
 
 .subckt jd_cmp_wires vss arm hit trig
