@@ -24,7 +24,7 @@ let noise_mv = 0
 alterparam code = $&baseline
 reset
 op
-noise v(xafe.xcore.xcmp.c1p, xafe.xcore.xcmp.c1n) vnref dec 20 10k 10G
+noise v(xafe.xcore.c1p, xafe.xcore.c1n) vnref dec 20 10k 10G
 * the integrated totals are the current plot once .noise ends
 let noise_mv = 1000*onoise_total
 
@@ -32,9 +32,9 @@ let noise_mv = 1000*onoise_total
 let code_run = baseline + 10
 alterparam code = $&code_run
 reset
-save v(xafe.xcore.xcmp.c1p) v(xafe.xcore.xcmp.c1n)
+save v(xafe.xcore.c1p) v(xafe.xcore.c1n)
 tran 2p 40n
-let stage = v(xafe.xcore.xcmp.c1p) - v(xafe.xcore.xcmp.c1n)
+let stage = v(xafe.xcore.c1p) - v(xafe.xcore.c1n)
 let slope = deriv(stage)
 meas tran t_cross when stage=0 cross=1
 meas tran slope_at find slope at=t_cross

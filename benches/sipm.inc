@@ -16,11 +16,12 @@ Rw    m out 1
 .ends jd_sipm
 
 * ---- pulse train ------------------------------------------------------------------------
-* n1 pulses of a1 pe, then pulses of a2 pe, every period from tstart; nothing before tstart.
-* The amplitude switches half a period before pulse n1 + 1, never inside a pulse.
+* n1 pulses of a1 pe, then pulses of a2 pe, every period from tstart, ntot in all. The window
+* closes half a period after the last pulse and the amplitude switches half a period before
+* pulse n1 + 1, so neither edge falls inside a pulse.
 .subckt jd_sipm_train out tstart=1u period=200n n1=10 a1=0.25 a2=0.8 ntot=20
 .param qpe=160f sig=0.4247n
-Bsig  0 s  I = (time > tstart-5*sig) * (time < tstart+ntot*period) *
+Bsig  0 s  I = (time > tstart-5*sig) * (time < tstart+(ntot-0.5)*period) *
 +        ((time - tstart) < (n1 - 0.5)*period ? a1 : a2) * {qpe/(sig*sqrt(2*pi))} *
 +        exp(-pow(time - tstart - period*floor((time - tstart)/period + 0.5), 2)/(2*sig*sig))
 Cd    s 0  30p

@@ -5,6 +5,8 @@ preamplifier and replica loop stability
 .include benches/sipm.inc
 .include spice/jd_pa.spice
 .include spice/jd_parep.spice
+.include spice/jd_gs.spice
+.include spice/jd_cmp.spice
 .include spice/wires/jd_pa_wires.spice
 .include spice/wires/jd_parep_wires.spice
 .include spice/wires/jd_gs_wires.spice
@@ -21,7 +23,7 @@ Xb     vdd    0     iref  en  vbp  vbpc  vbn  jd_bias
 * The loop opens between the feedback resistor (fb, driving side) and the input gate (in).
 * The sensor and the input wiring stay on the gate side, as at the pin.
 Xs     in     jd_sipm  npe=0
-Xpa    vdd    0  in  fb  pa  vbp  vbpc  jd_pa_amp
+Xpa    vdd    0  0  in  fb  pa  vbp  vbpc  jd_pa_amp
 Xwpa   in     pa  0  jd_pa_wires
 Vpa    in     fb  dc 0 ac 1
 Ipa    0      fb  dc 0 ac 0
@@ -29,13 +31,13 @@ Ipa    0      fb  dc 0 ac 0
 * ---- loads: gain stage, comparator and DAC at code 16 ------------------------------------
 Xgs    vdd    0  pa  ref  gp  gn  vbp  jd_gs
 Xwgs   0      pa  ref  gp  gn  jd_gs_wires
-Xcmp   vdd    0  gp  gn  0  hit  trig  vbp  jd_cmp
+Xcmp   vdd    0  gp  gn  vdd  0  hit  trig  vbp  c1p  c1n  jd_cmp
 Vd     dhigh  0  {vdd}
-Xdac   vdd    0  rep  ref  0  0  0  0  dhigh  0  vbn  vbp  jd_dac
+Xdac   vdd    0  0  rep  ref  0  0  0  0  dhigh  0  vbn  vbp  jd_dac
 Xwdac  0      rep  ref  0  0  0  0  dhigh  0  jd_dac_wires
 
 * ---- replica loop -----------------------------------------------------------------------
-Xrep   vdd    0  gr  fr  rep  vbp  vbpc  jd_parep_amp
+Xrep   vdd    0  0  gr  fr  rep  vbp  vbpc  jd_parep_amp
 Xwrep  rep    0  jd_parep_wires
 Vrep   gr     fr  dc 0 ac 1
 Irep   0      fr  dc 0 ac 0

@@ -15,9 +15,18 @@ Xsipm   in   jd_sipm  npe=0
 alterparam supply_start = 0
 alterparam code = 16
 reset
-save v(iref) v(xafe.vbp) v(xafe.vbpc) v(xafe.vbn) v(xafe.xcore.pa) v(xafe.ref)
+save v(iref) v(xafe.vbp) v(xafe.vbpc) v(xafe.vbn) v(xafe.xcore.pa) v(xafe.ref) v(hit) v(trig) i(vdd)
 tran 1n 6.4u
 meas tran iref_off_v max v(iref) from=1u to=2u
+
+* ---- power-down, supply valid and EN low -----------------------------------------------
+let hit_off_v = 9
+let trig_off_v = 9
+let off_current = 1
+meas tran hit_off_v max v(hit) from=1.5u to=2u
+meas tran trig_off_v max v(trig) from=1.5u to=2u
+meas tran off_current avg i(vdd) from=1.5u to=2u
+let off_current_ua = -1e6*off_current
 
 * ---- error at the start of the search against the value 3 us later ---------------------
 let input = v(xafe.xcore.pa) - v(xafe.ref)
@@ -39,6 +48,9 @@ let input_error_mv = 1000*abs(input_start - input_end)
 * well under a microvolt; the comparator input PA - REF within 0.1 LSB (0.34 mV).
 let settled = (vbp_error_mv lt 0.5) * (vbn_error_mv lt 0.5) * (vbpc_error_mv lt 2) * (input_error_mv lt 0.34)
 echo "iref_off_v = $&iref_off_v"
+echo "hit_off_v = $&hit_off_v"
+echo "trig_off_v = $&trig_off_v"
+echo "off_current_ua = $&off_current_ua"
 echo "vbp_error_mv = $&vbp_error_mv"
 echo "vbn_error_mv = $&vbn_error_mv"
 echo "vbpc_error_mv = $&vbpc_error_mv"

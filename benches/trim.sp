@@ -1,6 +1,6 @@
 jackdaw-edge trim: threshold after the search against the programmed offset
 * ------------------------------------------------------------------------------------------
-* trim.sp  trimmed threshold at offsets 10 and 20, in that corner's pe
+* trim.sp  trimmed threshold at offsets 0 to 31, in that corner's pe
 * ------------------------------------------------------------------------------------------
 
 .include benches/afe.inc
@@ -13,17 +13,20 @@ Itrip   0    in  dc 0
 
 .include benches/search.inc
 
-* ---- trip points at code 16 (untrimmed) and at offsets 10 and 20 -------------------------
+* ---- trip points at code 16 (untrimmed) and at offsets 0, 10, 20 and 31 ----------------
 .control
 setplot const
-let offsets = vector(3)
+let offsets = vector(4)
 let offsets[0] = 0
 let offsets[1] = 10
 let offsets[2] = 20
-let trip_codes = vector(3)
+let offsets[3] = 31
+let trip_codes = vector(5)
 let trip_codes[0] = 16
-let trip_codes[1] = baseline + 10
-let trip_codes[2] = baseline + 20
+let trip_codes[1] = baseline
+let trip_codes[2] = baseline + 10
+let trip_codes[3] = baseline + 20
+let trip_codes[4] = baseline + 31
 .endc
 
 .include benches/trip.inc
@@ -42,19 +45,22 @@ echo "pe_mv = $&pe_mv"
 let trip_pe = trip_mv/pe_mv
 
 * ---- errors against baseline plus programmed offset -------------------------------------
-* The programmed offset is 0.05 pe of this corner for each code of OFS.
+* The programmed offset is 0.05 pe of this corner for each code of OFS. Codes above 63 clip,
+* which trip.inc does too, so a baseline above 32 shows as an error at offset 31.
 let offset_pe = trip_pe[0]
-let error_10 = trip_pe[1] - 0.05*offsets[1]
-let error_20 = trip_pe[2] - 0.05*offsets[2]
-let within = (abs(error_10) le 0.1) * (abs(error_20) le 0.1)
-let threshold_10_pe = trip_pe[1]
-let threshold_20_pe = trip_pe[2]
+let error_0 = trip_pe[1] - 0.05*offsets[0]
+let error_10 = trip_pe[2] - 0.05*offsets[1]
+let error_20 = trip_pe[3] - 0.05*offsets[2]
+let error_31 = trip_pe[4] - 0.05*offsets[3]
+let within = (abs(error_0) le 0.1) * (abs(error_10) le 0.1) * (abs(error_20) le 0.1) * (abs(error_31) le 0.1)
+let lsb_pe = (trip_pe[4] - trip_pe[1])/31
 
 echo "offset_pe = $&offset_pe"
-echo "threshold_10_pe = $&threshold_10_pe"
-echo "threshold_20_pe = $&threshold_20_pe"
+echo "lsb_pe = $&lsb_pe"
+echo "error_0_pe = $&error_0"
 echo "error_10_pe = $&error_10"
 echo "error_20_pe = $&error_20"
+echo "error_31_pe = $&error_31"
 echo "within = $&within"
 .endc
 

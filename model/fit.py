@@ -151,6 +151,9 @@ CHAIN_DECK = """model block run: preamplifier, gain stage and comparator
 .include {header}
 .include {netlist}
 .include {root}/benches/sipm.inc
+.include {root}/spice/jd_pa.spice
+.include {root}/spice/jd_gs.spice
+.include {root}/spice/jd_cmp.spice
 .include {root}/spice/wires/jd_pa_wires.spice
 .include {root}/spice/wires/jd_gs_wires.spice
 .include {root}/spice/wires/jd_cmp_wires.spice
@@ -163,11 +166,11 @@ Ven     en   0  {{vdd}}
 Xiref   vdd  iref  jd_iref
 Xbias   vdd  0  iref  en  vbp  vbpc  vbn  jd_bias
 Xsipm   in   jd_sipm  npe={{npe}} t0={t0}n
-Xpa     vdd  0  in  pa  vbp  vbpc  jd_pa
+Xpa     vdd  0  0  in  pa  vbp  vbpc  jd_pa
 Xwpa    in   pa  0  jd_pa_wires
 Xgs     vdd  0  pa  ref  gp  gn  vbp  jd_gs
 Xwgs    0    pa  ref  gp  gn  jd_gs_wires
-Xcmp    vdd  0  gp  gn  arm  hit  trig  vbp  jd_cmp
+Xcmp    vdd  0  gp  gn  vdd  arm  hit  trig  vbp  c1p  c1n  jd_cmp
 Xwcmp   0    arm  hit  trig  jd_cmp_wires
 Varm    arm  0  {{vdd}}
 Ctrig   trig 0  50f
@@ -214,17 +217,17 @@ echo "ref_trip = $&trip"
 let middle = trip - 0.001
 alter vref dc = $&middle
 op
-let c1_low = v(xcmp.c1p) - v(xcmp.c1n)
+let c1_low = v(c1p) - v(c1n)
 let middle = trip + 0.001
 alter vref dc = $&middle
 op
-let c1_high = v(xcmp.c1p) - v(xcmp.c1n)
+let c1_high = v(c1p) - v(c1n)
 let stage_gain = abs(c1_high - c1_low)/0.002
 echo "stage_gain = $&stage_gain"
 
 alter vref dc = $&trip
 op
-noise v(xcmp.c1p, xcmp.c1n) vnref dec 20 10k 10G
+noise v(c1p, c1n) vnref dec 20 10k 10G
 let c1_noise = onoise_total
 echo "c1_noise = $&c1_noise"
 .endc

@@ -2,7 +2,8 @@
 * jd_afe.spice  analog macro: core, threshold DAC and bias
 * ------------------------------------------------------------------------------------------
 
-.include spice/jd_core.spice
+* jd_core, jd_dac and jd_bias come from the cell list of the sign-off configuration, so that
+* the drawn core's extraction stands in for its schematic.
 .include spice/wires/jd_pad_wires.spice
 .include spice/wires/jd_cmp_wires.spice
 .include spice/wires/jd_dac_wires.spice

@@ -8,10 +8,11 @@
 * corners (0.8 code at the baseline), so REF is fed from a mirror of the units themselves.
 
 * ---- threshold resistor and filter --------------------------------------------------------
-* LSB = I_u R_th, sized to 0.05 of the simulated 1 pe peak at PA at tt (67.3 mV, so
-* 3.37 mV). Trim it by the length of XRth alone (about 230 ohm per um at w=1.41, plus
-* 0.22 kohm of heads).
-XRth    rep   ref   vss   sky130_fd_pr__res_high_po    w=1.41 l=35.2
+* LSB = I_u R_th, sized to 0.05 of the noise-free 1 pe peak at PA at tt (70 mV, so 3.53 mV).
+* I_u is fixed by IREF while the peak follows the input device's gm, so the LSB in pe still
+* falls about 3 % to ss_cold and rises about 8 % to ss_hot. Trim it by the length of XRth
+* alone (about 230 ohm per um at w=1.41, plus 0.22 kohm of heads).
+XRth    rep   ref   vss   sky130_fd_pr__res_high_po    w=1.41 l=37.2
 * R_th C_ref near 19 ns; C_ref returns to vssin, so REF follows the sensor's ground as PA does
 XCref   ref   vssin       sky130_fd_pr__cap_mim_m3_1   w=32   l=32
 

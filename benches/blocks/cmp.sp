@@ -3,6 +3,8 @@ jd_cmp block bench
 * cmp.sp  gain stage and comparator, delay and TRIG gating
 * ------------------------------------------------------------------------------------------
 .include benches/sipm.inc
+.include spice/jd_gs.spice
+.include spice/jd_cmp.spice
 .include spice/wires/jd_gs_wires.spice
 .include spice/wires/jd_cmp_wires.spice
 
@@ -39,7 +41,7 @@ Xarm    armb 0 0 vdd vdd arm sky130_fd_sc_hd__inv_1
 Xgs     vdd 0 pa ref gp gn vbp jd_gs
 Xgsw    0 pa ref gp gn jd_gs_wires
 Vsup    vdd     vdd_cmp 0
-Xcmp    vdd_cmp 0 gp gn arm hit trig vbp jd_cmp
+Xcmp    vdd_cmp 0 gp gn vdd arm hit trig vbp c1p c1n jd_cmp
 Xcmpw   0 arm hit trig jd_cmp_wires
 
 * ---- TRIG load --------------------------------------------------------------------------

@@ -41,7 +41,7 @@ Xbuf4   a4    0  0  vdd  vdd  d4  sky130_fd_sc_hd__buf_2
 Xbuf5   a5    0  0  vdd  vdd  d5  sky130_fd_sc_hd__buf_2
 
 * ---- device under test ------------------------------------------------------------------
-Xd      vdd   0     rep   ref  d0 d1 d2 d3 d4 d5  vbn  vbp  jd_dac
+Xd      vdd   0     0     rep   ref  d0 d1 d2 d3 d4 d5  vbn  vbp  jd_dac
 Xw      0     rep   ref   d0 d1 d2 d3 d4 d5  jd_dac_wires
 * gain-stage input gate
 Cgs     ref   0     50f

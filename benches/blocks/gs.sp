@@ -3,6 +3,8 @@ jd_gs block bench
 * gs.sp  gain stage gain, speed, headroom and input load
 * ------------------------------------------------------------------------------------------
 .include benches/sipm.inc
+.include spice/jd_gs.spice
+.include spice/jd_cmp.spice
 .include spice/wires/jd_gs_wires.spice
 .include spice/wires/jd_cmp_wires.spice
 
@@ -36,7 +38,7 @@ Xgs     vdd_gs 0 pa_in ref_in gp gn vbp jd_gs
 Xgsw    0 pa ref gp gn jd_gs_wires
 
 * ---- load: the comparator ---------------------------------------------------------------
-Xcmp    vdd 0 gp gn vdd hit trig vbp jd_cmp
+Xcmp    vdd 0 gp gn vdd vdd hit trig vbp c1p c1n jd_cmp
 Xcmpw   0 vdd hit trig jd_cmp_wires
 
 .control

@@ -3,6 +3,8 @@ jd_pa and jd_parep block testbench
 * pa.sp  preamplifier and replica at one photoelectron
 * ------------------------------------------------------------------------------------------
 .include benches/sipm.inc
+.include spice/jd_pa.spice
+.include spice/jd_parep.spice
 .include spice/wires/jd_pa_wires.spice
 .include spice/wires/jd_parep_wires.spice
 
@@ -18,14 +20,14 @@ Xb     vdd    0     iref  en  vbp  vbpc  vbn  jd_bias
 
 * ---- preamplifier -----------------------------------------------------------------------
 Xs     in     jd_sipm  npe=1  t0=10n
-Xpa    vdpa   0  in  pa  vbp  vbpc  jd_pa
+Xpa    vdpa   0  0  in  pa  vbp  vbpc  jd_pa
 Xwpa   in     pa  0  jd_pa_wires
 
 * gain-stage input, assumed until jd_gs is sized
 Cgs    pa     0  60f
 
 * ---- replica ----------------------------------------------------------------------------
-Xrep   vdrep  0  rep  vbp  vbpc  jd_parep
+Xrep   vdrep  0  0  rep  vbp  vbpc  jd_parep
 Xwrep  rep    0  jd_parep_wires
 
 * gain-stage input on the REF side, assumed as at PA
