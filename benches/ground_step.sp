@@ -29,7 +29,7 @@ reset
 * ---- VSS waveform -----------------------------------------------------------------------
 * Every step leaves 0, holds its level for half a period and returns with a 0.5 ns edge, so
 * each return is a step of the opposite sign. Quiet steps start at 100 ns, one a period.
-* Each pulsed step starts lead before its pulse, the pulse order being that of the train.
+* A pulsed step starts 2 or 5 ns (its lead) before the peak of its pulse.
 compose quiet_levels  values 2m (-2m) 5m (-5m) 10m (-10m)
 compose pulsed_levels values 10m 10m (-10m) (-10m) 10m 10m (-10m) (-10m)
 compose pulsed_leads  values 2n 5n 2n 5n 2n 5n 2n 5n

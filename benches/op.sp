@@ -1,24 +1,58 @@
-jackdaw-edge op: current-source margins above V_dsat and DAC REF range
+jackdaw-edge op: margins above V_dsat, input devices and pairs, DAC REF range
 * ------------------------------------------------------------------------------------------
-* op.sp  current-source headroom, REF at codes 0 and 63
+* op.sp  headroom of every source, cascode and pair, REF at codes 0 and 63
 * ------------------------------------------------------------------------------------------
 
-.include benches/afe.inc
+* Device reads need the schematic, and the drawn core's extraction renumbers its devices, so
+* this bench builds the macro from the core's block schematics under other names. It judges
+* headroom, a project row that no extraction moves at DC.
+.include spice/jd_pa.spice
+.include spice/jd_parep.spice
+.include spice/jd_gs.spice
+.include spice/jd_cmp.spice
+.include spice/wires/jd_pad_wires.spice
+.include spice/wires/jd_cmp_wires.spice
+.include spice/wires/jd_dac_wires.spice
+.include benches/drive.inc
 .include benches/code.inc
-.include benches/search.inc
+
+* ---- macro from block schematics --------------------------------------------------------
+.subckt op_core vdd vss vssin in en rep ref arm hit trig vbp vbpc
+Xpa     vdd vss vssin in pa vbp vbpc               jd_pa
+Xparep  vdd vss vssin rep vbp vbpc                 jd_parep
+Xgs     vdd vss pa ref gp gn vbp                   jd_gs
+Xcmp    vdd vss gp gn en arm hit trig vbp c1p c1n  jd_cmp
+.ends op_core
+
+.subckt op_afe vdd vss vssin in iref en d0 d1 d2 d3 d4 d5 arm hit trig
+Xcore   vdd vss vssin in en rep ref arm hit trig vbp vbpc     op_core
+Xdac    vdd vss vssin rep ref d0 d1 d2 d3 d4 d5 vbn vbp       jd_dac
+Xbias   vdd vss iref en vbp vbpc vbn                          jd_bias
+Xwin    in vss                                                jd_pad_wires
+Xwcmp   vss arm hit trig                                      jd_cmp_wires
+Xwdac   vss rep ref d0 d1 d2 d3 d4 d5                         jd_dac_wires
+.ends op_afe
+
+Xafe    vdd vss 0 in iref en d0 d1 d2 d3 d4 d5 arm hit trig  op_afe
 
 Ven     enin 0  {vdd}
 Xsipm   in   jd_sipm  npe=0
+
+.include benches/search.inc
 
 .control
 set nfet  = msky130_fd_pr__nfet_01v8
 set pfet  = msky130_fd_pr__pfet_01v8
 set pfetl = msky130_fd_pr__pfet_01v8_lvt
 
-* ---- sources and cascodes at the operating code ------------------------------------------
+* ---- sources, cascodes, input devices and pairs at the operating code --------------------
 * Pairs of row name and kit device. The comparator's XMnb is left out because at a quiet
-* operating code its drain (out) sits near vss, so it is in triode by design.
-set core = ( pa_load             xafe.xcore.xpa.xamp.xmld.$pfet
+* operating code its drain (out) sits near vss, so it is in triode by design. The followers'
+* drains sit on vss by design and are left out too.
+set nfetl = msky130_fd_pr__nfet_01v8_lvt
+set core = ( pa_input            xafe.xcore.xpa.xamp.xmin.$nfetl
++            rep_input           xafe.xcore.xparep.xamp.xmin.$nfetl
++            pa_load             xafe.xcore.xpa.xamp.xmld.$pfet
 +            pa_cascode          xafe.xcore.xpa.xamp.xmcas.$pfet
 +            rep_load            xafe.xcore.xparep.xamp.xmld.$pfet
 +            rep_return          xafe.xcore.xparep.xamp.xmdac.$pfet
@@ -28,8 +62,12 @@ set core = ( pa_load             xafe.xcore.xpa.xamp.xmld.$pfet
 +            gs_follower_p       xafe.xcore.xgs.xmsp.$pfet
 +            gs_follower_n       xafe.xcore.xgs.xmsn.$pfet
 +            gs_tail             xafe.xcore.xgs.xmt.$nfet
++            gs_pair_a           xafe.xcore.xgs.xm1.$nfetl
++            gs_pair_b           xafe.xcore.xgs.xm2.$nfetl
 +            cmp_bias            xafe.xcore.xcmp.xmb1.$pfet
 +            cmp_tail            xafe.xcore.xcmp.xmt.$nfet
++            cmp_pair_a          xafe.xcore.xcmp.xm1.$nfetl
++            cmp_pair_b          xafe.xcore.xcmp.xm2.$nfetl
 +            cmp_second_a        xafe.xcore.xcmp.xmpa.$pfetl
 +            cmp_second_b        xafe.xcore.xcmp.xmpb.$pfetl
 +            bias_vbp            xafe.xbias.xmsp.$nfet

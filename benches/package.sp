@@ -19,7 +19,7 @@ jackdaw-edge package: 1, 3 and 10 pe through bonded VDD, VSS and VSSIN
 
 * ---- sensor -----------------------------------------------------------------------------
 * 1, 3 and 10 pe, one period apart, from a single 30 pF sensor as in jd_sipm
-.subckt jd_sipm_steps out tstart=150n period=300n
+.subckt jd_sipm_three out tstart=150n period=300n
 .param qpe=160f sig=0.4247n
 Bsig  0 s  I = {qpe/(sig*sqrt(2*pi))} * (
 +        1*exp(-pow(time - tstart, 2)/(2*sig*sig)) +
@@ -28,9 +28,9 @@ Bsig  0 s  I = {qpe/(sig*sqrt(2*pi))} * (
 Cd    s 0  30p
 Lw    s m  1n
 Rw    m out 1
-.ends jd_sipm_steps
+.ends jd_sipm_three
 
-Xsipm   in   jd_sipm_steps  tstart={pulse_start} period={pulse_period}
+Xsipm   in   jd_sipm_three  tstart={pulse_start} period={pulse_period}
 
 * ---- board supplies ---------------------------------------------------------------------
 * The macro draws from Vdd alone. The kit cells sit on vdig and board ground, off the bonds.
