@@ -147,15 +147,11 @@ set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{root}' )
 """
 
-CHAIN_DECK = """model block run: preamplifier, gain stage and comparator
+CHAIN_DECK = """model block run: the drawn core with REF from a source
 .include {header}
 .include {netlist}
 .include {root}/benches/sipm.inc
-.include {root}/spice/jd_pa.spice
-.include {root}/spice/jd_gs.spice
-.include {root}/spice/jd_cmp.spice
-.include {root}/spice/wires/jd_pa_wires.spice
-.include {root}/spice/wires/jd_gs_wires.spice
+.include {root}/spice/wires/jd_pad_wires.spice
 .include {root}/spice/wires/jd_cmp_wires.spice
 
 .param npe = 1
@@ -166,11 +162,8 @@ Ven     en   0  {{vdd}}
 Xiref   vdd  iref  jd_iref
 Xbias   vdd  0  iref  en  vbp  vbpc  vbn  jd_bias
 Xsipm   in   jd_sipm  npe={{npe}} t0={t0}n
-Xpa     vdd  0  0  in  pa  vbp  vbpc  jd_pa
-Xwpa    in   pa  0  jd_pa_wires
-Xgs     vdd  0  pa  ref  gp  gn  vbp  jd_gs
-Xwgs    0    pa  ref  gp  gn  jd_gs_wires
-Xcmp    vdd  0  gp  gn  vdd  arm  hit  trig  vbp  c1p  c1n  jd_cmp
+Xcore   vdd  0  0  in  vdd  rep  ref  arm  hit  trig  vbp  vbpc  jd_core
+Xwin    in   0  jd_pad_wires
 Xwcmp   0    arm  hit  trig  jd_cmp_wires
 Varm    arm  0  {{vdd}}
 Ctrig   trig 0  50f
@@ -195,7 +188,7 @@ let c1_high = 0
 alterparam npe = 0
 reset
 op
-let pa_rest = v(pa)
+let pa_rest = v(xcore.pa)
 echo "pa_rest = $&pa_rest"
 
 let low = pa_rest - 0.1
@@ -217,17 +210,17 @@ echo "ref_trip = $&trip"
 let middle = trip - 0.001
 alter vref dc = $&middle
 op
-let c1_low = v(c1p) - v(c1n)
+let c1_low = v(xcore.c1p) - v(xcore.c1n)
 let middle = trip + 0.001
 alter vref dc = $&middle
 op
-let c1_high = v(c1p) - v(c1n)
+let c1_high = v(xcore.c1p) - v(xcore.c1n)
 let stage_gain = abs(c1_high - c1_low)/0.002
 echo "stage_gain = $&stage_gain"
 
 alter vref dc = $&trip
 op
-noise v(c1p, c1n) vnref dec 20 10k 10G
+noise v(xcore.c1p, xcore.c1n) vnref dec 20 10k 10G
 let c1_noise = onoise_total
 echo "c1_noise = $&c1_noise"
 .endc
@@ -235,9 +228,9 @@ echo "c1_noise = $&c1_noise"
 .control
 alterparam npe = 1
 reset
-save v(pa) v(trig) v(vdd)
+save v(xcore.pa) v(trig) v(vdd)
 tran 5p 80n
-wrdata {directory}/pa_1pe.txt v(pa)
+wrdata {directory}/pa_1pe.txt v(xcore.pa)
 .endc
 """
 
@@ -246,12 +239,12 @@ AMPLITUDE_BLOCK = """
 alterparam npe = {npe}
 alterparam reference = {reference}
 reset
-save v(pa) v(trig) v(vdd)
+save v(xcore.pa) v(trig) v(vdd)
 tran 5p 60n
 let half = 0.5*v(vdd)[0]
-meas tran t_cross when v(pa)={level} fall=1
+meas tran t_cross when v(xcore.pa)={level} fall=1
 meas tran t_trig when v(trig)=$&half rise=1
-meas tran t_recross when v(pa)={level} rise=1
+meas tran t_recross when v(xcore.pa)={level} rise=1
 meas tran t_release when v(trig)=$&half fall=1
 let delay = (t_trig - t_cross)*1e9
 let fall = (t_release - t_recross)*1e9

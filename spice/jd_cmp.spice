@@ -15,19 +15,19 @@ XMb2    nb    nb    vss   vss   sky130_fd_pr__nfet_01v8     w=2   l=0.3         
 
 * ---- first stage ------------------------------------------------------------------------
 * tail 0.16 mA (x16 of nb)
-XMt     cs    nb    vss   vss   sky130_fd_pr__nfet_01v8     w=32  l=0.3  nf=4    ad=4.64 as=6.96 pd=33.16 ps=49.74
-XM1     c1n   inp   cs    vss   sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 nf=2    ad=1.16 as=2.32 pd=8.58  ps=17.16
-XM2     c1p   inn   cs    vss   sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 nf=2    ad=1.16 as=2.32 pd=8.58  ps=17.16
+XMt     cs    nb    vss   vss   sky130_fd_pr__nfet_01v8     w=32  l=0.3  nf=16   ad=4.64 as=5.22 pd=36.64 ps=41.22
+XM1     c1n   inp   cs    vss   sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 nf=4    ad=1.16 as=1.74 pd=9.16 ps=13.74
+XM2     c1p   inn   cs    vss   sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 nf=4    ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * wide lvt diodes: gain near 2, fast c1p and c1n, and 0.15 V across the pair at ss_cold
-XMl1    c1n   c1n   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 nf=2    ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMl2    c1p   c1p   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 nf=2    ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMl1    c1n   c1n   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 nf=4    ad=1.74 as=2.61 pd=13.16 ps=19.74
+XMl2    c1p   c1p   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 nf=4    ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * ---- second stage -----------------------------------------------------------------------
-XMpa    na    c1n   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 nf=2    ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMpb    out   c1p   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 nf=2    ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMna    na    na    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=0.15           ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMnb    out   na    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=0.15           ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMpa    na    c1n   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 nf=4    ad=1.74 as=2.61 pd=13.16 ps=19.74
+XMpb    out   c1p   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 nf=4    ad=1.74 as=2.61 pd=13.16 ps=19.74
+XMna    na    na    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=2    ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMnb    out   na    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=2    ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * ---- power-down -------------------------------------------------------------------------
 * With EN low the bias is cut and out would float, so it is pulled to vss: HIT and TRIG rest
@@ -40,16 +40,16 @@ XMoff   out   enb   vss   vss   sky130_fd_pr__nfet_01v8     w=1   l=0.15        
 XMi1n   hb    out   vss   vss   sky130_fd_pr__nfet_01v8     w=0.65 l=0.15          ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMi1p   hb    out   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1.3  l=0.15          ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMi2n   hit   hb    vss   vss   sky130_fd_pr__nfet_01v8     w=2   l=0.15           ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMi2p   hit   hb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=0.15           ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMi2p   hit   hb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=0.15 nf=2    ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * ---- TRIG gate --------------------------------------------------------------------------
-XMg1n   tb    hit   gm    vss   sky130_fd_pr__nfet_01v8     w=4   l=0.15           ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMg2n   gm    arm   vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=0.15           ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMg1p   tb    hit   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=0.15           ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMg2p   tb    arm   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=0.15           ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMg1n   tb    hit   gm    vss   sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=2    ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMg2n   gm    arm   vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=2    ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMg1p   tb    hit   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=0.15 nf=2    ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMg2p   tb    arm   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=0.15 nf=2    ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * sized for edges under 100 ps into 50 fF and a flip-flop pin at ss_cold
-XMon    trig  tb    vss   vss   sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=2    ad=1.16 as=2.32 pd=8.58  ps=17.16
-XMop    trig  tb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=16  l=0.15 nf=2    ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMon    trig  tb    vss   vss   sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=4    ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMop    trig  tb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=16  l=0.15 nf=8    ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 .ends jd_cmp

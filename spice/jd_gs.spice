@@ -10,7 +10,9 @@
 .subckt jd_gs vdd vss inp inn gp gn vbp
 
 * ---- local bias -------------------------------------------------------------------------
-* 10 uA from vbp into a local NMOS diode at half the tail's current density
+* 10 uA from vbp into a local NMOS diode. Each mirror is drawn in fingers of its reference's
+* width (the tail in 4 um, the follower sources in 2 um), because the kit's models are binned
+* by finger width.
 XMb1    nb    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=8   l=0.5            ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMb2    nb    nb    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=0.3            ad=1.16 as=1.16 pd=8.58  ps=8.58
 
@@ -20,22 +22,22 @@ XMb4    pb    pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=2   l=0.5         
 
 * ---- level-shift followers --------------------------------------------------------------
 * 100 uA each (x10 of pb)
-XMsp    fp    pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=20  l=0.5  nf=2    ad=2.9  as=5.8  pd=20.58 ps=41.16
-XMsn    fn    pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=20  l=0.5  nf=2    ad=2.9  as=5.8  pd=20.58 ps=41.16
+XMsp    fp    pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=20  l=0.5  nf=10   ad=2.9 as=3.48 pd=22.9 ps=27.48
+XMsn    fn    pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=20  l=0.5  nf=10   ad=2.9 as=3.48 pd=22.9 ps=27.48
 
 * each follower sits in its own n-well tied to its source. W=14 sets V_SG high enough that
 * the tail keeps 130 mV above V_dsat at ff, 1.62 V and 85 C, and low enough that the
 * follower sources keep 165 mV at ss_cold; 4.9 um2 of gate gives about 5 mV of offset each
-XMfp    vss   inp   fp    fp    sky130_fd_pr__pfet_01v8_lvt w=14  l=0.35 nf=2    ad=2.03 as=4.06 pd=14.58 ps=29.16
-XMfn    vss   inn   fn    fn    sky130_fd_pr__pfet_01v8_lvt w=14  l=0.35 nf=2    ad=2.03 as=4.06 pd=14.58 ps=29.16
+XMfp    vss   inp   fp    fp    sky130_fd_pr__pfet_01v8_lvt w=14  l=0.35 nf=8    ad=2.03 as=2.538 pd=16.32 ps=20.4
+XMfn    vss   inn   fn    fn    sky130_fd_pr__pfet_01v8_lvt w=14  l=0.35 nf=8    ad=2.03 as=2.538 pd=16.32 ps=20.4
 
 * ---- pair and loads ---------------------------------------------------------------------
 * tail 0.3 mA (x30 of nb), wide for a low V_dsat
-XMt     cs    nb    vss   vss   sky130_fd_pr__nfet_01v8     w=120 l=0.3  nf=12   ad=17.4 as=20.3 pd=123.5 ps=144.1
+XMt     cs    nb    vss   vss   sky130_fd_pr__nfet_01v8     w=120 l=0.3  nf=30   ad=17.4 as=18.56 pd=128.7 ps=137.3
 
 * lvt pair, small to keep its gate off the followers' bandwidth
-XM1     gn    fp    cs    vss   sky130_fd_pr__nfet_01v8_lvt w=20  l=0.25 nf=2    ad=2.9  as=5.8  pd=20.58 ps=41.16
-XM2     gp    fn    cs    vss   sky130_fd_pr__nfet_01v8_lvt w=20  l=0.25 nf=2    ad=2.9  as=5.8  pd=20.58 ps=41.16
+XM1     gn    fp    cs    vss   sky130_fd_pr__nfet_01v8_lvt w=20  l=0.25 nf=8    ad=2.9 as=3.625 pd=22.32 ps=27.9
+XM2     gp    fn    cs    vss   sky130_fd_pr__nfet_01v8_lvt w=20  l=0.25 nf=8    ad=2.9 as=3.625 pd=22.32 ps=27.9
 
 * about 2 kohm: gain 4 at tt, output common mode vdd - 0.35 V, rise near 0.3 ns
 XR1     vdd   gn    vss   sky130_fd_pr__res_high_po   w=1   l=5.1

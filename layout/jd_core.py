@@ -1,0 +1,406 @@
+# ==========================================================================================
+# jd_core.py  gain stage, comparator and the drawn core
+# ==========================================================================================
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import klayout.db as kdb
+
+import devices as dv
+import passives as ps
+
+RING      = 0.41    # p-tap guard ring
+MARGIN    = 0.6     # ring to the nearest row or track
+PITCH     = 0.5     # channel track pitch
+ROW_GAP   = 0.6
+WELL_GAP  = 1.27
+PIN       = 1.2     # pin stub outside the ring
+PIN_H     = 0.6
+PIN_PAIR  = 0.9     # pitch of the two pins of a pair
+
+
+# ---- block assembly ----------------------------------------------------------------------
+class Group:
+    """Pins and outline of something drawn in a block, in the same form as devices.Row."""
+
+    def __init__(self):
+        self.pins = {}
+        self.bbox = None
+        self.well = None
+
+
+def mos(kind, segments, **options):
+    def draw(layout, cell, x, y):
+        return dv.mos_row(layout, cell, kind, x, y, segments, **options)
+    return draw
+
+
+def resistors(pairs, w, l):
+    """res_high_po side by side with their lower heads joined; pairs lists (lower, upper).
+
+    The implant outlines stand 0.9 um apart because rpm.2 asks 0.84.
+    """
+    def draw(layout, cell, x, y):
+        group = Group()
+        width, height = ps.res_high_po_size(w, l)
+        left = x + 0.4 + (width - w) / 2
+        centres = []
+        for index, (_, upper) in enumerate(pairs):
+            low, high, _ = ps.res_high_po(layout, cell, left, y, w, l)
+            centre = left + w / 2
+            centres.append(centre)
+            dv.rect(layout, cell, dv.VIA, centre - 0.075, y + 0.3, centre + 0.075, y + 0.45)
+            level = high.bottom / 1000 + 0.3 + index * 0.7
+            dv.rect(layout, cell, dv.VIA, centre - 0.075, level + 0.085, centre + 0.075,
+                    level + 0.235)
+            group.pins.setdefault(upper, []).append(
+                dv.wire(layout, cell, "met2", x, level, centre + 0.16, level + 0.32))
+            left += width + 0.9
+        group.pins.setdefault(pairs[0][0], []).append(
+            dv.wire(layout, cell, "met2", x, y + 0.215, centres[-1] + 0.16, y + 0.535))
+        group.bbox = (x, y - 0.6, left - 0.5 - (width - w) / 2, y + height + 0.2)
+        return group
+    return draw
+
+
+def block(layout, name, parts, ports, labelled, pairs=(), near=(), east=()):
+    """Stack the parts bottom to top right of a met1 track channel, inside a p-tap ring.
+
+    Every net with more than one met2 bar gets a track; vss is joined on the ring itself.
+    Both nets of each of pairs get tracks of the same length and pins 0.9 um apart, the
+    first net above. The nets of near take the tracks next to the rows, the last one
+    nearest. Each port leaves on met2 across the ring's left side, or the right side for
+    those in east. Returns (cell, pins).
+    """
+    cell = layout.create_cell(name)
+
+    # measure
+    scratch = kdb.Layout()
+    scratch.dbu = layout.dbu
+    sizes, count = [], {}
+    for draw in parts:
+        drawn = draw(scratch, scratch.create_cell("part"), 0.0, 0.0)
+        well = (drawn.well[1], drawn.well[3]) if drawn.well else None
+        sizes.append((drawn.bbox[1], drawn.bbox[3], well))
+        for net, shapes in drawn.pins.items():
+            count[net] = count.get(net, 0) + len(shapes)
+    # each net of a pair runs between two tracks of one supply, so both see the same
+    # neighbours; the first pair lies next to the ring and the others next to the rows
+    paired = [net for pair in pairs for net in pair]
+    shields = ["vss", "vdd"][:len(pairs)]
+    nets = sorted(net for net in count
+                  if (count[net] > 1 or net in paired) and net not in paired + shields)
+    close = [net for net in near if net in nets]
+    nets = [net for net in nets if net not in close]
+    groups = [[shield, pair[0], shield, pair[1], shield] for pair, shield in zip(pairs, shields)]
+    if groups:
+        nets = groups[0] + nets + [net for group in groups[1:] for net in group]
+    nets += close
+    columns = [(net, RING + MARGIN + index * PITCH) for index, net in enumerate(nets)]
+    track = dict(columns)
+    x = RING + MARGIN + len(nets) * PITCH + 0.3
+
+    # place
+    pins, right = {}, x
+    cursor, well_top = RING + MARGIN, None
+    for draw, (bottom, top, well) in zip(parts, sizes):
+        y = cursor - bottom
+        if well and well_top is not None:
+            y = max(y, well_top + WELL_GAP - well[0])
+        drawn = draw(layout, cell, x, y)
+        for net, shapes in drawn.pins.items():
+            pins.setdefault(net, []).extend(shapes)
+        right = max(right, drawn.bbox[2])
+        cursor = drawn.bbox[3] + ROW_GAP
+        well_top = drawn.well[3] if drawn.well else None
+    width, height = right + MARGIN + RING, cursor - ROW_GAP + MARGIN + RING
+    dv.guard_ring(layout, cell, 0, 0, width, height, "p")
+
+    # join
+    spans = {}
+    for pair, shield in zip(pairs, shields):
+        centres = [(shape.bottom + shape.top) / 2000 for net in pair for _, shape in pins[net]]
+        for net in pair + (shield,):
+            spans[net] = (min(centres), max(centres))
+    for net, column in columns:
+        dv.join(layout, cell, column, pins[net], span=spans.get(net))
+    dv.join(layout, cell, RING / 2, pins["vss"], span=spans.get("vss"))
+
+    # pins of a pair sit one above the other, the second net lower, on their own tracks
+    result, taken = {}, []
+    metal = kdb.Region(cell.shapes(layout.layer(*dv.MET2)))
+    for pair in pairs:
+        low, high = spans[pair[0]]
+        reach = max(track[net] for net in pair) + 0.3
+        y = low
+        while y + PIN_PAIR <= high:
+            levels = (y + PIN_PAIR, y)
+            lanes = kdb.Region()
+            for level in levels:
+                lanes.insert(dv.box(-PIN, level - 0.44, reach, level + 0.44))
+            apart = all(abs(level - other) > PIN_H + 0.2 for level in levels for other in taken)
+            if apart and metal.interacting(lanes).is_empty():
+                break
+            y = dv.snap(y + 0.05)
+        else:
+            raise ValueError("no room for the pins of " + pair[0])
+        for net, level in zip(pair, levels):
+            dv.wire(layout, cell, "met2", -PIN, level - 0.16, track[net] + 0.16, level + 0.16)
+            dv.rect(layout, cell, dv.VIA, track[net] - 0.075, level - 0.075, track[net] + 0.075,
+                    level + 0.075)
+            taken.append(level)
+            result[net] = [dv.wire(layout, cell, "met2", -PIN, level - PIN_H / 2, -0.2,
+                                   level + PIN_H / 2)]
+
+    # other ports leave along one of their bars
+    for port in sorted(ports, key=lambda net: len(pins[net])):
+        if port in result:
+            continue
+        choices = sorted(pins[port], key=lambda item: item[1].bottom)
+        for layer, shape in choices:
+            centre = (shape.bottom + shape.top) / 2000
+            if port in east or all(abs(centre - other) > PIN_H + 0.2 for other in taken):
+                break
+        else:
+            raise ValueError("no room for pin " + port)
+        if port in east:
+            dv.wire(layout, cell, "met2", shape.right / 1000 - 0.1, shape.bottom / 1000,
+                    width + PIN, shape.top / 1000)
+            result[port] = [dv.wire(layout, cell, "met2", width + 0.2, centre - PIN_H / 2,
+                                    width + PIN, centre + PIN_H / 2)]
+            continue
+        taken.append(centre)
+        dv.wire(layout, cell, "met2", -PIN, shape.bottom / 1000, shape.left / 1000 + 0.1,
+                shape.top / 1000)
+        result[port] = [dv.wire(layout, cell, "met2", -PIN, centre - PIN_H / 2, -0.2,
+                                centre + PIN_H / 2)]
+    if labelled:
+        for port, shapes in result.items():
+            shape = shapes[0][1]
+            x = width + PIN / 2 + 0.1 if port in east else -PIN / 2 - 0.1
+            dv.label(layout, cell, "met2", port, x, (shape.bottom + shape.top) / 2000)
+    return cell, result
+
+
+# ---- jd_gs -------------------------------------------------------------------------------
+def draw_jd_gs(layout, labelled=False):
+    pair_a = ["fp", "fn", "fn", "fp"] * 2
+    pair_b = ["fn", "fp", "fp", "fn"] * 2
+    sources = ["vdd", "fp"] * 5 + ["vdd", "fn"] * 5 + ["vdd"]
+    parts = [
+        resistors([("vdd", "gn"), ("vdd", "gp")], 1.0, 5.1),
+
+        # pair in two ABBA rows, one the mirror of the other
+        mos("nfet_01v8_lvt", [(0.25, 2.5, pair_a, ["gn", "cs", "gp", "cs"] * 2 + ["gn"])],
+            south=("fn",), tap="vss", order=["gn", "cs", "gp"]),
+        mos("nfet_01v8_lvt", [(0.25, 2.5, pair_b, ["gp", "cs", "gn", "cs"] * 2 + ["gp"])],
+            south=("fp",), tap="vss", order=["gp", "cs", "gn"]),
+        # mirrors in fingers of their reference's width, since the kit's models are binned by
+        # finger width and a mixed ratio is off by up to 30 %
+        mos("nfet_01v8", [(0.3, 4, ["nb", "nb"], ["nb", "vss", "pb"]),
+                          (0.3, 4, ["nb"] * 30, ["vss", "cs"] * 15 + ["vss"])], tap="vss"),
+
+        # followers in wells of their own, A BB A; dummies sit on the well's net
+        mos("pfet_01v8_lvt", [(0.35, 1.75, ["inp"] * 4, ["fp", "vss"] * 2 + ["fp"])],
+            dummy="fp", tap="fp"),
+        mos("pfet_01v8_lvt", [(0.35, 1.75, ["inn"] * 8, ["fn", "vss"] * 4 + ["fn"])],
+            dummy="fn", tap="fn"),
+        mos("pfet_01v8_lvt", [(0.35, 1.75, ["inp"] * 4, ["fp", "vss"] * 2 + ["fp"])],
+            dummy="fp", tap="fp"),
+
+        mos("pfet_01v8", [(0.5, 2, ["pb"], ["pb", "vdd"]),
+                          (0.5, 8, ["vbp"], ["vdd", "nb"]),
+                          (0.5, 2, ["pb"] * 20, sources)], tap="vdd"),
+    ]
+    ports = ["vdd", "vss", "inp", "inn", "gp", "gn", "vbp"]
+    return block(layout, "jd_gs", parts, ports, labelled, [("inp", "inn"), ("gp", "gn")])
+
+
+# ---- jd_cmp ------------------------------------------------------------------------------
+def draw_jd_cmp(layout, labelled=False):
+    abba = ["inp", "inn", "inn", "inp"]
+    baab = ["inn", "inp", "inp", "inn"]
+    loads_a = ["c1n", "c1p", "c1p", "c1n"]
+    loads_b = ["c1p", "c1n", "c1n", "c1p"]
+    parts = [
+        mos("nfet_01v8", [(0.3, 2, ["nb"] * 17, ["nb"] + ["vss", "cs"] * 8 + ["vss"])], tap="vss"),
+
+        # first-stage pair, then diode loads beside the second-stage pair, each in ABBA rows
+        mos("nfet_01v8_lvt", [(0.15, 2, abba, ["c1n", "cs", "c1p", "cs", "c1n"])],
+            south=("inn",), tap="vss", order=["c1n", "cs", "c1p"]),
+        mos("nfet_01v8_lvt", [(0.15, 2, baab, ["c1p", "cs", "c1n", "cs", "c1p"])],
+            south=("inp",), tap="vss", order=["c1p", "cs", "c1n"]),
+        mos("pfet_01v8_lvt", [(0.35, 3, loads_a, ["c1n", "vdd", "c1p", "vdd", "c1n"]),
+                              (0.35, 3, loads_a, ["na", "vdd", "out", "vdd", "na"])],
+            south=("c1p",), tap="vdd", order=["na", "c1n", "vdd", "c1p", "out"]),
+        mos("pfet_01v8_lvt", [(0.35, 3, loads_b, ["c1p", "vdd", "c1n", "vdd", "c1p"]),
+                              (0.35, 3, loads_b, ["out", "vdd", "na", "vdd", "out"])],
+            south=("c1n",), tap="vdd", order=["out", "c1p", "vdd", "c1n", "na"]),
+
+        # buffers, gate and power-down
+        # the fast chain sits at the left end of its rows, next to its own tracks
+        mos("pfet_01v8", [(0.15, 1.3, ["out"], ["hb", "vdd"]),
+                          (0.15, 2, ["hb", "hb", "hit", "arm", "arm", "hit"] + ["tb"] * 8,
+                           ["vdd", "hit", "vdd", "tb", "vdd", "tb"] + ["vdd", "trig"] * 4 + ["vdd"]),
+                          (0.15, 1, ["en"], ["enb", "vdd"]),
+                          (0.5, 8, ["vbp"], ["nb", "vdd"])],
+            south=("hit", "en"), tap="vdd", order=["hb", "hit", "tb", "trig"]),
+        mos("nfet_01v8", [(0.15, 0.65, ["out"], ["hb", "vss"]),
+                          (0.15, 1, ["enb"], ["out", "vss"]),
+                          (0.15, 2, ["na"] * 4, ["na", "vss", "out", "vss", "na"]),
+                          (0.15, 2, ["hb", "arm", "hit", "hit", "arm"] + ["tb"] * 4,
+                           ["hit", "vss", "gm", "tb", "gm", "vss", "trig", "vss", "trig", "vss"]),
+                          (0.15, 0.42, ["en"], ["enb", "vss"])],
+            south=("hb", "arm", "en", "out"), tap="vss",
+            order=["out", "hb", "na", "hit", "tb", "trig", "gm"]),
+    ]
+    ports = ["vdd", "vss", "inp", "inn", "en", "arm", "hit", "trig", "vbp", "c1p", "c1n"]
+    return block(layout, "jd_cmp", parts, ports, labelled, [("c1p", "c1n"), ("inp", "inn")],
+                 near=["trig", "hit", "tb", "hb", "na", "out"], east=["hit", "trig"])
+
+
+# ---- top ---------------------------------------------------------------------------------
+# block ports in .subckt order, and the core's nets they land on
+BLOCKS = [
+    ("jd_parep", ["vdd", "vss", "vssin", "rep", "vbp", "vbpc"],
+                 ["vdd", "vss", "vssin", "rep", "vbp", "vbpc"]),
+    ("jd_pa",    ["vdd", "vss", "vssin", "in", "pa", "vbp", "vbpc"],
+                 ["vdd", "vss", "vssin", "in", "pa", "vbp", "vbpc"]),
+    ("jd_gs",    ["vdd", "vss", "inp", "inn", "gp", "gn", "vbp"],
+                 ["vdd", "vss", "pa", "ref", "gp", "gn", "vbp"]),
+    ("jd_cmp",   ["vdd", "vss", "inp", "inn", "en", "arm", "hit", "trig", "vbp", "c1p", "c1n"],
+                 ["vdd", "vss", "gp", "gn", "en", "arm", "hit", "trig", "vbp", "c1p", "c1n"]),
+]
+SUPPLIES = ["vdd", "vss", "vssin"]
+BAND     = ["vbp", "vssin", "pa", "vss", "ref", "vbpc", "gp", "vdd", "gn"]
+PAIRS    = {("pa", "ref"), ("gp", "gn"), ("c1p", "c1n")}
+SHIELDS  = {("pa", "ref"): "vss", ("gp", "gn"): "vdd"}
+TRACK    = 0.8     # met3 pitch in the gaps
+CLEAR    = 1.5     # met3 from a block that may hold MIM capacitors
+LINE     = 0.4
+RAIL     = 1.0
+
+
+def edge(shape, bbox):
+    """Side of the block outline that a pin box lies on."""
+    if shape.left <= bbox.left:
+        return "left"
+    if shape.right >= bbox.right:
+        return "right"
+    if shape.bottom <= bbox.bottom:
+        return "bottom"
+    raise ValueError("pin on the top edge")
+
+
+def draw_core(layout):
+    import jd_pa
+
+    drawers = {"jd_parep": jd_pa.draw_jd_parep, "jd_pa": jd_pa.draw_jd_pa,
+               "jd_gs": draw_jd_gs, "jd_cmp": draw_jd_cmp}
+    core = layout.create_cell("jd_core")
+
+    # draw the blocks
+    blocks = []
+    for name, ports, nets in BLOCKS:
+        cell, pins = drawers[name](layout)
+        bbox = cell.bbox()
+        sides = {"left": [], "right": [], "bottom": []}
+        for port, net in zip(ports, nets):
+            for layer, shape in pins[port]:
+                sides[edge(shape, bbox)].append((net, shape))
+
+        # one slot a pin, bottom up; the two nets of a pair never take neighbouring slots
+        slots = {}
+        for side in ("left", "right"):
+            slots[side], slot, last = [], 0, None
+            for net, shape in sorted(sides[side], key=lambda item: item[1].bottom):
+                if (last, net) in PAIRS or (net, last) in PAIRS:
+                    slot += 1
+                slots[side].append((net, shape, slot))
+                slot, last = slot + 1, net
+                if net == "pa" and name == "jd_pa":
+                    slots[side].append(("ref", None, slot + 1))
+                    slot, last = slot + 2, "ref"
+        clear = MARGIN if name in ("jd_gs", "jd_cmp") else CLEAR
+        blocks.append((name, cell, bbox, sides, slots, clear))
+
+    # place them in a row, gaps wide enough for the tracks
+    def used(slots):
+        return slots[-1][2] + 1 if slots else 0
+
+    placed, cursor = [], 0.0
+    for name, cell, bbox, sides, slots, clear in blocks:
+        cursor += clear + used(slots["left"]) * TRACK
+        shift = kdb.Trans(dv.um(cursor) - bbox.left, -bbox.bottom)
+        core.insert(kdb.CellInstArray(cell.cell_index(), shift))
+        placed.append((bbox.transformed(shift), sides, slots, shift, clear))
+        cursor += bbox.width() / 1000 + clear + used(slots["right"]) * TRACK
+
+    # tracks from every pin down to the band
+    drops = {}
+    for bbox, sides, slots, shift, clear in placed:
+        for net, shape in sides["bottom"]:
+            pin = shape.transformed(shift)
+            drops.setdefault(net, []).append(((pin.left + pin.right) / 2000,
+                                              (pin.bottom + pin.top) / 2000, True))
+        for side in ("left", "right"):
+            step = 1 if side == "right" else -1
+            edge_x = (bbox.right if side == "right" else bbox.left) / 1000
+            last = (None, None, None)
+            for net, shape, slot in slots[side]:
+                x = edge_x + step * (clear + slot * TRACK)
+
+                # ref starts beside the preamplifier's output, without a pin of its own
+                if shape is None:
+                    drops.setdefault(net, []).append((x, y, False))
+                else:
+                    pin = shape.transformed(shift)
+                    y = (pin.bottom + pin.top) / 2000
+                    stub = sorted([edge_x, x + step * 0.25])
+                    dv.wire(layout, core, "met2", stub[0], pin.bottom / 1000, stub[1], pin.top / 1000)
+                    drops.setdefault(net, []).append((x, y, True))
+
+                # the free slot between the two nets of a pair holds a supply track
+                shield = SHIELDS.get((last[0], net)) or SHIELDS.get((net, last[0]))
+                if shield and slot == last[2] + 2:
+                    drops[shield].append((x - step * TRACK, min(y, last[1]), False))
+                last = (net, y, slot)
+
+    # band, for every net that more than one pin shares
+    levels, y = {}, -CLEAR
+    for net in BAND:
+        height = RAIL if net in SUPPLIES else LINE
+        levels[net] = (y - height, y)
+        y -= height + 0.4
+    for net, points in drops.items():
+        if len(points) == 1:
+            x, y, _ = points[0]
+            dv.label(layout, core, "met2", net, x, y)
+            continue
+        low, high = levels[net]
+        for x, top, stub in points:
+            dv.wire(layout, core, "met3", x - LINE / 2, low, x + LINE / 2, top + 0.25)
+            dv.cuts(layout, core, dv.VIA2, x - LINE / 2, low, x + LINE / 2, high, 0.2, 0.2, 0.09)
+            if stub:
+                dv.rect(layout, core, dv.VIA2, x - 0.1, top - 0.1, x + 0.1, top + 0.1)
+        xs = [x for x, _, _ in points]
+        dv.wire(layout, core, "met2", min(xs) - 0.3, low, max(xs) + 0.3, high)
+        if net == "ref":
+            x, y, _ = points[0]
+            dv.label(layout, core, "met3", net, x, y)
+        else:
+            dv.label(layout, core, "met2", net, min(xs), (low + high) / 2)
+    return core
+
+
+def main(path):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    draw_core(layout)
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
