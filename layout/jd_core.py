@@ -14,6 +14,7 @@ import passives as ps
 RING      = 0.41    # p-tap guard ring
 MARGIN    = 0.6     # ring to the nearest row or track
 PITCH     = 0.5     # channel track pitch
+NEAR      = 0.9     # pitch of the tracks next to the rows
 ROW_GAP   = 0.6
 WELL_GAP  = 1.27
 PIN       = 1.2     # pin stub outside the ring
@@ -96,11 +97,15 @@ def block(layout, name, parts, ports, labelled, pairs=(), near=(), east=()):
     nets = [net for net in nets if net not in close]
     groups = [[shield, pair[0], shield, pair[1], shield] for pair, shield in zip(pairs, shields)]
     if groups:
-        nets = groups[0] + nets + [net for group in groups[1:] for net in group]
+        nets = nets + [net for group in groups for net in group]
     nets += close
-    columns = [(net, RING + MARGIN + index * PITCH) for index, net in enumerate(nets)]
+    columns, x = [], RING + MARGIN
+    for index, net in enumerate(nets):
+        if index:
+            x += NEAR if net in close or nets[index - 1] in close else PITCH
+        columns.append((net, x))
     track = dict(columns)
-    x = RING + MARGIN + len(nets) * PITCH + 0.3
+    x += PITCH + 0.3
 
     # place
     pins, right = {}, x
@@ -124,12 +129,17 @@ def block(layout, name, parts, ports, labelled, pairs=(), near=(), east=()):
         centres = [(shape.bottom + shape.top) / 2000 for net in pair for _, shape in pins[net]]
         for net in pair + (shield,):
             spans[net] = (min(centres), max(centres))
+    # vss bars join the ring's right side, away from the channel. The shields drop to the
+    # ring's bottom side on met1, to keep the vss bars from crossing the other tracks.
     for net, column in columns:
-        dv.join(layout, cell, column, pins[net], span=spans.get(net))
-    dv.join(layout, cell, RING / 2, pins["vss"], span=spans.get("vss"))
+        if net == "vss":
+            dv.rect(layout, cell, dv.MET1, column - 0.15, 0, column + 0.15, spans["vss"][1] + 0.16)
+        else:
+            dv.join(layout, cell, column, pins[net], span=spans.get(net))
+    dv.join(layout, cell, width - RING / 2, pins["vss"])
 
     # pins of a pair sit one above the other, the second net lower, on their own tracks
-    result, taken = {}, []
+    result, taken, taken_east = {}, [], []
     metal = kdb.Region(cell.shapes(layout.layer(*dv.MET2)))
     for pair in pairs:
         low, high = spans[pair[0]]
@@ -161,11 +171,13 @@ def block(layout, name, parts, ports, labelled, pairs=(), near=(), east=()):
         choices = sorted(pins[port], key=lambda item: item[1].bottom)
         for layer, shape in choices:
             centre = (shape.bottom + shape.top) / 2000
-            if port in east or all(abs(centre - other) > PIN_H + 0.2 for other in taken):
+            others = taken_east if port in east else taken
+            if all(abs(centre - other) > PIN_H + 0.2 for other in others):
                 break
         else:
             raise ValueError("no room for pin " + port)
         if port in east:
+            taken_east.append(centre)
             dv.wire(layout, cell, "met2", shape.right / 1000 - 0.1, shape.bottom / 1000,
                     width + PIN, shape.top / 1000)
             result[port] = [dv.wire(layout, cell, "met2", width + 0.2, centre - PIN_H / 2,
@@ -232,33 +244,36 @@ def draw_jd_cmp(layout, labelled=False):
             south=("inn",), tap="vss", order=["c1n", "cs", "c1p"]),
         mos("nfet_01v8_lvt", [(0.15, 2, baab, ["c1p", "cs", "c1n", "cs", "c1p"])],
             south=("inp",), tap="vss", order=["c1p", "cs", "c1n"]),
-        mos("pfet_01v8_lvt", [(0.35, 3, loads_a, ["c1n", "vdd", "c1p", "vdd", "c1n"]),
-                              (0.35, 3, loads_a, ["na", "vdd", "out", "vdd", "na"])],
+        mos("pfet_01v8_lvt", [(0.35, 3, loads_a, ["na", "vdd", "out", "vdd", "na"]),
+                              (0.35, 3, loads_a, ["c1n", "vdd", "c1p", "vdd", "c1n"])],
             south=("c1p",), tap="vdd", order=["na", "c1n", "vdd", "c1p", "out"]),
-        mos("pfet_01v8_lvt", [(0.35, 3, loads_b, ["c1p", "vdd", "c1n", "vdd", "c1p"]),
-                              (0.35, 3, loads_b, ["out", "vdd", "na", "vdd", "out"])],
+        mos("pfet_01v8_lvt", [(0.35, 3, loads_b, ["out", "vdd", "na", "vdd", "out"]),
+                              (0.35, 3, loads_b, ["c1p", "vdd", "c1n", "vdd", "c1p"])],
             south=("c1n",), tap="vdd", order=["out", "c1p", "vdd", "c1n", "na"]),
 
-        # buffers, gate and power-down
-        # the fast chain sits at the left end of its rows, next to its own tracks
+        # mirror, buffers, gate and power-down
+        mos("nfet_01v8", [(0.15, 0.65, ["out"], ["hb", "vss"]),
+                          (0.15, 1, ["enb"], ["out", "vss"]),
+                          (0.15, 2, ["na"] * 4, ["na", "vss", "out", "vss", "na"])],
+            south=("na", "out"), tap="vss", order=["out", "na", "hb"]),
         mos("pfet_01v8", [(0.15, 1.3, ["out"], ["hb", "vdd"]),
                           (0.15, 2, ["hb", "hb", "hit", "arm", "arm", "hit"] + ["tb"] * 8,
                            ["vdd", "hit", "vdd", "tb", "vdd", "tb"] + ["vdd", "trig"] * 4 + ["vdd"]),
-                          (0.15, 1, ["en"], ["enb", "vdd"]),
-                          (0.5, 8, ["vbp"], ["nb", "vdd"])],
-            south=("hit", "en"), tap="vdd", order=["hb", "hit", "tb", "trig"]),
-        mos("nfet_01v8", [(0.15, 0.65, ["out"], ["hb", "vss"]),
-                          (0.15, 1, ["enb"], ["out", "vss"]),
-                          (0.15, 2, ["na"] * 4, ["na", "vss", "out", "vss", "na"]),
-                          (0.15, 2, ["hb", "arm", "hit", "hit", "arm"] + ["tb"] * 4,
+                          (0.15, 1, ["en"], ["enb", "vdd"])],
+            south=("out",), tap="vdd", order=["hb", "hit", "trig", "tb"]),
+        mos("nfet_01v8", [(0.15, 2, ["hb", "arm", "hit", "hit", "arm"] + ["tb"] * 4,
                            ["hit", "vss", "gm", "tb", "gm", "vss", "trig", "vss", "trig", "vss"]),
                           (0.15, 0.42, ["en"], ["enb", "vss"])],
-            south=("hb", "arm", "en", "out"), tap="vss",
-            order=["out", "hb", "na", "hit", "tb", "trig", "gm"]),
+            south=("hb", "hit", "tb", "arm", "en"), tap="vss",
+            order=["hit", "trig", "tb", "gm"]),
+
+        # the 8 um bias device sits in a row of its own, because every gate strap of a row
+        # clears the row's widest finger
+        mos("pfet_01v8", [(0.5, 8, ["vbp"], ["nb", "vdd"])], tap="vdd"),
     ]
     ports = ["vdd", "vss", "inp", "inn", "en", "arm", "hit", "trig", "vbp", "c1p", "c1n"]
     return block(layout, "jd_cmp", parts, ports, labelled, [("c1p", "c1n"), ("inp", "inn")],
-                 near=["trig", "hit", "tb", "hb", "na", "out"], east=["hit", "trig"])
+                 near=["tb", "hb", "na", "trig", "hit", "out"], east=["hit", "trig"])
 
 
 # ---- top ---------------------------------------------------------------------------------
