@@ -40,12 +40,16 @@ filter capacitors, and the filter itself had a time constant of about 0.3 us. Af
 the cascode line vbpc still stood 0.98 mV off at ss_cold.
 
 Fix: the vbp and vbpc branches in jd_bias run at 40 uA, four times the reference, and the filter
-resistors are a quarter as long (corner near 3 MHz). At ss_cold the bias lines still move by 0.3
-to 1.0 mV after the search starts, because EN reconnects about 10 pF of DAC and mirror gates to
-the IREF diode, which only 10 uA recharges. These errors are harmless, so the startup bench now
-holds each node to what it sets: vbp and vbn within 0.5 mV (about 1 % of their currents), the
-cascode gate vbpc within 2 mV, and the comparator input PA - REF within 0.1 LSB. At ss_cold PA -
-REF moves by 0.12 mV (startup, ss_cold).
+resistors are a quarter as long (corner near 3 MHz). The startup bench holds each node to what it
+sets: vbp and vbn within 0.5 mV (about 1 % of their currents), the cascode gate vbpc within 2 mV,
+and the comparator input PA - REF within 0.1 LSB.
+
+Once the core was extracted, vbp still moved by 0.52 mV after the search started at ss_cold
+(startup, extracted). The lag was in the transmission gate from IREF to vbn. At ss_cold body
+effect held its standard nfet at threshold (V_T 0.93 V against V_GS 0.94 V, about 14 kohm),
+and with about 11 pF of DAC and mirror gates on vbn this left a tail of 0.22 us. The gate's nfet
+is now an nfet_01v8_lvt of 4 um (770 ohm at ss_cold), and vbp moves by 0.007 mV there (startup,
+ss_cold, extracted).
 
 1.4 DAC unit current and REF source drift
 -----------------------------------------
@@ -77,6 +81,47 @@ crossing and the follower sources 165 mV at ss_cold. The cost is noise: the gain
 The DAC's first cut gave a 3.67 mV LSB, 0.054 pe against the simulated 1 pe peak at PA of
 67.3 mV (trigger, tt). The threshold resistor was shortened so that the LSB is 3.37 mV, 0.050 pe
 at tt, which the channel bench reads back (lsb_mv 3.375 at tt).
+
+1.7 Input devices on the macro's ground
+---------------------------------------
+
+The sensor's 30 pF returns to board ground and holds IN there during a pulse, while the input
+devices had their sources and wells on the macro's vss. A step of vss against board ground
+reached V_GS directly, and REP, which has no sensor, did not follow. With the input devices
+returned to vss again in a scratch copy of the ground-step bench, steps of 2 to 10 mV moved
+PA - REF toward firing by up to 132.7 mV and gave 4 false TRIG edges (ground_step, tt,
+schematic).
+
+Fix: the input devices of the preamplifier and the replica, their isolated p-wells, C_rep and
+C_ref return to a pin of their own, VSSIN, bonded beside the sensor's return. The largest move
+of PA - REF is now 0.97 to 1.69 mV, with no false edge at any corner (ground_step, schematic).
+
+1.8 LSB against the pe of the trim corner
+-----------------------------------------
+
+With offsets 0 and 31 added to the trim bench, offset 31 landed 0.076 to 0.121 pe low at ss_cold
+in a 2-sample run (trim, schematic). The LSB had been sized from a pe of 67.3 mV taken in the
+channel bench, with noise and a 0.8 pe pulse, while the trim bench takes the noise-free 1 pe peak
+of about 70 mV at tt. One LSB was therefore 0.048 pe at tt and 0.046 pe at ss_cold, and the
+error grew with the offset.
+
+Fix: R_th is 37.2 um long instead of 35.2 um (LSB 3.53 mV at tt), so one LSB is 0.0505 pe at tt
+and 0.049 pe at ss_cold. In 16 samples at ss_cold offset 31 then lands -0.041 to +0.049 pe from
+its target (trim, schematic). The LSB in pe still rises with temperature, by about 8 % from tt
+to ss_hot, because I_u follows IREF while the 1 pe peak follows the input device's gm.
+
+1.9 Mirrors drawn in fingers of another width
+---------------------------------------------
+
+The first drawn core drew 1.83 mA at tt against 1.56 mA for its schematic (core, tt), with the
+same total widths, because the local vbp mirrors of the gain stage and the comparator were drawn
+as four 2 um fingers against the bias block's 8 um fingers, and the gain stage's tail as 5 um
+fingers against its 4 um diode. The kit's models are binned by finger width, so a ratio drawn
+in mixed widths is off by up to 30 % although LVS passes.
+
+Fix: every mirror is drawn in fingers of its reference's width (the tail in 4 um, the follower
+sources in 2 um, the local vbp mirrors as one 8 um finger), and the schematics carry the drawn
+finger counts. Schematic and extraction now agree at DC to within 0.2 uA (core, tt).
 
 2 Benches and tools
 ===================
@@ -169,3 +214,22 @@ At 35 % core utilisation the stock flow left eight metal-spacing violations on m
 detailed-routing pass. At 20 % it routes with none. The first flow script also read the
 antenna count with the wrong separator and stopped; the figures are now read by
 ``flow/figures.py``, which has tests.
+
+2.13 Macro netlist shadowing the extraction
+-------------------------------------------
+
+The macro's netlist included the core's schematic, so a deck that included the macro would have
+redefined jd_core after the extraction and simulated the schematic under the drawn cell's name.
+The macro now takes jd_core, jd_dac and jd_bias from the cell list of the sign-off
+configuration, and benches that need a block's schematic include that block's file directly.
+
+2.14 Device reads on an extracted core
+--------------------------------------
+
+The op and zin benches read devices by their ``@m`` paths, which extraction renumbers. The zin
+bench now drives IN of the whole macro and reads node values only, and the sensitivities to gm,
+Ro and Rf moved to the block bench blk_zin. The op bench builds the macro from the core's block
+schematics under other names, so its device reads keep working, and it judges only the
+project's headroom row. The planted circuit fault that lengthened Rf in jd_pa no longer reached
+the simulated netlist once the core was drawn, and was replaced by one in the bias block.
+

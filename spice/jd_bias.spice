@@ -16,8 +16,10 @@ XMref   iref  iref  vss  vss  sky130_fd_pr__nfet_01v8  w=25 l=4 nf=5  ad=4.35 as
 XMinvn  enb   en    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMinvp  enb   en    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vbn passes a transmission gate and is clamped to vss while disabled
-XMtgn   iref  en    vbn  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vbn passes a transmission gate and is clamped to vss while disabled. The nfet is low-Vt
+* and 4 um wide because body effect holds a standard one at threshold at ss_cold, where its
+* 14 kohm on the DAC and mirror gates kept the bias lines moving after the search started.
+XMtgn   iref  en    vbn  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtgp   iref  enb   vbn  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMclpn  vbn   enb   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42
 

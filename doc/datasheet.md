@@ -9,9 +9,11 @@ detector chip in SKY130 (sky130A, 1.8 V devices only) and works from 1.62 V to 1
 channel's offset, so the threshold can be set in steps of 0.05 pe from the channel's own
 baseline.
 
-Every figure in this datasheet is marked with the netlist it comes from. No block is drawn yet,
-so the transistor figures are from the schematic with estimated wire loads, and the figures of
-the real-number model are marked as such.
+Every figure in this datasheet is marked with the netlist it comes from. The core (preamplifier,
+replica, gain stage and comparator) is drawn, and every bench that includes it simulates its
+extracted netlist with wiring capacitance. The DAC and the bias block are not drawn and are
+simulated as schematics with estimated wire loads, and the figures of the real-number model are
+marked as such.
 
 ## 2 Pins
 
@@ -19,7 +21,8 @@ The channel's pins are listed in the following table.
 
 | Pin | Direction | Function |
 |---|---|---|
-| VDD, VSS | supply | 1.62 V to 1.98 V |
+| VDD, VSS | supply | 1.62 V to 1.98 V; VSS carries every transient current |
+| VSSIN | ground | input ground, bonded beside the sensor's return; carries only the steady current of the preamplifier and the replica (about 0.5 mA), shared with no other channel |
 | IN | analog in | SiPM anode, 30 pF sensor, current into the pin |
 | IREF | analog in | 10 uA reference current into the pin |
 | CLK | in | 50 MHz calibration clock |
@@ -38,6 +41,11 @@ The preamplifier (jd_pa) is a shunt-feedback common-source stage with an nfet_01
 impedance follows 1/gm of the input device, and its output PA falls by about 68 mV for one pe at
 tt (blk_pa and channel, tt, schematic). The replica (jd_parep) is the same circuit at a quarter of the size with a 4 pF MIM capacitor
 on its input and no sensor, and its output REP tracks the DC level of PA.
+
+The input devices of the preamplifier and the replica sit in isolated p-wells, and they, C_rep
+and the DAC's C_ref return to VSSIN rather than VSS. The sensor holds IN at its own ground for
+the length of a pulse, so PA, REP and REF must follow that ground, and a step of VSS against it
+then reaches the gain stage only as common mode.
 
 The DAC (jd_dac) steers 63 unit sinks of 0.4 uA between REP and REF, and a 16-unit source feeds
 REF, so REF = REP - (code - 16) LSB through R_th of about 8.3 kohm, with an LSB of 3.37 mV at tt
