@@ -7,7 +7,7 @@ IVERILOG := iverilog -g2012
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/jd_search.sv
 
-.PHONY: results all rtl layout trigger test reset-test search-test logic-test model-params model-records model-test signoff clean
+.PHONY: results all rtl layout layout-picture trigger test reset-test search-test logic-test model-params model-records model-test signoff clean
 
 all: rtl
 
@@ -27,8 +27,12 @@ $(BUILD)/gds/jd_core.gds: $(wildcard layout/*.py)
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/jd_core.py $@
 
+# The committed picture doc/jd_core_layout.png is generated here.
+layout-picture: $(BUILD)/gds/jd_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/jd_core_layout.png
+
 # ---- main job: the channel at typical, one pe ------------------------------------------------
-trigger: rtl
+trigger: rtl layout
 	signoff sim signoff/jackdaw.toml trigger --corner tt
 
 # ---- tests ---------------------------------------------------------------------------------
@@ -89,7 +93,7 @@ test: rtl search-test reset-test model-test
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 # ---- sign-off ------------------------------------------------------------------------------
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Rewrites the results tables of the README and the datasheet from the last sign-off run.

@@ -3,37 +3,10 @@ jackdaw-edge op: margins above V_dsat, input devices and pairs, DAC REF range
 * op.sp  headroom of every source, cascode and pair, REF at codes 0 and 63
 * ------------------------------------------------------------------------------------------
 
-* Device reads need the schematic, and the drawn core's extraction renumbers its devices, so
-* this bench builds the macro from the core's block schematics under other names. It judges
-* headroom, a project row that no extraction moves at DC.
-.include spice/jd_pa.spice
-.include spice/jd_parep.spice
-.include spice/jd_gs.spice
-.include spice/jd_cmp.spice
-.include spice/wires/jd_pad_wires.spice
-.include spice/wires/jd_cmp_wires.spice
-.include spice/wires/jd_dac_wires.spice
-.include benches/drive.inc
+* Device reads need the schematic, so the macro is built from block schematics. The bench
+* judges headroom, a project row that no extraction moves at DC.
+.include benches/schematic.inc
 .include benches/code.inc
-
-* ---- macro from block schematics --------------------------------------------------------
-.subckt op_core vdd vss vssin in en rep ref arm hit trig vbp vbpc
-Xpa     vdd vss vssin in pa vbp vbpc               jd_pa
-Xparep  vdd vss vssin rep vbp vbpc                 jd_parep
-Xgs     vdd vss pa ref gp gn vbp                   jd_gs
-Xcmp    vdd vss gp gn en arm hit trig vbp c1p c1n  jd_cmp
-.ends op_core
-
-.subckt op_afe vdd vss vssin in iref en d0 d1 d2 d3 d4 d5 arm hit trig
-Xcore   vdd vss vssin in en rep ref arm hit trig vbp vbpc     op_core
-Xdac    vdd vss vssin rep ref d0 d1 d2 d3 d4 d5 vbn vbp       jd_dac
-Xbias   vdd vss iref en vbp vbpc vbn                          jd_bias
-Xwin    in vss                                                jd_pad_wires
-Xwcmp   vss arm hit trig                                      jd_cmp_wires
-Xwdac   vss rep ref d0 d1 d2 d3 d4 d5                         jd_dac_wires
-.ends op_afe
-
-Xafe    vdd vss 0 in iref en d0 d1 d2 d3 d4 d5 arm hit trig  op_afe
 
 Ven     enin 0  {vdd}
 Xsipm   in   jd_sipm  npe=0

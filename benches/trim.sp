@@ -3,7 +3,8 @@ jackdaw-edge trim: threshold after the search against the programmed offset
 * trim.sp  trimmed threshold at offsets 0 to 31, in that corner's pe
 * ------------------------------------------------------------------------------------------
 
-.include benches/afe.inc
+* The trim row is judged on the schematic at DC, so the macro comes from block schematics.
+.include benches/schematic.inc
 .include benches/code.inc
 
 Ven     enin 0  {vdd}

@@ -37,7 +37,10 @@ def main(argv):
     if properties.is_file():
         view.load_layer_props(str(properties))
     view.max_hier()
-    view.zoom_fit()
+
+    # margin, so labels at the edge stay readable
+    box = view.active_cellview().cell.dbbox()
+    view.zoom_box(box.enlarged(0.06 * box.width(), 0.06 * box.height()))
     view.save_image(str(target), WIDTH, HEIGHT)
     print(f"layout_png: {target}")
     return 0

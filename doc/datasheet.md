@@ -143,16 +143,19 @@ The benches are listed in the following table. Each runs at the four corners unl
 | Bench | What it measures |
 |---|---|
 | trigger | one pe at the 0.5 pe code, TRIG edges (tt) |
-| zin | input impedance at 100 MHz with the sensor attached, and its sensitivities |
+| zin | input impedance at 100 MHz at IN of the whole macro, with the sensor attached |
 | rise | 10-90 % rise of the gain-stage output for one pe |
 | jitter | .noise at c1p-c1n (10 kHz to 10 GHz) at the baseline code over the slope at the 0.5 pe crossing |
 | stability | loop gain of the preamplifier and the replica by the Tian probe, with the real loads |
-| startup | supply ramp with EN low, then EN, every bias and signal node settled 1.32 us after EN |
+| startup | supply ramp with EN low, then EN, every bias and signal node settled 1.32 us after EN; HIT, TRIG and the supply current with EN low |
 | power | mean supply current over a quiet transient (tt) |
 | walk | trigger time at 1 pe and 10 pe |
 | channel | the whole channel with the search logic in ngspice d_cosim, 10 pulses of 0.25 pe and 10 of 0.8 pe |
-| trim | DC search and trip points at offsets 10 and 20, 200 mismatch samples (ss_cold) |
-| op | every current source's margin above V_dsat, REF at codes 0 and 63 |
+| trim | DC search and trip points at offsets 0, 10, 20 and 31, 200 mismatch samples (ss_cold) |
+| op | margin above V_dsat of every current source, cascode, input device and pair, REF at codes 0 and 63 (block schematics) |
+| ground_step | VSS stepped by +-2, +-5 and +-10 mV against the sensor's ground at the 0.5 pe code, then 0.25 pe and 0.8 pe pulses 2 and 5 ns after each 10 mV step |
+| package | 1 nH and 0.2 ohm on VDD, VSS and VSSIN, pulses of 1, 3 and 10 pe and 1 us without a pulse |
+| core | the drawn core alone, PA against REP at rest (signoff/jd_core.toml, with the core's DRC and LVS) |
 | model | model fit from block runs and its 1 pe delay against the transistors |
 | logic | search logic around the model at every corner's parameters (once) |
 | reset | reset test of the search logic in Icarus (once) |
