@@ -7,7 +7,7 @@ IVERILOG := iverilog -g2012
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/jd_search.sv
 
-.PHONY: results all rtl layout layout-picture trigger test reset-test search-test logic-test model-params model-records model-test signoff clean
+.PHONY: results all rtl layout pex layout-picture trigger test reset-test search-test logic-test model-params model-records model-test signoff clean
 
 all: rtl
 
@@ -27,12 +27,21 @@ $(BUILD)/gds/jd_core.gds: $(wildcard layout/*.py)
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/jd_core.py $@
 
+# Magic's extraction with each device's parallel fingers merged, which the channel's benches
+# simulate about five times faster
+pex: $(BUILD)/pex/jd_core.spice
+
+$(BUILD)/pex/jd_core.spice: $(BUILD)/gds/jd_core.gds spice/jd_core.spice scripts/merge_fingers.py
+	@mkdir -p $(@D)
+	signoff extract signoff/jd_core.toml jd_core --out $(BUILD)/signoff/extract --to $(BUILD)/extracted
+	python3 scripts/merge_fingers.py $(BUILD)/extracted/jd_core.spice $@
+
 # The committed picture doc/jd_core_layout.png is generated here.
 layout-picture: $(BUILD)/gds/jd_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/jd_core_layout.png
 
 # ---- main job: the channel at typical, one pe ------------------------------------------------
-trigger: rtl layout
+trigger: rtl layout pex
 	signoff sim signoff/jackdaw.toml trigger --corner tt
 
 # ---- tests ---------------------------------------------------------------------------------
@@ -93,7 +102,7 @@ test: rtl search-test reset-test model-test
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 # ---- sign-off ------------------------------------------------------------------------------
-signoff: rtl layout
+signoff: rtl layout pex
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Rewrites the results tables of the README and the datasheet from the last sign-off run.

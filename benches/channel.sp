@@ -49,6 +49,11 @@ Xq4     q4    0 0 vdig vdig d4   sky130_fd_sc_hd__buf_2
 Xq5     q5    0 0 vdig vdig d5   sky130_fd_sc_hd__buf_2
 Xqcal   qcal  0 0 vdig vdig arm  sky130_fd_sc_hd__buf_2
 
+* The edge counts need no more than ngspice's default accuracy. The configuration's tighter
+* reltol, kept for the noise and jitter benches, made the 5.5 us run on the drawn core overrun
+* its 30 minutes.
+.options reltol=1e-3
+
 .control
 save v(trig) v(arm) v(xafe.xcore.pa) v(xafe.ref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(vdd)
 tran 1n 5.5u

@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+# ==========================================================================================
+# merge_fingers.py  parallel fingers of an extracted netlist as one device
+# ==========================================================================================
+"""Merges the parallel fingers of each MOS device in an extracted SPICE netlist.
+
+Magic writes one device for each finger, so the drawn core simulates about seven times as many
+BSIM4 instances as its schematic. Fingers with the same four nets (drain and source in either
+order), model, width and length become one instance with nf fingers and the summed junction
+geometry, which the kit's models simulate as before. A dummy whose four terminals sit on one
+net carries no charge and is left out. Every other line passes unchanged.
+
+    merge_fingers.py EXTRACTED.spice MERGED.spice
+"""
+
+import re
+import sys
+from collections import OrderedDict
+
+MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\w*)\s+(.*)$", re.I)
+PARAMETER = re.compile(r"(\w+)=(\S+)")
+GEOMETRY = ("ad", "as", "pd", "ps")
+
+
+class MergeError(Exception):
+    pass
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.I)
+
+
+def number(text, line):
+    """Reads a SPICE number with its scale suffix (1.19684k)."""
+    match = SPICE_NUMBER.match(text)
+    if not match:
+        raise MergeError(f"not a number ({text}) in: {line.strip()}")
+    return float(match.group(1)) * SCALE[(match.group(2) or "").lower()]
+
+
+def parse_device(line):
+    """Returns (name, d, g, s, b, model, parameters) for a MOS line, or None for any other."""
+    match = MOS.match(line)
+    if not match:
+        return None
+    name, drain, gate, source, body, model, rest = match.groups()
+    parameters = dict(PARAMETER.findall(rest))
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise MergeError(f"no {key}= in: {line.strip()}")
+    if "nf" in parameters or "m" in parameters:
+        raise MergeError(f"already merged (nf= or m=): {line.strip()}")
+    values = {key: number(value, line) for key, value in parameters.items()}
+    return name, drain, gate, source, body, model, values
+
+
+def merge(lines):
+    """Returns the lines with parallel fingers merged; raises MergeError on a garbled device."""
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise MergeError("no .subckt in the netlist")
+    output, groups, slot = [], OrderedDict(), {}
+    for line in lines:
+        if line.startswith("+"):
+            raise MergeError("continuation lines are not expected in an extracted netlist")
+        device = parse_device(line)
+        if device is None:
+            if line.lower().startswith(".ends"):
+                output.extend(("GROUP", key) for key in groups if slot[key] is None)
+                for key in groups:
+                    slot[key] = True
+            output.append(line)
+            continue
+        name, drain, gate, source, body, model, values = device
+        if drain == gate == source == body:
+            continue
+        first, second = sorted((drain, source))
+        key = (first, gate, second, body, model.lower(), values["w"], values["l"])
+        group = groups.setdefault(key, {"name": name, "count": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
+        slot.setdefault(key, None)
+        group["count"] += 1
+        swapped = drain != first
+        for own, merged in (("ad", "as" if swapped else "ad"), ("as", "ad" if swapped else "as"),
+                            ("pd", "ps" if swapped else "pd"), ("ps", "pd" if swapped else "ps")):
+            group[merged] += values.get(own, 0.0)
+
+    text = []
+    for item in output:
+        if isinstance(item, tuple):
+            key = item[1]
+            first, gate, second, body, model, width, length = key
+            group = groups[key]
+            count = group["count"]
+            text.append(f"{group['name']} {first} {gate} {second} {body} {model} "
+                        f"ad={group['ad']:.6g} pd={group['pd']:.6g} as={group['as']:.6g} ps={group['ps']:.6g} "
+                        f"w={width * count:.6g} l={length:.6g} nf={count}\n")
+        else:
+            text.append(item)
+    return text
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: merge_fingers.py EXTRACTED.spice MERGED.spice", file=sys.stderr)
+        return 2
+    try:
+        with open(argv[1]) as handle:
+            lines = handle.readlines()
+        merged = merge(lines)
+    except (OSError, MergeError) as error:
+        print(f"merge_fingers: {error}", file=sys.stderr)
+        return 1
+    with open(argv[2], "w") as handle:
+        handle.writelines(merged)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
