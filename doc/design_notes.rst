@@ -123,6 +123,27 @@ Fix: every mirror is drawn in fingers of its reference's width (the tail in 4 um
 sources in 2 um, the local vbp mirrors as one 8 um finger), and the schematics carry the drawn
 finger counts. Schematic and extraction now agree at DC to within 0.2 uA (core, tt).
 
+1.10 Comparator delay after extraction
+--------------------------------------
+
+The first drawn comparator took its small internal nets (out, na, hb, tb, hit, trig) to a
+routing channel at the block's edge, so each carried 20 to 28 fF of wiring, and the 1 pe trigger
+delay at tt grew from 1.14 ns on the schematic to 2.15 ns extracted (trigger, tt). The rows were
+regrouped so that those nets run beside their devices, which halved their wiring (11 to 19 fF)
+and brought the delay to 1.92 ns. No row is lost by the delay, and the model is fitted on the
+drawn core, so model_agreement holds. Getting each net under about 8 fF would need a cell-style
+drawing of the second stage and buffers, with each PMOS over its NMOS and drains joined on li.
+
+1.11 Bond bounce from the macro's own TRIG edges
+------------------------------------------------
+
+With 1 nH and 0.2 ohm on each supply pin, the macro's own TRIG edges bounce VSS by 44 to 114 mV
+and VDD by 64 to 193 mV peak to peak, the most at ff_cold (package, schematic, probes in a
+scratch copy). VSSIN moves by 8 to 35 mV. The channel still gives exactly one edge for each pulse
+and none without, and the comparator input recovers without a second crossing, but the bounce is
+several times the 13 mV estimated for one edge. On-chip decoupling between VDD and VSS is not
+drawn yet and should be weighed with the large-signal work, where a neighbour shares the bond.
+
 2 Benches and tools
 ===================
 
@@ -232,4 +253,19 @@ Ro and Rf moved to the block bench blk_zin. The op bench builds the macro from t
 schematics under other names, so its device reads keep working, and it judges only the
 project's headroom row. The planted circuit fault that lengthened Rf in jd_pa no longer reached
 the simulated netlist once the core was drawn, and was replaced by one in the bias block.
+
+2.15 Simulation time of the extracted core
+------------------------------------------
+
+Magic writes one device for each finger, so the extracted core held 307 MOS instances against
+about 45 in its schematic, and one microsecond of the channel bench took 8.5 minutes against 1.9
+on the schematic (channel, tt, first microsecond). The full channel run then overran its 30
+minutes at every corner, and the 200-sample trim bench took about 45 s a sample. The extraction
+is now simulated with each device's parallel fingers merged into one instance of the same total
+width and finger count (``make pex``, ``scripts/merge_fingers.py``), which keeps the kit's
+binning and the junction geometry, and the channel bench runs at ngspice's default reltol. The
+trim bench, whose row the specification judges on the schematic at DC, and the op bench build
+the macro from the block schematics. The whole of CI then took 32.5 minutes and 222 minutes of
+CPU time on 8 cores (commit 4ea7a3c), still above the aim of about 200 minutes. The trim bench's
+operating points each need gmin stepping, about 40 s a sample, and are the next place to gain.
 

@@ -5,8 +5,10 @@ jackdaw-edge design review
 The plan of the channel was reviewed before any design work by reviewers who had no part in it,
 working cases through it by hand. Their findings R1 to R11 are kept in the table below with the
 fix now in the design and the run that covers each. Two further cases, C1 and C2, came from a
-second reading of the plan and the specification and were checked by simulation. Figures are from
-the schematic and name the bench and corner that made them.
+second reading of the plan and the specification and were checked by simulation. The first whole
+channel and the revised plan were then reviewed again, which gave R12 to R23 in section 2.
+Figures name the bench and corner that made them and whether they come from the schematic or the
+extracted core.
 
 1 Findings
 ==========
@@ -104,3 +106,104 @@ The findings are listed in the following table.
        All 200 samples hold within 0.1 pe (error -0.026 to +0.040 pe at offset 10, -0.064 to
        +0.026 pe at offset 20).
      - trim (trim_yield, error_10_pe and error_20_pe)
+
+2 Findings on the first whole channel and the revised plan
+===========================================================
+
+The findings are listed in the following table. Figures marked extracted come from the sign-off
+run of commit 4ea7a3c in CI on a clean clone, whose benches simulated the drawn core's
+extraction. R13, R14, R15, R18 and R22 are not covered yet and stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - A step of the macro's ground against the sensor's return reached the input device's V_GS
+       while C_d held IN. With the input devices on vss again in a scratch copy of the
+       ground-step bench, steps of 2 to 10 mV moved PA - REF by up to 132.7 mV and gave 4 false
+       TRIG edges (ground_step, tt, schematic).
+     - high
+     - The input devices, their isolated p-wells, C_rep and C_ref return to VSSIN, bonded beside
+       the sensor's return. PA - REF now moves by 1.15 to 1.65 mV, with no false edge at any
+       corner (ground_step, extracted).
+     - ground_step rows ground_step_quiet, ground_step_0p25pe and ground_step_0p8pe, and package
+       rows package_1pe, package_3pe, package_10pe and package_quiet, every corner
+   * - R13
+     - Nothing holds the channel at large pulses.
+     - high
+     - Not covered yet: the IN clamp and the large-signal bench come with the next issue.
+     - pending (large_signal)
+   * - R14
+     - The model agreement row compares the model with its own fit.
+     - medium
+     - Not covered yet. The preamplifier, gain-stage and comparator runs of the fit now use the
+       drawn core, but the threshold step, balance and compared delay still come from one
+       whole-channel run.
+     - pending (model_from_blocks, model_fault)
+   * - R15
+     - The logic bench runs around committed parameters.
+     - medium
+     - Not covered yet.
+     - pending (logic_params)
+   * - R16
+     - Offsets 0 and 31 were not held. With them added, offset 31 landed 0.076 to 0.121 pe low
+       in a 2-sample run (trim, ss_cold, schematic).
+     - medium
+     - The LSB is sized from the noise-free 1 pe peak of the trim bench (R_th 37.2 um, 3.53 mV),
+       so one LSB is 0.048 to 0.052 pe at ss_cold over 200 samples. Offsets 0, 10, 20 and 31 all
+       hold in 200 of 200 samples, offset 31 within -0.047 to +0.079 pe (trim, ss_cold,
+       schematic).
+     - trim (trim_yield over offsets 0, 10, 20 and 31)
+   * - R17
+     - The comparator's output could float with EN low.
+     - medium
+     - An nfet pulls the comparator's output to vss while EN is low. HIT stays under 1.1 uV and
+       the macro draws 0.53 to 1.42 uA with EN low (startup, every corner, extracted). The
+       earlier comparator also rested low in this transient (HIT 0.2 to 0.5 uV, startup at tt
+       and ss_hot, schematic), so the pull-down makes a defined state of what was left to
+       leakage.
+     - startup rows powerdown_hit and powerdown_current, every corner
+   * - R18
+     - The logic never resets if EN is high at power-up, and the datasheet does not say when OFS
+       is taken.
+     - medium
+     - Not covered yet.
+     - pending (enable_sequence)
+   * - R19
+     - Device reads and a circuit fault stopped reaching the circuit once the core was drawn.
+     - low
+     - The zin bench reads node values on the whole macro, the op and trim benches build the
+       macro from block schematics, and the circuit fault on Rf was replaced by one in the bias
+       block, which is not drawn.
+     - zin, op and trim at every corner, fault bias_mirror_slip (fails input_impedance)
+   * - R20
+     - The channel's pulse train let half of one more pulse through.
+     - low
+     - The train ends half a period after its last pulse.
+     - channel (fires_0p8pe, quiet_0p25pe)
+   * - R21
+     - REF rode a VSS step through C_ref for about 40 ns.
+     - medium
+     - C_ref returns to VSSIN. Pulses of 0.25 pe and 0.8 pe landing 2 and 5 ns after a 10 mV
+       step give no edge and exactly one edge at every corner. The closest 0.25 pe pulse stays
+       12.1 mV from firing at ff_cold, and the smallest 0.8 pe overdrive is 14.4 mV at ss_hot
+       (ground_step with PA - REF probed, schematic).
+     - ground_step rows ground_step_0p25pe and ground_step_0p8pe, every corner
+   * - R22
+     - A clamp into VSSIN would fire the neighbours.
+     - high
+     - Not covered yet: no clamp is built.
+     - pending (large_signal)
+   * - R23
+     - The extracted rows would still run on the schematic.
+     - medium
+     - The zin, rise and jitter benches instantiate the macro, whose core is the drawn cell, and
+       probe only the nets labelled in its top cell (pa, gp, gn, c1p, c1n).
+     - input_impedance, rise_time and jitter on the extracted core at every corner
+
