@@ -7,6 +7,11 @@ jackdaw-edge trim: threshold after the search against the programmed offset
 .include benches/schematic.inc
 .include benches/code.inc
 
+* Almost every operating point of the trip search fails plain Newton iteration within its 100
+* iterations and then converges by gmin stepping (design notes, section 2). noopiter goes to
+* gmin stepping at once; it changes no solution, only the time to reach it.
+.options noopiter
+
 Ven     enin 0  {vdd}
 .param npe = 1
 Xsipm   in   jd_sipm  npe={npe} t0=4n

@@ -269,3 +269,29 @@ the macro from the block schematics. The whole of CI then took 32.5 minutes and 
 CPU time on 8 cores (commit 4ea7a3c), still above the aim of about 200 minutes. The trim bench's
 operating points each need gmin stepping, about 40 s a sample, and are the next place to gain.
 
+
+2.16 Trim bench time: gmin stepping at every trip point
+-------------------------------------------------------
+
+The trim bench spent 142 of CI's 226 CPU-minutes (200 samples at ss_cold, about 42 s a sample,
+CI run of commit c87de5d). Of its 92 operating points a sample, 86 failed plain Newton
+iteration within ngspice's 100 iterations and then converged by dynamic gmin stepping, about
+800 iterations each. An operating point at Itrip = 0 converged directly in 49 iterations, and any
+nonzero Itrip, 1 nA included, or a nonzero current from a resistor instead, made it fail. A DC
+sweep, which starts each point from the one before, failed the same way at every point, and
+neither the flip-flop on TRIG nor the kit buffers caused it (each removed in turn, scratch
+runs). The cause is not found. Two changes, checked on sample 15 at ss_cold against the old
+bench, took the sample from 32.3 s to 19.1 s on one thread:
+
+- ``.options noopiter`` in the trim deck goes to gmin stepping at once and skips the 100
+  iterations that fail; the solutions are the same to every printed digit.
+- The shared trip search bisects to 50 nA (0.0025 pe) rather than 1.5 nA, and searches each
+  code after the first in a window from the trip before it, 2 uA per code of difference plus
+  1 uA each side. A trip within two resolutions of its window's edge is searched again over the
+  full range; a scratch run with the window cut twentyfold took that path at three codes and
+  gave the same figures to 0.001 pe.
+
+The whole trim bench then took 86 CPU-minutes and 670 s on 8 cores (``signoff sim ... trim
+--corner ss_cold``), with 200 of 200 samples within 0.1 pe, the error at offset 31 from -0.048
+to +0.078 pe, and offset_before_trim -0.335 pe at 3 sigma, against -0.047 to +0.079 pe and
+-0.335 pe before. The model's trip search (model, tt) gave the same delay error, 14.03 ps.
