@@ -276,15 +276,16 @@ operating points each need gmin stepping, about 40 s a sample, and are the next 
 The trim bench spent 142 of CI's 226 CPU-minutes (200 samples at ss_cold, about 42 s a sample,
 CI run of commit c87de5d). Of its 92 operating points a sample, 86 failed plain Newton
 iteration within ngspice's 100 iterations and then converged by dynamic gmin stepping, about
-800 iterations each. An operating point at Itrip = 0 converged directly in 49 iterations, and any
-nonzero Itrip, 1 nA included, or a nonzero current from a resistor instead, made it fail. A DC
+800 iterations each. At code 18, an operating point at Itrip = 0 converged directly in 49
+iterations, and Itrip of 1 nA, 100 nA, -1 uA or 10 uA made it fail (+1 uA fed through a resistor
+failed too, -1 uA through it converged). A DC
 sweep, which starts each point from the one before, failed the same way at every point, and
 neither the flip-flop on TRIG nor the kit buffers caused it (each removed in turn, scratch
 runs). The cause is not found. Two changes, checked on sample 15 at ss_cold against the old
 bench, took the sample from 32.3 s to 19.1 s on one thread:
 
 - ``.options noopiter`` in the trim deck goes to gmin stepping at once and skips the 100
-  iterations that fail; the solutions are the same to every printed digit.
+  iterations that fail; the nine figures that sample 15 prints were the same to every digit.
 - The shared trip search bisects to 50 nA (0.0025 pe) rather than 1.5 nA, and searches each
   code after the first in a window from the trip before it, 2 uA per code of difference plus
   1 uA each side. A trip within two resolutions of its window's edge is searched again over the
