@@ -296,3 +296,5 @@ The whole trim bench then took 86 CPU-minutes and 670 s on 8 cores (``signoff si
 --corner ss_cold``), with 200 of 200 samples within 0.1 pe, the error at offset 31 from -0.048
 to +0.078 pe, and offset_before_trim -0.335 pe at 3 sigma, against -0.047 to +0.079 pe and
 -0.335 pe before. The model's trip search (model, tt) gave the same delay error, 14.03 ps.
+In CI on a clean clone (commit 1455485) the trim bench then took 77 CPU-minutes, and the whole of
+CI 21.8 minutes and 150 CPU-minutes on 8 cores, against 33.7 and 226 before.

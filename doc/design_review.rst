@@ -112,7 +112,8 @@ The findings are listed in the following table.
 
 The findings are listed in the following table. Figures marked extracted come from the sign-off
 run of commit 4ea7a3c in CI on a clean clone, whose benches simulated the drawn core's
-extraction. R13, R14, R15, R18 and R22 are not covered yet and stand in the pending list.
+extraction; the trim figures come from the run of commit 1455485, whose trip search is finer
+than the trim row needs but coarser than before (design notes, 2.16). R13, R14, R15, R18 and R22 are not covered yet and stand in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +158,7 @@ extraction. R13, R14, R15, R18 and R22 are not covered yet and stand in the pend
      - medium
      - The LSB is sized from the noise-free 1 pe peak of the trim bench (R_th 37.2 um, 3.53 mV),
        so one LSB is 0.048 to 0.052 pe at ss_cold over 200 samples. Offsets 0, 10, 20 and 31 all
-       hold in 200 of 200 samples, offset 31 within -0.047 to +0.079 pe (trim, ss_cold,
+       hold in 200 of 200 samples, offset 31 within -0.048 to +0.078 pe (trim, ss_cold,
        schematic).
      - trim (trim_yield over offsets 0, 10, 20 and 31)
    * - R17

@@ -30,7 +30,7 @@ pins, the operation and the figures in full.
 
 ## Results
 
-The figures come from `signoff run signoff/jackdaw.toml` in the CI run of commit 4ea7a3c on a
+The figures come from `signoff run signoff/jackdaw.toml` in the CI run of commit 1455485 on a
 clean clone. Every bench that includes the core
 simulates its extracted layout (`layout/`, capacitance only), and the DAC and the bias block are
 simulated as schematics. Rows still open are listed with their reasons in `signoff/pending`.
@@ -62,7 +62,7 @@ The table below lists every row measured by `signoff run signoff/jackdaw.toml` (
 | logic_bench |  | 0 |  |  |  |  | configured |
 | logic_reset |  | 0 |  |  |  |  | configured |
 | model_agreement | ps | 14.03 | 9.74 | 22.79 | 19.62 |  | schematic |
-| offset_before_trim | pe |  |  |  |  | ss_cold, 3sigma of 200 samples -0.3354 to 0.3175 | schematic |
+| offset_before_trim | pe |  |  |  |  | ss_cold, 3sigma of 200 samples -0.3354 to 0.3176 | schematic |
 | package_10pe |  | 1 | 1 | 1 | 1 |  | schematic |
 | package_1pe |  | 1 | 1 | 1 | 1 |  | schematic |
 | package_3pe |  | 1 | 1 | 1 | 1 |  | schematic |
@@ -108,9 +108,10 @@ make test         # logic, reset and model tests, and a check of every sign-off 
 
 `.ci/run` builds the search logic, draws the core (`make layout`), merges its extraction
 (`make pex`), runs `make test` and then `signoff run` on every configuration in `signoff/`. On a
-clean clone with 8 cores it took 32.5 minutes and 222 minutes of CPU time, most of it in the 200
-mismatch samples of the trim bench (about 20 minutes) and the channel bench (about 18 minutes a
-corner, the corners in parallel). A machine with 2 cores would need about two hours.
+clean clone with 8 cores it took 21.8 minutes and 150 minutes of CPU time (commit 1455485), most
+of it in the 200 mismatch samples of the trim bench (77 CPU-minutes) and the channel bench (about
+10 minutes a corner, the corners in parallel). Judged from that CPU time, a machine with 2 cores would
+need about 75 minutes.
 
 ## Sign-off
 

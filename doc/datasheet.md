@@ -66,8 +66,8 @@ After EN rises the search logic (jd_search) finds the first code at which HIT st
 baseline code b, and applies b + OFS. The LSB is 0.05 of the noise-free 1 pe peak at PA at tt.
 Because the LSB follows IREF and R_th while the pe follows Rf and the input device's gm, one step
 in the corner's own pe falls slightly in the cold and rises in the heat. At ss_cold it is 0.048 to
-0.052 pe over 200 mismatch samples, and offsets 0, 10, 20 and 31 land within -0.047 to +0.079 pe
-of their targets (trim, ss_cold, schematic, sign-off run of commit 4ea7a3c).
+0.052 pe over 200 mismatch samples, and offsets 0, 10, 20 and 31 land within -0.048 to +0.078 pe
+of their targets (trim, ss_cold, schematic, sign-off run of commit 1455485).
 
 ### 3.3 Search timing
 
@@ -85,7 +85,7 @@ The search takes 205 cycles (4.1 us) from EN.
 
 ## 4 Characteristics
 
-The figures below are those of the sign-off run in CI of commit 4ea7a3c on a clean clone, one
+The figures below are those of the sign-off run in CI of commit 1455485 on a clean clone, one
 column for each corner. The corners
 are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, high resistors and capacitors), ss_hot (ss,
 1.62 V, 85 C, high) and ff_cold (ff, 1.98 V, -10 C, low). The bench of each figure is named in
@@ -118,7 +118,7 @@ The table below lists every row measured by `signoff run signoff/jackdaw.toml` (
 | logic_bench |  | 0 |  |  |  |  | configured |
 | logic_reset |  | 0 |  |  |  |  | configured |
 | model_agreement | ps | 14.03 | 9.74 | 22.79 | 19.62 |  | schematic |
-| offset_before_trim | pe |  |  |  |  | ss_cold, 3sigma of 200 samples -0.3354 to 0.3175 | schematic |
+| offset_before_trim | pe |  |  |  |  | ss_cold, 3sigma of 200 samples -0.3354 to 0.3176 | schematic |
 | package_10pe |  | 1 | 1 | 1 | 1 |  | schematic |
 | package_1pe |  | 1 | 1 | 1 | 1 |  | schematic |
 | package_3pe |  | 1 | 1 | 1 | 1 |  | schematic |
