@@ -8,8 +8,9 @@ jackdaw-edge trim: threshold after the search against the programmed offset
 .include benches/code.inc
 
 * Almost every operating point of the trip search fails plain Newton iteration within its 100
-* iterations and then converges by gmin stepping (design notes, section 2). noopiter goes to
-* gmin stepping at once; it changes no solution, only the time to reach it.
+* iterations and then converges by gmin stepping (design notes, 2.16). noopiter goes to gmin
+* stepping at once and skips those 100 iterations; on sample 15 at ss_cold the nine printed
+* figures were the same to every digit with and without it.
 .options noopiter
 
 Ven     enin 0  {vdd}

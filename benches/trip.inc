@@ -11,8 +11,10 @@
 * - each later code in a window from the trip before it, 2 uA per code of difference plus
 *   1 uA on each side, 7 to 9 steps.
 * Should a trip land within two resolutions of its window's edge, that code is bisected
-* again over the full range, so a window never decides a trip. Each operating point here
-* needs gmin stepping (design notes, section 2), so the step count sets the bench's time.
+* again over the full range, so a window never decides a trip. A trip within two resolutions
+* of the full range's edge was not found: the bench says so, and that code's trip_mv is set
+* to 1e6 mV, so that every figure made from it fails its row. Each operating point here
+* needs gmin stepping (design notes, 2.16), so the step count sets the bench's time.
 
 .control
 setplot const
@@ -108,6 +110,14 @@ while trip_index < trip_count
   op
   let trip_ua[trip_index] = middle
   let trip_mv[trip_index] = 1000*(pa_rest_dc - v(xafe.xcore.pa))
+  if (middle - (-40u)) < 2*resolution
+    echo "trip not found at code $&code_run: HIT high down to -40 uA"
+    let trip_mv[trip_index] = 1e6
+  end
+  if (60u - middle) < 2*resolution
+    echo "trip not found at code $&code_run: HIT low up to 60 uA"
+    let trip_mv[trip_index] = 1e6
+  end
   alter itrip = 0
   let code_before = code_run
   let trip_index = trip_index + 1

@@ -277,11 +277,11 @@ The trim bench spent 142 of CI's 226 CPU-minutes (200 samples at ss_cold, about 
 CI run of commit c87de5d). Of its 92 operating points a sample, 86 failed plain Newton
 iteration within ngspice's 100 iterations and then converged by dynamic gmin stepping, about
 800 iterations each. At code 18, an operating point at Itrip = 0 converged directly in 49
-iterations, and Itrip of 1 nA, 100 nA, -1 uA or 10 uA made it fail (+1 uA fed through a resistor
-failed too, -1 uA through it converged). A DC
-sweep, which starts each point from the one before, failed the same way at every point, and
-neither the flip-flop on TRIG nor the kit buffers caused it (each removed in turn, scratch
-runs). The cause is not found. Two changes, checked on sample 15 at ss_cold against the old
+iterations, and Itrip of 1 nA, 100 nA, -1 uA or 10 uA made it fail (+1 uA fed through a
+resistor failed too, -1 uA through it converged). A DC sweep, which starts each point from the
+one before, failed the same way at every point. With mismatch off, it still failed with the
+flip-flop on TRIG removed and with the kit buffers replaced by ideal sources (scratch runs).
+The cause is not found. Two changes, checked on sample 15 at ss_cold against the old
 bench, took the sample from 32.3 s to 19.1 s on one thread:
 
 - ``.options noopiter`` in the trim deck goes to gmin stepping at once and skips the 100
@@ -297,4 +297,6 @@ The whole trim bench then took 86 CPU-minutes and 670 s on 8 cores (``signoff si
 to +0.078 pe, and offset_before_trim -0.335 pe at 3 sigma, against -0.047 to +0.079 pe and
 -0.335 pe before. The model's trip search (model, tt) gave the same delay error, 14.03 ps.
 In CI on a clean clone (commit 1455485) the trim bench then took 77 CPU-minutes, and the whole of
-CI 21.8 minutes and 150 CPU-minutes on 8 cores, against 33.7 and 226 before.
+CI 21.8 minutes and 150 CPU-minutes on 8 cores, against 33.7 and 226 before. A trip that the
+full range does not hold is now reported and set to 1e6 mV, so that its figures fail their rows
+rather than take the edge of the range.

@@ -113,7 +113,8 @@ The findings are listed in the following table.
 The findings are listed in the following table. Figures marked extracted come from the sign-off
 run of commit 4ea7a3c in CI on a clean clone, whose benches simulated the drawn core's
 extraction; the trim figures come from the run of commit 1455485, whose trip search is finer
-than the trim row needs but coarser than before (design notes, 2.16). R13, R14, R15, R18 and R22 are not covered yet and stand in the pending list.
+than the trim row needs but coarser than before (design notes, 2.16). R13, R14, R15, R18 and
+R22 are not covered yet and stand in the pending list.
 
 .. list-table::
    :header-rows: 1

@@ -110,8 +110,8 @@ make test         # logic, reset and model tests, and a check of every sign-off 
 (`make pex`), runs `make test` and then `signoff run` on every configuration in `signoff/`. On a
 clean clone with 8 cores it took 21.8 minutes and 150 minutes of CPU time (commit 1455485), most
 of it in the 200 mismatch samples of the trim bench (77 CPU-minutes) and the channel bench (about
-10 minutes a corner, the corners in parallel). Judged from that CPU time, a machine with 2 cores would
-need about 75 minutes.
+10 minutes a corner, the corners in parallel). Judged from that CPU time, a machine with 2
+cores would need about 75 minutes.
 
 ## Sign-off
 
