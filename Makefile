@@ -7,7 +7,7 @@ IVERILOG := iverilog -g2012
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/jd_search.sv
 
-.PHONY: results all rtl layout pex layout-picture trigger test reset-test search-test logic-test model-params model-records model-test signoff clean
+.PHONY: results all rtl layout pex layout-picture trigger sim curves block-tables test reset-test search-test logic-test model-params model-records model-test signoff clean
 
 all: rtl
 
@@ -31,7 +31,7 @@ $(BUILD)/gds/jd_core.gds: $(wildcard layout/*.py)
 # simulate about five times faster
 pex: $(BUILD)/pex/jd_core.spice
 
-$(BUILD)/pex/jd_core.spice: $(BUILD)/gds/jd_core.gds spice/jd_core.spice scripts/merge_fingers.py
+$(BUILD)/pex/jd_core.spice: $(BUILD)/gds/jd_core.gds spice/jd_core.spice spice/jd_pa.spice spice/jd_parep.spice spice/jd_gs.spice spice/jd_cmp.spice scripts/merge_fingers.py
 	@mkdir -p $(@D)
 	signoff extract signoff/jd_core.toml jd_core --out $(BUILD)/signoff/extract --to $(BUILD)/extracted
 	python3 scripts/merge_fingers.py $(BUILD)/extracted/jd_core.spice $@
@@ -43,6 +43,18 @@ layout-picture: $(BUILD)/gds/jd_core.gds
 # ---- main job: the channel at typical, one pe ------------------------------------------------
 trigger: rtl layout pex
 	signoff sim signoff/jackdaw.toml trigger --corner tt
+
+# ---- one bench at one corner ----------------------------------------------------------------
+CORNER ?= tt
+
+ifneq ($(filter sim,$(MAKECMDGOALS)),)
+ifeq ($(strip $(BENCH)),)
+$(error usage: make sim BENCH=name [CORNER=tt|ss_cold|ss_hot|ff_cold])
+endif
+endif
+
+sim: rtl layout pex
+	signoff sim signoff/jackdaw.toml $(BENCH) --corner $(CORNER)
 
 # ---- tests ---------------------------------------------------------------------------------
 $(BUILD)/tests/tb_reset: tests/rtl/tb_reset.sv $(RTL)
@@ -70,29 +82,37 @@ MODEL   := model/jd_channel_model.sv
 # with this generator.
 model-params:
 	@for corner in $(CORNERS); do \
-	    signoff sim signoff/jackdaw.toml model --corner $$corner || exit 1; \
-	    cp build/signoff/jackdaw.sim.model/spec/model/$$corner/params.svh model/params/$$corner.svh; \
+	    signoff sim signoff/jackdaw.toml model --corner $$corner --out $(BUILD)/fit/$$corner || exit 1; \
+	    cp $(BUILD)/fit/$$corner/spec/model/$$corner/params.svh model/params/$$corner.svh; \
 	done
 
-$(BUILD)/tests/tb_logic: model/tb_logic.sv $(RTL) $(MODEL) $(wildcard model/params/*.svh)
-	@mkdir -p $(@D)
-	$(IVERILOG) -I model/params -o $@ model/tb_logic.sv $(RTL) $(MODEL)
-
-# The logic bench of the sign-off configuration runs this target and reads failures.
-logic-test: $(BUILD)/tests/tb_logic
-	@vvp -n $< | tee $(BUILD)/tests/logic.log | grep -v 'finish called'
-	@grep -q '^failures = ' $(BUILD)/tests/logic.log
-
-# S-curve, pulse-height sweep and jitter histogram of the model at every corner, too long for
-# CI; the records land in build/records.
-model-records: $(MODEL) model/tb_records.sv
-	@mkdir -p $(BUILD)/records
+# The search logic around the committed parameters, a quick check while editing the RTL;
+# the sign-off's logic bench fits its own at each corner.
+logic-test: $(MODEL) model/tb_logic.sv $(RTL) $(wildcard model/params/*.svh)
 	@for corner in $(CORNERS); do \
-	    mkdir -p $(BUILD)/records/$$corner && cp model/params/$$corner.svh $(BUILD)/records/$$corner/params.svh; \
-	    $(IVERILOG) -I $(BUILD)/records/$$corner -o $(BUILD)/records/$$corner/sim model/tb_records.sv $(MODEL) || exit 1; \
-	    vvp -n $(BUILD)/records/$$corner/sim > $(BUILD)/records/$$corner.txt || exit 1; \
+	    mkdir -p $(BUILD)/tests/logic/$$corner && cp model/params/$$corner.svh $(BUILD)/tests/logic/$$corner/params.svh; \
+	    $(IVERILOG) -I $(BUILD)/tests/logic/$$corner -o $(BUILD)/tests/logic/$$corner/sim model/tb_logic.sv $(RTL) $(MODEL) || exit 1; \
+	    vvp -n $(BUILD)/tests/logic/$$corner/sim +corner=$$corner > $(BUILD)/tests/logic/$$corner.log || exit 1; \
+	    grep -v 'finish called' $(BUILD)/tests/logic/$$corner.log; \
+	    grep -q '^failures = 0$$' $(BUILD)/tests/logic/$$corner.log || exit 1; \
+	done
+
+# S-curve, pulse-height sweep, jitter histogram and recovery of the model at every corner,
+# too long for CI. Each corner is fitted afresh from its block runs; the records land in
+# build/records. Run with -j4 to take the corners side by side.
+RECORDS := $(CORNERS:%=$(BUILD)/records/%.txt)
+
+model-records: $(RECORDS)
+	@for corner in $(CORNERS); do \
 	    echo "$$corner: $$(grep -E '^(mean_delay_ns|jitter_ps)' $(BUILD)/records/$$corner.txt | tr '\n' ' ')"; \
 	done
+
+$(BUILD)/records/%.txt: $(MODEL) model/tb_records.sv model/fit.py $(wildcard benches/model_*.sp) | rtl layout pex
+	@mkdir -p $(BUILD)/records/$*
+	signoff sim signoff/jackdaw.toml model --corner $* --out $(BUILD)/records/fit_$* > $(BUILD)/records/fit_$*.log
+	cp $(BUILD)/records/fit_$*/spec/model/$*/params.svh $(BUILD)/records/$*/params.svh
+	$(IVERILOG) -I $(BUILD)/records/$* -o $(BUILD)/records/$*/sim model/tb_records.sv $(MODEL)
+	vvp -n $(BUILD)/records/$*/sim > $@.part && mv $@.part $@
 
 model-test:
 	python3 -m unittest discover -s tests/scripts -t . -v
@@ -108,6 +128,23 @@ signoff: rtl layout pex
 # Rewrites the results tables of the README and the datasheet from the last sign-off run.
 results:
 	python3 scripts/results_table.py build/signoff/jackdaw --into README.md --into doc/datasheet.md
+
+# ---- datasheet curves and block tables ------------------------------------------------------
+# The PNGs in doc/curves are generated here from the last sign-off run and the model records,
+# and need matplotlib.
+curves:
+	python3 scripts/curves.py $(BUILD)/signoff/jackdaw --records $(BUILD)/records --out doc/curves
+
+BLOCK_BENCHES := blk_pa blk_gs blk_cmp blk_dac blk_zin blk_bias
+
+# Each block bench at every corner, three runs at a time, then the tables of the datasheet.
+block-tables:
+	@for bench in $(BLOCK_BENCHES); do \
+	    signoff sim signoff/jackdaw.toml $$bench --corner $$(echo $(CORNERS) | tr ' ' ,) -j 3 \
+	        --out $(BUILD)/blocks/$$bench || exit 1; \
+	done
+	python3 scripts/block_tables.py $(BUILD)/blocks --into doc/datasheet.md \
+	    --commit "$$(git describe --always --dirty)"
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,4 @@
-jackdaw-edge ground step: VSS stepped against the sensor's ground at the 0.5 pe code
+jackdaw-edge ground_step: VSS stepped against the sensor's ground at the 0.5 pe code
 * ------------------------------------------------------------------------------------------
 * ground_step.sp  VSS steps against VSSIN, quiet and before pulses
 * ------------------------------------------------------------------------------------------

@@ -29,6 +29,23 @@ Lw    s m  1n
 Rw    m out 1
 .ends jd_sipm_train
 
+* ---- large event with a trailing pulse ----------------------------------------------------
+* Node amount holds the size in pe, shape selects a 1 ns pulse (0) or a scintillation event
+* (1) with a rise of about 0.75 ns (10-90 %) and a 40 ns decay, start holds the pulse's centre or
+* the event's onset in seconds, and probe the centre of a trailing 1 pe pulse. They are DC
+* sources in the deck, so .control moves them by alter between runs with no reset.
+.subckt jd_sipm_event out amount shape start probe rise=0.4n decay=40n
+.param qpe=160f sig=0.4247n
+Bsig  0 s  I = (v(shape) > 0.5 ?
++        v(amount)*{qpe}/({decay}-{rise}) * (exp(-max(time - v(start), 0)/{decay}) -
++        exp(-max(time - v(start), 0)/{rise})) :
++        v(amount)*{qpe/(sig*sqrt(2*pi))} * exp(-pow(time - v(start), 2)/(2*sig*sig))) +
++        {qpe/(sig*sqrt(2*pi))} * exp(-pow(time - v(probe), 2)/(2*sig*sig))
+Cd    s 0  30p
+Lw    s m  1n
+Rw    m out 1
+.ends jd_sipm_event
+
 * ---- reference current ------------------------------------------------------------------
 * 10 uA with 10 Mohm in parallel, from vdd into the IREF pin
 .subckt jd_iref vdd out

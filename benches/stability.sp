@@ -1,4 +1,4 @@
-preamplifier and replica loop stability
+jackdaw-edge stability: loop gain of the preamplifier and the replica by the Tian probe
 * ------------------------------------------------------------------------------------------
 * stability.sp  loop gain of jd_pa and jd_parep by the Tian probe
 * ------------------------------------------------------------------------------------------
@@ -98,5 +98,16 @@ echo "loop_dc_preamp = $&loop_dc_preamp"
 echo "loop_dc_replica = $&loop_dc_replica"
 echo "fc_preamp_mhz = $&fc_preamp_mhz"
 echo "fc_replica_mhz = $&fc_replica_mhz"
+
+* ---- preamplifier loop curve ------------------------------------------------------------
+set loop_plot = $curplot
+setplot new
+let frequency_hz = real({$loop_plot}.frequency)
+let gain_db = db({$loop_plot}.t_pa)
+let phase_deg = {$loop_plot}.ph_pa
+setscale frequency_hz
+set wr_singlescale
+set wr_vecnames
+wrdata loop_preamp.txt gain_db phase_deg
 .endc
 .end

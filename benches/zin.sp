@@ -29,5 +29,18 @@ meas ac zin_deg find zph at=100e6
 let zin_ohm = zin
 echo "zin_ohm = $&zin_ohm"
 echo "zin_phase_deg = $&zin_deg"
+
+* ---- curve for the datasheet ------------------------------------------------------------
+* A second sweep at 10 points a decade writes the curve, so the figure keeps its own grid.
+ac dec 10 1meg 1g
+let zin_curve = mag(v(in)/i(vsense))
+set curve_plot = $curplot
+setplot new
+let frequency_hz = real({$curve_plot}.frequency)
+let zin_ohm = {$curve_plot}.zin_curve
+setscale frequency_hz
+set wr_singlescale
+set wr_vecnames
+wrdata zin_curve.txt zin_ohm
 .endc
 .end

@@ -144,6 +144,34 @@ and none without, and the comparator input recovers without a second crossing, b
 several times the 13 mV estimated for one edge. On-chip decoupling between VDD and VSS is not
 drawn yet and should be weighed with the large-signal work, where a neighbour shares the bond.
 
+1.12 IN clamp
+-------------
+
+A 511 keV event lifted IN to 3.1 to 3.3 V at 1000 pe and to 14 to 15 V at 5000 pe (large_signal
+on the core without a clamp, tt to ss_hot, no pad diode in the bench), far past the input
+device's gate rating. The clamp took five tries:
+
+- Two stacked diode-connected nfet_01v8 passed only about 50 uA per 10 um at 1.5 V because of
+  body effect, so 20 mA needed millimetres of width and its capacitance on IN.
+- A pfet_01v8_hvt of the needed 350 um with its gate on VSS would leak about 0.14 uA at ss_hot
+  and 2.5 uA at the fast, 1.62 V, 85 C crossing (device sweep, hand estimate).
+- A 300 um pfet with its gate on PA loaded PA and raised Zin to 242 ohm at tt and 296 ohm at
+  ss_hot (schematic).
+- A 32 um sense device cut the 0.5 pe slope by 5 to 7 %, and the jitter rose to 17.70 ps at tt
+  and 23.55 ps at ss_hot (extracted).
+- With the sense device's n-well on VDD, body effect let the clamp go at IN of about 0.8 V, and
+  the recovery after 100 pe was 67 ns at tt against 58 ns with the n-well on IN.
+
+Fix: an 8 um pfet sense device between IN and the clamp gate, with its gate on PA and its n-well
+on IN, lifts a 120 um nfet_01v8 from IN to VSS, and 50 kohm of res_high_po holds that gate low.
+IN - PA is zero at rest and under 0.4 V up to about 5 pe, so both devices sit at V_GS = 0 at
+1 pe. Zin rose by 0.8 to 2.1 ohm, the jitter by 0.2 to 0.4 ps and the rise time by 0.015 ns, and
+the baseline row moved by 1.5 uV at most (extracted, tt, ss_hot and ff_cold). The IN peak is
+1.21 to 1.37 V at 5000 pe, and the recovery after 100 pe fell from 81 to 94 ns to 47 to 60 ns
+(large_signal, extracted). The extraction holds capacitance only, so the clamp path's contact
+and via resistance, about 4 ohm from the kit's Magic values, is not simulated; at 20 mA it
+would lift the worst IN peak to about 1.45 V.
+
 2 Benches and tools
 ===================
 
@@ -160,7 +188,8 @@ comparison inside ``let`` now uses ``gt``, ``lt``, ``ge`` or ``le``. Comparisons
 
 A vector made with ``let`` belongs to the current plot and disappears from view after the next
 analysis, which broke the baseline search and the trim bench. Vectors that must survive are
-created in the ``const`` plot first.
+created in the ``const`` plot first. The model's comparator run met it again, with ``index``
+made after a noise analysis, and now returns to ``const`` before its loop.
 
 2.3 trrandom argument order
 ---------------------------
@@ -300,3 +329,72 @@ In CI on a clean clone (commit 1455485) the trim bench then took 77 CPU-minutes,
 CI 21.8 minutes and 150 CPU-minutes on 8 cores, against 33.7 and 226 before. A trip that the
 full range does not hold is now reported and set to 1e6 mV, so that its figures fail their rows
 rather than take the edge of the range.
+
+2.17 Clamp straps from below the routing band
+---------------------------------------------
+
+The clamp cell sits below the core's routing band, and its first drops stopped at the band's
+lower edge. That left via2 without met3 (KLayout m3.4_a, Magic met3.4) and the sense device's
+gate open in LVS. The drops now cover the band's level from either side.
+
+2.18 Smallest overdrive of the comparator run
+---------------------------------------------
+
+The model's comparator run replays the preamplifier's 1 pe shape on REF. With a 3 mV overdrive
+the comparator gave no edge within 60 ns at ss_cold, and the failed measure voided the fit. The
+overdrive table now starts at 5 mV, which fires at every corner. Smaller overdrives take the
+delay of the first point in the model.
+
+2.19 A Verilog keyword as a name
+--------------------------------
+
+An array named ``large`` in the model's records bench stopped Icarus with syntax errors on
+lines far from it, because ``large``, ``medium`` and ``small`` are charge strengths in Verilog.
+It is named ``sizes``.
+
+2.20 A planted fault that voided the model bench
+------------------------------------------------
+
+With R_th drawn at the narrow width the 0.5 pe code sits near 1 pe, so 0.8 and 1 pe pulses gave
+no TRIG edge in the channel run of the model bench. The failed measure stopped the whole bench,
+and the model row read as not measured rather than failed. A pulse size that gives no edge now
+prints no delay and is counted in ``transistor_misses`` or ``model_misses``. The bench then still
+prints the fit, and the fault fails model_lsb by its value (0.109 pe at tt, scratch copy).
+
+2.21 Model recovery from two large pulses
+-----------------------------------------
+
+The model's saturated input node is set by two figures of the preamplifier run, the time PA
+stays more than 0.5 pe below its rest after 30 pe and after 100 pe. Above the swing the model
+drains at least the swing over tau_decay, so it cannot stay below that level for as long as the
+core after 30 pe (36.5 against 36.9 ns at tt), and a root search for the slow time constant
+failed. The fit now takes the end of the range that a time lies beyond (100 tau_decay here), and
+prints the model's own times beside the core's, so that the miss shows (model, every corner).
+
+2.22 Records run time
+---------------------
+
+The model's recovery search waited 8 us after each trial, so one corner of the records took 11
+minutes. Each trial now waits until the model's input node is back at rest, and a corner takes
+4.5 minutes (tt, tb_records alone).
+
+2.23 Extraction not redone after a block change
+-----------------------------------------------
+
+The ``pex`` target depended on ``spice/jd_core.spice`` alone, so a change to one of the core's
+block schematics left an old extraction in place. It now depends on all four.
+
+2.24 Plot names inside ngspice file names
+-----------------------------------------
+
+In the control language ``$curve_plot.frequency`` is not expanded and reads as a missing vector,
+and a variable inside a file name must be written ``{$size}``. The zin and stability decks and
+the model's preamplifier run use the braced form.
+
+2.25 Title line taken as a netlist line
+---------------------------------------
+
+The results table finds the netlist of each row from the decks that its bench includes. It
+skipped the first line of every included file as a title, so the jitter row read as schematic.
+Only a deck's own first line is its title.
+

@@ -389,14 +389,18 @@ def draw_core(layout):
         height = RAIL if net in SUPPLIES else LINE
         levels[net] = (y - height, y)
         y -= height + 0.4
+    clamp_straps(layout, core, drops, levels)
     for net, points in drops.items():
+        if net == "in":
+            continue
         if len(points) == 1:
             x, y, _ = points[0]
             dv.label(layout, core, "met2", net, x, y)
             continue
         low, high = levels[net]
         for x, top, stub in points:
-            dv.wire(layout, core, "met3", x - LINE / 2, low, x + LINE / 2, top + 0.25)
+            dv.wire(layout, core, "met3", x - LINE / 2, min(low, top + 0.25), x + LINE / 2,
+                    max(high, top + 0.25))
             dv.cuts(layout, core, dv.VIA2, x - LINE / 2, low, x + LINE / 2, high, 0.2, 0.2, 0.09)
             if stub:
                 dv.rect(layout, core, dv.VIA2, x - 0.1, top - 0.1, x + 0.1, top + 0.1)
@@ -408,6 +412,48 @@ def draw_core(layout):
         else:
             dv.label(layout, core, "met2", net, min(xs), (low + high) / 2)
     return core
+
+
+def clamp_straps(layout, core, drops, levels):
+    """Place the input clamp below the band, under the preamplifier's pa drop, and wire it.
+
+    The in and vss straps carry the clamp's current, so they are met3 as wide as half the
+    clamp row and reach the core's bottom edge, where the in pin is labelled. The preamplifier's
+    in pin carries no current and gets a plain line. pa rises straight into the preamplifier's
+    own pa drop, which keeps that net short, and the ring ties to the vss band.
+    """
+    import jd_pa
+
+    cell, places = jd_pa.draw_jd_clamp(layout)
+    height = places["size"][1]
+    pa_x = min(x for x, _, _ in drops["pa"])
+    band_bottom = min(low for low, _ in levels.values())
+    x0 = dv.snap(pa_x - places["pa"][0])
+    y0 = dv.snap(band_bottom - CLEAR - height)
+    core.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(dv.um(x0), dv.um(y0))))
+
+    # in strap, and a line to the preamplifier's pin
+    left, right = x0 + places["in"][0], x0 + places["in"][1]
+    dv.wire(layout, core, "met3", left, y0, right, y0 + height + 1.0)
+    pin_x, pin_y, _ = drops["in"][0]
+    route = y0 + height + 0.6
+    dv.wire(layout, core, "met3", pin_x - LINE / 2, route, left + 0.1, route + LINE)
+    dv.wire(layout, core, "met3", pin_x - LINE / 2, route, pin_x + LINE / 2, pin_y + 0.5)
+    dv.cuts(layout, core, dv.VIA2, pin_x - 0.3, pin_y - 0.5, pin_x + 0.3, pin_y + 0.5, 0.2, 0.2, 0.09)
+    dv.label(layout, core, "met3", "in", (left + right) / 2, y0 + 1.0)
+
+    # vss strap
+    dv.wire(layout, core, "met3", x0 + places["vss"][0], y0, x0 + places["vss"][1],
+            y0 + places["vss_top"])
+
+    # pa into the preamplifier's drop, and a vss tie from the ring
+    landing_x, landing_y = places["pa"]
+    dv.wire(layout, core, "met3", x0 + landing_x - LINE / 2, y0 + landing_y - 0.25,
+            x0 + landing_x + LINE / 2, levels["pa"][1])
+    tie = x0 + sum(places["vss"]) / 2
+    low, high = places["ring"]
+    dv.via_stack(layout, core, tie - 0.25, y0 + low, tie + 0.25, y0 + high, "met1", "met3")
+    drops["vss"].append((tie, y0 + low - 0.25, False))
 
 
 def main(path):

@@ -1,5 +1,5 @@
 # ==========================================================================================
-# jd_pa.py  preamplifier and its quarter-scale replica
+# jd_pa.py  preamplifier, its quarter-scale replica and the input clamp
 # ==========================================================================================
 import os
 import sys
@@ -82,15 +82,15 @@ class Block:
         self.add(net, dv.box(centre - 0.16, y - 0.16, centre + 0.16, y + 0.16))
 
 
-def _resistors(block, chain, x, y, w, l):
-    """Feedback resistors side by side, lower heads at y; chain lists (lower, upper) nets.
+def _resistors(block, chain, x, y, w, l, pitch=CHAIN):
+    """Resistors side by side, lower heads at y; chain lists (lower, upper) nets.
 
     Heads of one net next to each other are bridged on met1. Returns the heads of the nets
-    that leave the chain.
+    that leave the chain, and the outline of the last resistor.
     """
     heads = []
     for index, (lower, upper) in enumerate(chain):
-        low, high, _ = ps.res_high_po(block.layout, block.cell, x + index * CHAIN, y, w, l)
+        low, high, outline = ps.res_high_po(block.layout, block.cell, x + index * pitch, y, w, l)
         heads.append(((lower, low), (upper, high)))
     ends = {}
     for end in (0, 1):
@@ -105,7 +105,7 @@ def _resistors(block, chain, x, y, w, l):
                         shape.top / 1000 - 0.4)
             else:
                 ends[net] = shape
-    return ends
+    return ends, outline
 
 
 def _cap_tabs(block, top, bottom, top_net, bottom_net, capm, level):
@@ -143,7 +143,7 @@ def _amplifier(layout, name, output, gate, chain, input_row, well_rows, caps, ca
     chain_x = hole_left + 1.6
     row_x = chain_x + (len(chain) - 1) * CHAIN + RF_W + 0.6
     row, row_y = block.row(input_row, row_x, hole_bottom + IN_HOLE)
-    ends = _resistors(block, chain, chain_x, row_y, RF_W, RF_L)
+    ends, _ = _resistors(block, chain, chain_x, row_y, RF_W, RF_L)
     chain_top = row_y + RF_L + 2 * ps.HEAD + ps.IMPLANT
     hole = (hole_left, hole_bottom, row.bbox[2] + IN_HOLE,
             max(row.bbox[3] + IN_HOLE, chain_top + 1.4))
@@ -266,3 +266,90 @@ def draw_jd_parep(layout, labelled=False):
     ports = ["vdd", "vss", "vssin", "rep", "vbp", "vbpc"]
     return _amplifier(layout, "jd_parep", "rep", "gate", chain, input_row, well_rows, caps,
                       "hole", ports, labelled)
+
+
+# ---- input clamp ---------------------------------------------------------------------------
+CLAMP_W    = 10.0    # clamp finger width, 12 fingers
+SENSE_W    = 4.0     # sense finger width, 2 fingers
+PULL_L     = 12.5    # each of the four pull-down resistors
+PULL_PITCH = 1.2     # so that their rpm merges
+STRAP_GAP  = 0.5     # between the in and vss straps over the clamp
+
+
+def draw_jd_clamp(layout):
+    """Clamp row on the left, a track channel, the sense row and the pull-down chain.
+
+    The clamp's in and vss bars drop via2 into two met3 straps that the core carries to its
+    edge, the in strap over the left half of the row and the vss strap over the right half,
+    where a met2 plate over the diffusion also ties the vss stripes. Returns the cell and a
+    dict of places in its own um: the two strap spans (x1, x2), the top of the vss strap,
+    the pa landing (x, y), the ring's north side (y1, y2) and the cell's size.
+    """
+    block = Block(layout, "jd_clamp")
+    cell = block.cell
+    places = {}
+
+    # ---- clamp row ----
+    clamp_row, clamp_y = block.row(
+        _mos("nfet_01v8", [(0.15, CLAMP_W, ["clamp"] * 12, ["vss", "in"] * 6 + ["vss"])],
+             order=["in", "vss"]),
+        RING + MARGIN, RING + MARGIN)
+    first = RING + MARGIN + dv.PAD + dv.EXIT_GAP + (2 * dv.SD + 0.15) + dv.BREAK + dv.SD / 2
+    contacts = [first + index * (dv.SD + 0.15) for index in range(13)]
+    middle = dv.snap((contacts[5] + contacts[7]) / 2)
+    in_bar = block.pieces["in"][0][1]
+    vss_bar = block.pieces["vss"][0][1]
+
+    # vss stripes onto a met2 plate over the diffusion
+    plate = (contacts[0] - 0.13, clamp_y + 0.3, contacts[-1] + 0.13, clamp_y + CLAMP_W - 0.3)
+    dv.rect(layout, cell, dv.MET2, *plate)
+    for x in contacts[::2]:
+        dv.cuts(layout, cell, dv.VIA, x - 0.13, plate[1], x + 0.13, plate[3], 0.15, 0.17, 0.055)
+
+    # via2 into the straps: in on the left half, vss on the right half
+    in_span = (contacts[0] - 0.3, middle - STRAP_GAP / 2)
+    vss_span = (middle + STRAP_GAP / 2, contacts[-1] + 0.3)
+    dv.cuts(layout, cell, dv.VIA2, in_span[0] + 0.2, in_bar.bottom / 1000, in_span[1] - 0.1,
+            in_bar.top / 1000, 0.2, 0.2, 0.06)
+    dv.cuts(layout, cell, dv.VIA2, vss_span[0] + 0.1, vss_bar.bottom / 1000, contacts[-1],
+            vss_bar.top / 1000, 0.2, 0.2, 0.06)
+    dv.cuts(layout, cell, dv.VIA2, vss_span[0] + 0.1, plate[1], plate[2], plate[3], 0.2, 0.2, 0.09)
+    places["in"] = in_span
+    places["vss"] = vss_span
+    places["vss_top"] = plate[3] + 0.1
+
+    # ---- sense row ----
+    channel = clamp_row.bbox[2] + 0.6
+    tracks = {"in": channel, "clamp": channel + 0.5}
+    sense_x = channel + 1.6
+    sense, _ = block.row(
+        _mos("pfet_01v8", [(0.15, SENSE_W, ["pa"] * 2, ["in", "clamp", "in"])],
+             dummy="in", tap="in", order=["clamp", "in"]),
+        sense_x, RING + MARGIN)
+    gate_pin = sense.pins["pa"][0][1]
+    centre = (gate_pin.bottom + gate_pin.top) / 2000
+    landing = (sense_x - 0.9, centre - 0.25, sense_x + 0.1, centre + 0.25)
+    dv.rect(layout, cell, dv.MET2, *landing)
+    dv.via_stack(layout, cell, landing[0], landing[1], landing[0] + 0.5, landing[3], "met2", "met3")
+    places["pa"] = (landing[0] + 0.25, centre)
+
+    # ---- pull-down chain, both ends at the bottom ----
+    chain = [("vss", "pull1"), ("pull2", "pull1"), ("pull2", "pull3"), ("clamp", "pull3")]
+    chain_x = sense.bbox[2] + 1.0 + (ps.RPM_MIN - RFL_W) / 2
+    ends, outline = _resistors(block, chain, chain_x, RING + MARGIN + ps.IMPLANT, RFL_W, PULL_L,
+                               PULL_PITCH)
+    tie = ends["vss"]
+    dv.rect(layout, cell, dv.MET1, tie.left / 1000, RING / 2, tie.right / 1000, tie.top / 1000)
+    block.stub("clamp", ends["clamp"], dv.snap(ends["clamp"].top / 1000 - 0.4))
+
+    # ---- tracks, ring ----
+    for net, x in tracks.items():
+        dv.join(layout, cell, x, block.pieces[net])
+    top = max(outline.top / 1000, clamp_row.bbox[3], sense.bbox[3])
+    width = outline.right / 1000 + MARGIN + RING
+    height = top + MARGIN + RING
+    dv.guard_ring(layout, cell, 0, 0, width, height, "p")
+    dv.via_stack(layout, cell, vss_span[0], 0, vss_span[1], RING, "met1", "met3")
+    places["ring"] = (height - RING, height)
+    places["size"] = (width, height)
+    return cell, places

@@ -2,10 +2,11 @@
 # ==========================================================================================
 # fit.py  model parameters from block runs, model against transistors
 # ==========================================================================================
-"""Fits the real-number channel model at one corner and compares its 1 pe delay.
+"""Fits the real-number channel model at one corner from block runs.
 
 Runs under signoff as a command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
-SIGNOFF_CORNER come from the environment. Prints figures as "name = number".
+SIGNOFF_CORNER come from the environment. Prints figures as "name = number". With --logic
+it runs the search logic's bench around the fitted corner instead of the comparison.
 """
 
 import argparse
@@ -18,8 +19,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-AMPLITUDES_PE = [0.6, 0.8, 1.0, 2.0, 5.0, 10.0]
+OVERDRIVES = 6
+SIZES_PE = [0.8, 1.0, 2.0, 3.0, 5.0, 10.0]
+SLOW_PE = 30.0
+CLAMPED_PE = 100.0
 THRESHOLD_PE = 0.5
+OFFSET_CODES = 10
 PULSE_TIME_NS = 20.0
 SIGMA_NS = 0.4247
 STEP_NS = 0.01
@@ -98,20 +103,35 @@ def pulse_shape(times, deviation):
     return peak, high - low, tail - times[peak_index], half
 
 
-def model_pulse(tau_rise, tau_decay, step=STEP_NS, end=80.0):
-    """The model's equations for 1 pe at time 0; returns times and the unscaled response."""
-    times, response = [], []
-    one = two = 0.0
+def model_pulse(tau_rise, tau_decay, step=STEP_NS, end=80.0, npe=1.0, scale=1.0,
+                swing=math.inf, tau_slow=None, clamp=math.inf, event=None):
+    """The model's equations for npe at time 0; returns times, the input node's level and
+    PA's drop. The drop stops at swing, beyond which the level decays with tau_slow, because
+    the feedback no longer follows the input; the level itself stops at clamp. event is None
+    for a 1 ns pulse centred at 0, or (rise, decay) of a scintillation event starting at 0."""
+    times, response, drop = [], [], []
+    one = level = 0.0
     now = -5.0
-    norm = 1.0 / (SIGMA_NS * math.sqrt(2.0 * math.pi))
+    norm = npe / (SIGMA_NS * math.sqrt(2.0 * math.pi))
     while now < end:
-        current = norm * math.exp(-now * now / (2.0 * SIGMA_NS * SIGMA_NS))
+        if event is None:
+            current = norm * math.exp(-now * now / (2.0 * SIGMA_NS * SIGMA_NS))
+        elif now > 0.0:
+            rise, decay = event
+            current = npe * (math.exp(-now / decay) - math.exp(-now / rise)) / (decay - rise)
+        else:
+            current = 0.0
         one += step * (current - one) / tau_rise
-        two += step * (one - two / tau_decay)
+        if level > swing:
+            leak = swing / tau_decay + (level - swing) / tau_slow
+        else:
+            leak = level / tau_decay
+        level = min(level + step * (scale * one - leak), clamp)
         times.append(now)
-        response.append(two)
+        response.append(level)
+        drop.append(min(level, swing))
         now += step
-    return times, response
+    return times, response, drop
 
 
 def fit_shape(half_ns, decay_ns):
@@ -120,9 +140,80 @@ def fit_shape(half_ns, decay_ns):
     because the trigger delay at the 0.5 pe code follows it."""
     tau_rise, tau_decay = 0.5, decay_ns
     for _ in range(4):
-        tau_decay = bisect(lambda tau: pulse_shape(*model_pulse(tau_rise, tau))[2] - decay_ns, 0.3, 60.0)
-        tau_rise = bisect(lambda tau: pulse_shape(*model_pulse(tau, tau_decay))[3] - half_ns, 0.02, 5.0)
+        tau_decay = bisect(lambda tau: pulse_shape(*model_pulse(tau_rise, tau)[:2])[2] - decay_ns, 0.3, 60.0)
+        tau_rise = bisect(lambda tau: pulse_shape(*model_pulse(tau, tau_decay)[:2])[3] - half_ns, 0.02, 5.0)
     return tau_rise, tau_decay
+
+
+def time_below(times, drop, level):
+    """Time from the first rise of drop through level to its fall back through it."""
+    start = crossing(times, drop, level, rising=True)
+    index = next(index for index, time in enumerate(times) if time >= start)
+    return crossing(times, drop, level, rising=False, start=index) - start
+
+
+def fit_recovery(tau_rise, tau_decay, pe_mv, swing_mv, slow, clamped, rounds=4):
+    """Slow time constant and clamp level with which the model stays below the 0.5 pe level
+    for as long as the preamplifier did after two large pulses, each (npe, time below in
+    ns). The smaller pulse, which the IN clamp barely touches, sets the slow time constant
+    and the larger one the clamp, a few rounds in turn, since each bears a little on the
+    other. A time that the model cannot reach takes the end of the range nearest to it, and
+    the model's own two times are returned beside the two values, so that the miss shows."""
+    scale = unit_scale(tau_rise, tau_decay, pe_mv)
+    level = THRESHOLD_PE * pe_mv
+
+    def below(npe, tau_slow, clamp):
+        times, _, drop = model_pulse(tau_rise, tau_decay, step=0.02, end=600.0, npe=npe, scale=scale,
+                                     swing=swing_mv, tau_slow=tau_slow, clamp=clamp)
+        return time_below(times, drop, level)
+
+    tau_slow, clamp = 10.0 * tau_decay, clamped[0] * pe_mv
+    for _ in range(rounds):
+        tau_slow = solve(lambda tau: below(slow[0], tau, clamp) - slow[1], tau_decay, 100.0 * tau_decay)
+        clamp = solve(lambda top: below(clamped[0], tau_slow, top) - clamped[1], swing_mv, clamped[0] * pe_mv)
+    return tau_slow, clamp, below(slow[0], tau_slow, clamp), below(clamped[0], tau_slow, clamp)
+
+
+def solve(function, low, high):
+    """Root of an increasing function between low and high, or the end nearest to it."""
+    if function(low) >= 0:
+        return low
+    if function(high) <= 0:
+        return high
+    return bisect(function, low, high, steps=20)
+
+
+def unit_scale(tau_rise, tau_decay, pe_mv):
+    """Scale that gives the model's 1 pe response a peak of pe_mv."""
+    return pe_mv / max(model_pulse(tau_rise, tau_decay)[1])
+
+
+def balance_and_step(codes, ref_mv, trip_mv, span=(-6, 16)):
+    """Code where REF meets the comparator's trip, and the threshold step per code.
+
+    ref_mv is REF minus PA at rest at each code, trip_mv the same difference at which the
+    comparator trips. REF falls as the code rises, so the step is the negated slope of a
+    straight line through the codes within span of the balance."""
+    if len(codes) != len(ref_mv) or len(codes) < 3:
+        raise FitError("too few DAC codes")
+    pairs = sorted(zip(codes, ref_mv))
+    balance = None
+    for (code_low, ref_low), (code_high, ref_high) in zip(pairs, pairs[1:]):
+        if ref_low >= trip_mv > ref_high:
+            balance = code_low + (ref_low - trip_mv) / (ref_low - ref_high) * (code_high - code_low)
+            break
+    if balance is None:
+        raise FitError(f"REF never meets the trip at {trip_mv:.2f} mV over codes {pairs[0][0]} to {pairs[-1][0]}")
+    chosen = [(code, ref) for code, ref in pairs if balance + span[0] <= code <= balance + span[1]]
+    if len(chosen) < 3:
+        raise FitError("too few DAC codes about the balance")
+    mean_code = sum(code for code, _ in chosen) / len(chosen)
+    mean_ref = sum(ref for _, ref in chosen) / len(chosen)
+    slope = (sum((code - mean_code) * (ref - mean_ref) for code, ref in chosen)
+             / sum((code - mean_code) ** 2 for code, _ in chosen))
+    if slope >= 0:
+        raise FitError(f"REF rises with the code ({slope:.3f} mV a code)")
+    return balance, -slope
 
 
 def bisect(function, low, high, steps=30):
@@ -147,163 +238,50 @@ set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{root}' )
 """
 
-CHAIN_DECK = """model block run: the drawn core with REF from a source
-.include {header}
-.include {netlist}
-.include {root}/benches/sipm.inc
-.include {root}/spice/wires/jd_pad_wires.spice
-.include {root}/spice/wires/jd_cmp_wires.spice
 
-.param npe = 1
-.param reference = 0.5
-
-Vdd     vdd  0  {{vdd}}
-Ven     en   0  {{vdd}}
-Xiref   vdd  iref  jd_iref
-Xbias   vdd  0  iref  en  vbp  vbpc  vbn  jd_bias
-Xsipm   in   jd_sipm  npe={{npe}} t0={t0}n
-Xcore   vdd  0  0  in  vdd  rep  ref  arm  hit  trig  vbp  vbpc  jd_core
-Xwin    in   0  jd_pad_wires
-Xwcmp   0    arm  hit  trig  jd_cmp_wires
-Varm    arm  0  {{vdd}}
-Ctrig   trig 0  50f
-
-* REF as the DAC presents it: R_th and C_ref from a DC level
-Vref    refsrc 0  {{reference}}
-Rref    refsrc ref  9k
-Cref    ref  0  2p
-Vnref   nref 0  dc 0 ac 1
-Rnref   nref 0  1k
-
-.control
-setplot const
-let pa_rest = 0
-let low = 0
-let high = 0
-let middle = 0
-let step = 0
-let trip = 0
-let c1_low = 0
-let c1_high = 0
-alterparam npe = 0
-reset
-op
-let pa_rest = v(xcore.pa)
-echo "pa_rest = $&pa_rest"
-
-let low = pa_rest - 0.1
-let high = pa_rest + 0.1
-while step < 24
-  let middle = 0.5*(low + high)
-  alter vref dc = $&middle
-  op
-  if v(hit) > 0.5*v(vdd)
-    let high = middle
-  else
-    let low = middle
-  end
-  let step = step + 1
-end
-let trip = 0.5*(low + high)
-echo "ref_trip = $&trip"
-
-let middle = trip - 0.001
-alter vref dc = $&middle
-op
-let c1_low = v(xcore.c1p) - v(xcore.c1n)
-let middle = trip + 0.001
-alter vref dc = $&middle
-op
-let c1_high = v(xcore.c1p) - v(xcore.c1n)
-let stage_gain = abs(c1_high - c1_low)/0.002
-echo "stage_gain = $&stage_gain"
-
-alter vref dc = $&trip
-op
-noise v(xcore.c1p, xcore.c1n) vnref dec 20 10k 10G
-let c1_noise = onoise_total
-echo "c1_noise = $&c1_noise"
-.endc
-
-.control
-alterparam npe = 1
-reset
-save v(xcore.pa) v(trig) v(vdd)
-tran 5p 80n
-wrdata {directory}/pa_1pe.txt v(xcore.pa)
-.endc
-"""
-
-AMPLITUDE_BLOCK = """
-.control
-alterparam npe = {npe}
-alterparam reference = {reference}
-reset
-save v(xcore.pa) v(trig) v(vdd)
-tran 5p 60n
-let half = 0.5*v(vdd)[0]
-meas tran t_cross when v(xcore.pa)={level} fall=1
-meas tran t_trig when v(trig)=$&half rise=1
-meas tran t_recross when v(xcore.pa)={level} rise=1
-meas tran t_release when v(trig)=$&half fall=1
-let delay = (t_trig - t_cross)*1e9
-let fall = (t_release - t_recross)*1e9
-echo "delay_{index} = $&delay"
-echo "fall_{index} = $&fall"
-.endc
-"""
-
-CHANNEL_DECK = """model reference run: whole channel at the 0.5 pe code
-.include {header}
-.include {netlist}
-.include {root}/benches/afe.inc
-.include {root}/benches/code.inc
-.include {root}/benches/search.inc
-
-.param npe = 0
-Ven     enin 0  {{vdd}}
-Xsipm   in   jd_sipm  npe={{npe}} t0={t0}n
-Itrip   0    in  dc 0
-
-.control
-setplot const
-let trip_codes = vector(2)
-let trip_codes[0] = baseline
-let trip_codes[1] = baseline + 10
-.endc
-
-.include {root}/benches/trip.inc
-
-.control
-let trip_base = trip_mv[0]
-let trip_offset = trip_mv[1]
-echo "trip_base_mv = $&trip_base"
-echo "trip_offset_mv = $&trip_offset"
-
-let code_run = baseline + 10
-alterparam code = $&code_run
-alterparam npe = 1
-reset
-save v(trig) v(vdd)
-tran 5p 60n
-let half = 0.5*v(vdd)[0]
-meas tran t_trig when v(trig)=$&half rise=1
-let transistor_delay = (t_trig - {t0}n)*1e9
-echo "transistor_delay_ns = $&transistor_delay"
-.endc
-"""
+def replay_text(times_ns, drop_mv, pe_mv):
+    """replay.inc of the comparator run: the 1 pe drop at PA as a unit pulse on node shape,
+    every 50 ps from 0 to 60 ns, and the 1 pe peak in volts."""
+    lines = ["* replay.inc  generated by model/fit.py from the preamplifier run; do not edit",
+             f".csparam pe_peak = {pe_mv / 1000.0:.6g}",
+             "Vshape  shape  0  pwl("]
+    index = 0
+    for step in range(1201):
+        now = 0.05 * step
+        while index < len(times_ns) - 2 and times_ns[index + 1] < now:
+            index += 1
+        fraction = (now - times_ns[index]) / (times_ns[index + 1] - times_ns[index])
+        fraction = min(max(fraction, 0.0), 1.0)
+        value = (drop_mv[index] + fraction * (drop_mv[index + 1] - drop_mv[index])) / pe_mv
+        lines.append(f"+ {now:.2f}n {value:.6g}")
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
 
 
-def run_ngspice(deck_text, name, directory):
-    deck = directory / f"{name}.sp"
-    deck.write_text(deck_text + ".end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, capture_output=True, text=True)
+def prepare(directory, header, netlist):
+    """The decks include header.spice and cells.spice from the run folder."""
+    (directory / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+    for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
+        source = Path(source)
+        if not source.is_file():
+            raise FitError(f"{source} does not exist")
+        target = directory / name
+        if source.resolve() != target.resolve():
+            shutil.copy(source, target)
+
+
+def run_deck(name, directory, may_fail=None):
+    """Copies benches/NAME.sp into the run folder and runs it there. An error line that
+    matches may_fail is a measure that the deck expects to fail and checks itself."""
+    shutil.copy(ROOT / "benches" / f"{name}.sp", directory / f"{name}.sp")
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, capture_output=True, text=True)
     log = directory / f"{name}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise FitError(f"ngspice {name} exited {result.returncode}; see {log}")
     errors = [line for line in result.stdout.splitlines() + result.stderr.splitlines()
-              if re.search(r"\berror\b", line, re.IGNORECASE) and "rror tolerance" not in line]
+              if re.search(r"\berror\b", line, re.IGNORECASE) and "rror tolerance" not in line
+              and not (may_fail and re.search(may_fail, line))]
     if errors:
         raise FitError(f"ngspice {name}: {errors[0].strip()}; see {log}")
     return result.stdout
@@ -322,90 +300,159 @@ def params_text(corner, values):
     return "\n".join(lines) + "\n"
 
 
-def model_delay(directory, code):
+def compile_model(directory, bench):
     build = directory / "model"
     build.mkdir(exist_ok=True)
     shutil.copy(directory / "params.svh", build / "params.svh")
-    binary = build / "tb_delay"
-    compile_result = subprocess.run(
-        ["iverilog", "-g2012", "-I", str(build), "-o", str(binary),
-         str(ROOT / "model/tb_delay.sv"), str(ROOT / "model/jd_channel_model.sv")],
-        capture_output=True, text=True)
-    if compile_result.returncode != 0:
-        raise FitError("iverilog: " + compile_result.stderr.strip())
-    result = subprocess.run(["vvp", "-n", str(binary), f"+code={code}"], capture_output=True, text=True)
+    binary = build / bench
+    sources = [ROOT / f"model/{bench}.sv", ROOT / "model/jd_channel_model.sv"]
+    if bench == "tb_logic":
+        sources.append(ROOT / "rtl/jd_search.sv")
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(build), "-o", str(binary), *map(str, sources)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise FitError("iverilog: " + result.stderr.strip())
+    return binary
+
+
+def run_model(binary, *arguments):
+    result = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True)
     if result.returncode != 0:
         raise FitError("vvp: " + result.stderr.strip())
-    return parse_figures(result.stdout, ["model_delay_ns"])["model_delay_ns"]
+    return result.stdout
 
 
-def fit(directory, header, netlist, corner, vdd):
-    (directory / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
-    common = {"header": header, "netlist": netlist, "root": ROOT, "t0": PULSE_TIME_NS,
-              "directory": directory}
+def model_delay(binary, code, npe):
+    """The model's trigger delay, or None where it gives no TRIG edge."""
+    text = run_model(binary, f"+code={code}", f"+npe={npe}")
+    if "no trigger within" in text:
+        return None
+    return parse_figures(text, ["model_delay_ns"])["model_delay_ns"]
 
-    # ---- preamplifier shape and comparator balance ----
-    chain = run_ngspice(CHAIN_DECK.format(**common), "chain", directory)
-    figures = parse_figures(chain, ["pa_rest", "ref_trip", "stage_gain", "c1_noise"])
+
+# ---- fit from the block runs -----------------------------------------------------------------
+
+def fit(directory, corner):
+    """Writes params.svh from the preamplifier, comparator and DAC runs; returns the report."""
+    # preamplifier: pulse shape, gain, noise and swing
+    preamp = parse_figures(run_deck("model_pa", directory), ["pa_rest", "rep_rest", "pa_noise"])
     times, pa = read_columns(directory / "pa_1pe.txt")
-    deviation = [1000.0 * (figures["pa_rest"] - value) for value in pa]
     times_ns = [1e9 * value - PULSE_TIME_NS for value in times]
-    pe_mv, rise_ns, decay_ns, half_ns = pulse_shape(times_ns, deviation)
+    drop = [1000.0 * (preamp["pa_rest"] - value) for value in pa]
+    (directory / "pa_pulse.txt").write_text(
+        "".join(f"{time + PULSE_TIME_NS:.4f} {-value:.4f}\n" for time, value in zip(times_ns, drop)))
+    pe_mv, rise_ns, decay_ns, half_ns = pulse_shape(times_ns, drop)
     tau_rise, tau_decay = fit_shape(half_ns, decay_ns)
-    noise_mv = 1000.0 * figures["c1_noise"] / figures["stage_gain"]
 
-    # ---- comparator delay against overdrive ----
-    threshold_mv = THRESHOLD_PE * pe_mv
-    level = figures["pa_rest"] - threshold_mv / 1000.0
-    reference = figures["ref_trip"] - threshold_mv / 1000.0
-    blocks = "".join(AMPLITUDE_BLOCK.format(npe=npe, reference=reference, level=level, index=index)
-                     for index, npe in enumerate(AMPLITUDES_PE))
-    sweep = run_ngspice(CHAIN_DECK.format(**common).split(".control")[0] + blocks, "sweep", directory)
-    names = [f"delay_{index}" for index in range(len(AMPLITUDES_PE))]
-    names += [f"fall_{index}" for index in range(len(AMPLITUDES_PE))]
-    delays = parse_figures(sweep, names)
-    overdrive = [(npe - THRESHOLD_PE) * pe_mv for npe in AMPLITUDES_PE]
-    delay_table = [delays[f"delay_{index}"] for index in range(len(AMPLITUDES_PE))]
-    fall_delay = sum(delays[f"fall_{index}"] for index in range(len(AMPLITUDES_PE))) / len(AMPLITUDES_PE)
+    large = {}
+    for size in (SLOW_PE, CLAMPED_PE):
+        times, pa = read_columns(directory / f"pa_{size:g}pe.txt")
+        large[size] = ([1e9 * value - PULSE_TIME_NS for value in times],
+                       [1000.0 * (preamp["pa_rest"] - value) for value in pa])
+    swing_mv = max(large[CLAMPED_PE][1])
+    if swing_mv >= SLOW_PE * pe_mv:
+        raise FitError(f"PA did not run out of swing at {SLOW_PE:g} pe")
+    below = {size: time_below(*large[size], THRESHOLD_PE * pe_mv) for size in large}
+    tau_slow, clamp_mv, model_slow, model_clamped = fit_recovery(
+        tau_rise, tau_decay, pe_mv, swing_mv, (SLOW_PE, below[SLOW_PE]), (CLAMPED_PE, below[CLAMPED_PE]))
 
-    # ---- threshold step and balance in the whole channel, and the transistor delay ----
-    channel = run_ngspice(CHANNEL_DECK.format(**common), "channel", directory)
-    channel_figures = parse_figures(channel, ["baseline_code", "trip_base_mv", "trip_offset_mv",
-                                              "transistor_delay_ns"])
-    baseline = int(round(channel_figures["baseline_code"]))
-    lsb_mv = (channel_figures["trip_offset_mv"] - channel_figures["trip_base_mv"]) / 10.0
-    if lsb_mv <= 0:
-        raise FitError(f"threshold step {lsb_mv} mV is not positive")
-    balance_code = baseline - channel_figures["trip_base_mv"] / lsb_mv
+    # gain stage and comparator, driven on REF with the 1 pe shape
+    (directory / "replay.inc").write_text(replay_text([time + PULSE_TIME_NS for time in times_ns], drop, pe_mv))
+    names = ["pa_rest", "ref_trip", "stage_gain", "c1_noise"]
+    names += [f"{kind}_{index}" for index in range(OVERDRIVES) for kind in ("od_mv", "delay", "fall")]
+    comparator = parse_figures(run_deck("model_cmp", directory), names)
+    overdrive = [comparator[f"od_mv_{index}"] for index in range(OVERDRIVES)]
+    delay_table = [comparator[f"delay_{index}"] for index in range(OVERDRIVES)]
+    fall_delay = sum(comparator[f"fall_{index}"] for index in range(OVERDRIVES)) / OVERDRIVES
+    trip_mv = 1000.0 * (comparator["ref_trip"] - comparator["pa_rest"])
 
+    # threshold DAC at DC
+    codes = list(range(0, 41, 2))
+    dac = parse_figures(run_deck("model_dac", directory), [f"ref_mv_{code}" for code in codes])
+    balance_code, lsb_mv = balance_and_step(codes, [dac[f"ref_mv_{code}"] for code in codes], trip_mv)
+
+    noise_mv = 1000.0 * preamp["pa_noise"]
     values = [("pe_mv", pe_mv), ("tau_rise_ns", tau_rise), ("tau_decay_ns", tau_decay),
+              ("swing_mv", swing_mv), ("tau_slow_ns", tau_slow), ("clamp_mv", clamp_mv),
               ("lsb_mv", lsb_mv), ("balance_code", balance_code), ("noise_mv", noise_mv),
               ("noise_tau_ns", tau_rise), ("od_mv", overdrive), ("delay_ns", delay_table),
               ("fall_delay_ns", fall_delay)]
     (directory / "params.svh").write_text(params_text(corner, values))
 
-    model = model_delay(directory, baseline + 10)
-    transistor = channel_figures["transistor_delay_ns"]
-    report = {
+    return {
         "pe_mv": pe_mv, "pa_rise_ns": rise_ns, "pa_decay_ns": decay_ns, "pa_half_ns": half_ns,
-        "tau_rise_ns": tau_rise,
-        "tau_decay_ns": tau_decay, "lsb_mv": lsb_mv, "balance_code": balance_code,
-        "noise_mv": noise_mv, "delay_0p1pe_ns": delay_table[0], "delay_9p5pe_ns": delay_table[-1],
-        "baseline_code": baseline, "transistor_delay_ns": transistor, "model_delay_ns": model,
-        "delay_error_ps": 1000.0 * abs(model - transistor),
+        "tau_rise_ns": tau_rise, "tau_decay_ns": tau_decay, "swing_mv": swing_mv,
+        "below_30pe_ns": below[SLOW_PE], "model_below_30pe_ns": model_slow,
+        "below_100pe_ns": below[CLAMPED_PE], "model_below_100pe_ns": model_clamped,
+        "tau_slow_ns": tau_slow, "clamp_mv": clamp_mv,
+        "lsb_mv": lsb_mv, "lsb_pe": lsb_mv / pe_mv, "balance_code": balance_code,
+        "noise_mv": noise_mv, "chain_noise_mv": 1000.0 * comparator["c1_noise"] / comparator["stage_gain"],
+        "delay_od_low_ns": delay_table[0], "delay_od_high_ns": delay_table[-1],
     }
+
+
+# ---- model against the transistors -----------------------------------------------------------
+
+def compare(directory, report):
+    """Runs the whole channel at the 0.5 pe code and the model at the same code."""
+    # A size that gives no TRIG edge prints no delay, and its comparison is left out, so that
+    # the fit's own figures are still judged.
+    text = run_deck("model_channel", directory, may_fail=r"measure\s+t_trig\b.*out of interval")
+    channel = parse_figures(text, ["baseline_code", "code_run"])
+    fired = {}
+    for index, size in enumerate(SIZES_PE):
+        try:
+            fired[size] = parse_figures(text, [f"transistor_delay_{index}"])[f"transistor_delay_{index}"]
+        except FitError:
+            pass
+    code = int(round(channel["code_run"]))
+    binary = compile_model(directory, "tb_delay")
+    modelled = {size: model_delay(binary, code, size) for size in SIZES_PE}
+    rows = [(size, fired[size], modelled[size]) for size in SIZES_PE
+            if size in fired and modelled[size] is not None]
+    (directory / "delay_curve.txt").write_text(
+        "".join(f"{size:g} {transistor:.5f} {model:.5f}\n" for size, transistor, model in rows))
+
+    report = dict(report)
+    report["transistor_misses"] = len(SIZES_PE) - len(fired)
+    report["model_misses"] = sum(1 for value in modelled.values() if value is None)
+    report["baseline_code"] = channel["baseline_code"]
+    report["model_baseline_code"] = math.ceil(report["balance_code"])
+    for size, transistor, model in rows:
+        if size == 1.0:
+            suffix = ""
+        elif size in (0.8, 3.0):
+            suffix = "_" + f"{size:g}".replace(".", "p") + "pe"
+        else:
+            continue
+        report[f"transistor_delay{suffix}_ns"] = transistor
+        report[f"model_delay{suffix}_ns"] = model
+        report[f"delay_error{suffix}_ps"] = 1000.0 * abs(model - transistor)
     return report
+
+
+def logic(directory, corner):
+    """The search logic's self-checking bench around this corner's fitted parameters."""
+    binary = compile_model(directory, "tb_logic")
+    text = run_model(binary, f"+corner={corner}")
+    (directory / "logic.log").write_text(text)
+    return {"failures": parse_figures(text, ["failures"])["failures"]}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--save", type=Path, help="also copy params.svh to this folder as CORNER.svh")
+    parser.add_argument("--logic", action="store_true", help="run the search logic's bench, not the comparison")
     args = parser.parse_args(argv)
     try:
         directory = Path(os.environ["SIGNOFF_DIR"])
         corner = os.environ["SIGNOFF_CORNER"]
-        report = fit(directory, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                     corner, float(os.environ["SIGNOFF_VDD"]))
+        prepare(directory, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        report = fit(directory, corner)
+        if args.logic:
+            report.update(logic(directory, corner))
+        else:
+            report = compare(directory, report)
     except KeyError as error:
         print(f"fit: {error} is not set", file=sys.stderr)
         return 1

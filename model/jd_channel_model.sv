@@ -15,6 +15,9 @@ module jd_channel_model (
     real pe_mv        = 67.0;   // 1 pe peak at PA
     real tau_rise_ns  = 0.5;    // amplifier pole
     real tau_decay_ns = 6.5;    // input node, Zin C_d
+    real swing_mv     = 600.0;  // largest drop of PA
+    real tau_slow_ns  = 100.0;  // input node beyond the swing, Rf C_d
+    real clamp_mv     = 1.0e6;  // input node held by the IN clamp, as a drop at PA
     real lsb_mv       = 3.37;   // threshold step at PA
     real balance_code = 16.0;   // code where the comparator balances at rest
     real noise_mv     = 0.0;    // rms at PA, comparator input referred
@@ -30,8 +33,12 @@ module jd_channel_model (
     // ---- state ----------------------------------------------------------------------------
     real pulse_time[$];
     real pulse_npe[$];
+    real event_time[$];
+    real event_npe[$];
+    real event_rise[$];
+    real event_decay[$];
     real stage_one = 0.0;       // after the amplifier pole
-    real stage_two = 0.0;       // input node, unit peak for 1 pe before scaling
+    real level     = 0.0;       // input node as the drop at PA it would give, mV
     real scale     = 1.0;       // sets the 1 pe peak to pe_mv
     real noise     = 0.0;
     real pa_dev    = 0.0;       // PA minus its rest level, mV
@@ -49,6 +56,17 @@ module jd_channel_model (
     task automatic inject(input real npe, input real delay_from_now_ns);
         pulse_time.push_back($realtime + delay_from_now_ns);
         pulse_npe.push_back(npe);
+        last_npe = npe;
+    endtask
+
+    // A scintillation event: npe spread over a rise and a decay time, from its start.
+    task automatic inject_event(input real npe, input real rise_ns, input real decay_ns,
+                                input real delay_from_now_ns);
+        event_time.push_back($realtime + delay_from_now_ns);
+        event_npe.push_back(npe);
+        event_rise.push_back(rise_ns);
+        event_decay.push_back(decay_ns);
+        last_npe = npe;
     endtask
 
     function automatic real input_current(input real now);
@@ -61,6 +79,12 @@ module jd_channel_model (
                 sum += pulse_npe[index] / (SIGMA_NS * $sqrt(2.0 * 3.141592653589793))
                        * $exp(-offset * offset / (2.0 * SIGMA_NS * SIGMA_NS));
         end
+        foreach (event_time[index]) begin
+            offset = now - event_time[index];
+            if (offset > 0.0)
+                sum += event_npe[index] * ($exp(-offset / event_decay[index]) - $exp(-offset / event_rise[index]))
+                       / (event_decay[index] - event_rise[index]);
+        end
         return sum;
     endfunction
 
@@ -70,10 +94,17 @@ module jd_channel_model (
             void'(pulse_time.pop_front());
             void'(pulse_npe.pop_front());
         end
+        while (event_time.size() > 0 && now - event_time[0] > 20.0 * event_decay[0]) begin
+            void'(event_time.pop_front());
+            void'(event_npe.pop_front());
+            void'(event_rise.pop_front());
+            void'(event_decay.pop_front());
+        end
     endtask
 
     // ---- unit response, for the scale ------------------------------------------------------
-    // Integrates the same equations for 1 pe with no noise, and keeps the peak.
+    // Integrates the same equations for 1 pe with no noise and no swing limit, and keeps
+    // the peak.
     task automatic calibrate();
         real one = 0.0;
         real two = 0.0;
@@ -87,6 +118,13 @@ module jd_channel_model (
         end
         scale = pe_mv / peak;
     endtask
+
+    // The input node discharges through the feedback, which stops following it once PA has
+    // run out of swing, so the excess beyond the swing decays with the slower tau_slow_ns.
+    function automatic real leak(input real drop);
+        if (drop > swing_mv) return swing_mv / tau_decay_ns + (drop - swing_mv) / tau_slow_ns;
+        return drop / tau_decay_ns;
+    endfunction
 
     // ---- comparator delay against overdrive --------------------------------------------------
     function automatic real delay_for(input real overdrive_mv);
@@ -114,23 +152,22 @@ module jd_channel_model (
         prune(now);
 
         stage_one += STEP_NS * (input_current(now) - stage_one) / tau_rise_ns;
-        stage_two += STEP_NS * (stage_one - stage_two / tau_decay_ns);
+        level     += STEP_NS * (scale * stage_one - leak(level));
+        if (level > clamp_mv) level = clamp_mv;
 
         // first-order noise with correlation time noise_tau_ns and rms noise_mv
         if (noise_mv > 0.0)
             noise = noise * (1.0 - STEP_NS / noise_tau_ns)
                   + noise_mv * $sqrt(2.0 * STEP_NS / noise_tau_ns) * $dist_normal(seed, 0, 1000) / 1000.0;
 
-        pa_dev       = -scale * stage_two + noise;
+        pa_dev       = -(level < swing_mv ? level : swing_mv) + noise;
         threshold_mv = (real'(dac) - balance_code) * lsb_mv;
-
-        if (pulse_npe.size() > 0) last_npe = pulse_npe[$];
 
         // HIT follows PA below the threshold, each edge after the comparator delay. A new
         // crossing replaces the pending edge, so a flicker shorter than the delay is lost as
         // in the comparator, and HIT never ends against the comparator state.
         if (!above && pa_dev < -threshold_mv) begin
-            overdrive = last_npe * pe_mv - threshold_mv;
+            overdrive = (last_npe * pe_mv < swing_mv ? last_npe * pe_mv : swing_mv) - threshold_mv;
             above     = 1'b1;
             due_value = 1'b1;
             due_time  = now + delay_for(overdrive > od_mv[0] ? overdrive : od_mv[0]);

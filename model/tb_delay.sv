@@ -1,5 +1,5 @@
 // ==========================================================================================
-// tb_delay.sv  model trigger delay for one pe at a fixed code
+// tb_delay.sv  model trigger delay at a fixed code
 // ==========================================================================================
 
 `timescale 1ns / 1ps
@@ -11,6 +11,7 @@ module tb_delay;
     logic       hit;
     logic       trig;
     int         code;
+    real        npe;
     real        rise_time;
 
     jd_channel_model channel (.dac(dac), .arm(arm), .hit(hit), .trig(trig));
@@ -20,13 +21,14 @@ module tb_delay;
             $display("tb_delay: no +code given");
             $finish;
         end
+        if (!$value$plusargs("npe=%f", npe)) npe = 1.0;
         `include "params.svh"
         channel.noise_mv = 0.0;
         channel.calibrate();
         dac = 6'(code);
 
         #15;
-        channel.inject(1.0, 5.0);
+        channel.inject(npe, 5.0);
         #5;
         fork
             begin

@@ -1,5 +1,5 @@
 // ==========================================================================================
-// tb_logic.sv  search logic around the channel model, every corner
+// tb_logic.sv  search logic around the channel model at one corner
 // ==========================================================================================
 
 `timescale 1ns / 1ps
@@ -85,16 +85,13 @@ module tb_logic;
                  corner, baseline, final_code, channel.balance_code, channel.lsb_mv, channel.pe_mv);
     endtask
 
+    string corner;
+
     initial begin
+        if (!$value$plusargs("corner=%s", corner)) corner = "params";
         channel.seed = 7;
-        `include "tt.svh"
-        run_corner("tt");
-        `include "ss_cold.svh"
-        run_corner("ss_cold");
-        `include "ss_hot.svh"
-        run_corner("ss_hot");
-        `include "ff_cold.svh"
-        run_corner("ff_cold");
+        `include "params.svh"
+        run_corner(corner);
 
         // EN low must reset the logic and drop ARM at once
         en = 1'b0;

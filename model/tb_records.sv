@@ -19,6 +19,15 @@ module tb_records;
     real sum_squares;
     real delay;
     int  histogram[0:19];
+    real early;
+    real late;
+    real middle;
+    bit  alone;
+
+    localparam real EVENT_RISE_NS  = 0.4;
+    localparam real EVENT_DECAY_NS = 40.0;
+    localparam real LONGEST_NS     = 2000.0;
+    real sizes[5] = '{1.0, 10.0, 100.0, 1000.0, 5000.0};
 
     jd_channel_model channel (.dac(dac), .arm(arm), .hit(hit), .trig(trig));
 
@@ -26,6 +35,19 @@ module tb_records;
         fired++;
         trigger_time = $realtime;
     end
+
+    // ---- one large pulse or event, then 1 pe after_ns later -------------------------------
+    // The 1 pe pulse counts as recovered when it gives a TRIG edge of its own.
+    task automatic recovery_trial(input real npe, input real after_ns, output bit fired_alone);
+        fired = 0;
+        if (npe >= 1000.0) channel.inject_event(npe, EVENT_RISE_NS, EVENT_DECAY_NS, 5.0);
+        else               channel.inject(npe, 5.0);
+        channel.inject(1.0, 5.0 + after_ns);
+        #(after_ns + 105.0);
+        fired_alone = (fired == 2);
+        while (channel.level > 0.001 || hit) #10;
+        #100;
+    endtask
 
     initial begin
         channel.seed = 11;
@@ -79,6 +101,26 @@ module tb_records;
         foreach (histogram[bin]) $display("bin %0.3f %0d", 1.0 + 0.01 * (bin - 10), histogram[bin]);
         $display("mean_delay_ns = %0.4f", sum / 1000.0);
         $display("jitter_ps = %0.2f", 1000.0 * $sqrt(sum_squares / 1000.0 - (sum / 1000.0) ** 2));
+
+        // ---- recovery after large pulses and events, noise-free, to 1 ns ---------------------
+        $display("# recovery: pe, start of the first following 1 pe pulse that fires, ns");
+        channel.noise_mv = 0.0;
+        foreach (sizes[index]) begin
+            recovery_trial(sizes[index], LONGEST_NS, alone);
+            if (!alone) begin
+                $display("recovery %0.0f not_found", sizes[index]);
+                continue;
+            end
+            early = 0.0;
+            late  = LONGEST_NS;
+            while (late - early > 1.0) begin
+                middle = 0.5 * (early + late);
+                recovery_trial(sizes[index], middle, alone);
+                if (alone) late = middle;
+                else       early = middle;
+            end
+            $display("recovery %0.0f %0.1f", sizes[index], late);
+        end
         $finish;
     end
 

@@ -29,6 +29,25 @@ XRf    pa    fb    vss   sky130_fd_pr__res_high_po  w=1    l=9
 XRfl   vbp   vbpf  vss   sky130_fd_pr__res_high_po  w=0.35 l=25
 XCfl   vbpf  vdd         sky130_fd_pr__cap_mim_m3_1  w=32   l=32
 
+* input clamp
+* Past about 8 pe the input device holds PA near vssin while the sensor's charge lifts IN. The
+* sense device sees IN - PA, which is zero at rest and below 0.4 V up to about 5 pe, so it
+* conducts only in saturation and lifts the clamp gate. The clamp then sinks the sensor's
+* current into vss and none into vssin, whose bond other channels may share.
+
+* sense, 8 um with its n-well on IN: lifts the clamp gate in about 1 ns, a few fF on PA
+XMsen  clamp pa    gate  gate sky130_fd_pr__pfet_01v8      w=8   l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
+
+* clamp, 120 um: 20 mA (5000 pe with a 40 ns decay) at 1.2 to 1.4 V on IN
+XMcl   gate  clamp vss   vss  sky130_fd_pr__nfet_01v8      w=120 l=0.15 nf=12 ad=17.4  as=20.3  pd=123.5 ps=144.1
+
+* gate pull-down, 50 kohm in four pieces: the gate stays low until IN - PA passes about
+* 0.6 V, and lets go in about 10 ns
+XRcl1  vss   pull1 vss   sky130_fd_pr__res_high_po  w=0.35 l=12.5
+XRcl2  pull2 pull1 vss   sky130_fd_pr__res_high_po  w=0.35 l=12.5
+XRcl3  pull2 pull3 vss   sky130_fd_pr__res_high_po  w=0.35 l=12.5
+XRcl4  clamp pull3 vss   sky130_fd_pr__res_high_po  w=0.35 l=12.5
+
 .ends jd_pa_amp
 
 * ---- closed loop ------------------------------------------------------------------------

@@ -1,4 +1,4 @@
-jackdaw-edge block bench: bias lines enabled and disabled
+jackdaw-edge blk_bias: bias lines and unit currents, EN high and low
 * ------------------------------------------------------------------------------------------
 * bias.sp  jd_bias lines and unit currents, EN high and low
 * ------------------------------------------------------------------------------------------

@@ -1,4 +1,4 @@
-jd_cmp block bench
+jackdaw-edge blk_cmp: gain stage and comparator, delay and TRIG gating
 * ------------------------------------------------------------------------------------------
 * cmp.sp  gain stage and comparator, delay and TRIG gating
 * ------------------------------------------------------------------------------------------

@@ -1,4 +1,4 @@
-jd_dac block bench
+jackdaw-edge blk_dac: threshold DAC transfer, linearity and settling
 * ------------------------------------------------------------------------------------------
 * dac.sp  threshold DAC transfer, linearity and settling
 * ------------------------------------------------------------------------------------------

@@ -1,4 +1,4 @@
-jd_gs block bench
+jackdaw-edge blk_gs: gain stage gain, speed, headroom and input load
 * ------------------------------------------------------------------------------------------
 * gs.sp  gain stage gain, speed, headroom and input load
 * ------------------------------------------------------------------------------------------

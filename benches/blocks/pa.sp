@@ -1,4 +1,4 @@
-jd_pa and jd_parep block testbench
+jackdaw-edge blk_pa: preamplifier and replica at one photoelectron
 * ------------------------------------------------------------------------------------------
 * pa.sp  preamplifier and replica at one photoelectron
 * ------------------------------------------------------------------------------------------

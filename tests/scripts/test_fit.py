@@ -117,7 +117,7 @@ class PulseShape(unittest.TestCase):
 class FitShape(unittest.TestCase):
 
     def test_recovers_its_own_poles(self):
-        times, response = fit.model_pulse(0.8, 5.0)
+        times, response, _ = fit.model_pulse(0.8, 5.0)
         _, _, decay, half = fit.pulse_shape(times, response)
         tau_rise, tau_decay = fit.fit_shape(half, decay)
         self.assertAlmostEqual(tau_rise, 0.8, delta=0.01)
@@ -126,6 +126,123 @@ class FitShape(unittest.TestCase):
     def test_unreachable_target_fails(self):
         with self.assertRaises(fit.FitError):
             fit.fit_shape(100.0, 5.0)
+
+
+class Swing(unittest.TestCase):
+
+    def test_drop_stops_at_the_swing(self):
+        _, response, drop = fit.model_pulse(1.0, 5.0, npe=50.0, scale=20.0, swing=200.0, tau_slow=50.0)
+        self.assertAlmostEqual(max(drop), 200.0)
+        self.assertGreater(max(response), 400.0)
+
+    def test_no_swing_is_linear(self):
+        _, small, _ = fit.model_pulse(1.0, 5.0, npe=1.0)
+        _, large, drop = fit.model_pulse(1.0, 5.0, npe=3.0)
+        self.assertAlmostEqual(max(large), 3.0 * max(small), places=9)
+        self.assertEqual(large, drop)
+
+    def test_unit_scale_sets_the_peak(self):
+        scale = fit.unit_scale(1.0, 5.0, 66.0)
+        _, response, _ = fit.model_pulse(1.0, 5.0, scale=scale)
+        self.assertAlmostEqual(max(response), 66.0, places=6)
+
+
+class TimeBelow(unittest.TestCase):
+
+    def test_known_answer(self):
+        times = [float(index) for index in range(10)]
+        drop = [0.0, 0.0, 10.0, 10.0, 10.0, 10.0, 0.0, 0.0, 0.0, 0.0]
+        self.assertAlmostEqual(fit.time_below(times, drop, 5.0), 4.0)
+
+    def test_never_back_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.time_below([0.0, 1.0, 2.0, 3.0], [0.0, 10.0, 10.0, 10.0], 5.0)
+
+
+class FitRecovery(unittest.TestCase):
+
+    def below(self, npe, tau_slow, clamp):
+        scale = fit.unit_scale(1.0, 5.0, 60.0)
+        times, _, drop = fit.model_pulse(1.0, 5.0, step=0.02, end=600.0, npe=npe, scale=scale,
+                                         swing=500.0, tau_slow=tau_slow, clamp=clamp)
+        return fit.time_below(times, drop, 30.0)
+
+    def test_recovers_its_own_slow_time_and_clamp(self):
+        slow = (30.0, self.below(30.0, 40.0, 2500.0))
+        clamped = (100.0, self.below(100.0, 40.0, 2500.0))
+        tau_slow, clamp, model_slow, model_clamped = fit.fit_recovery(1.0, 5.0, 60.0, 500.0, slow, clamped)
+        self.assertAlmostEqual(tau_slow, 40.0, delta=2.0)
+        self.assertAlmostEqual(clamp, 2500.0, delta=100.0)
+        self.assertAlmostEqual(model_slow, slow[1], delta=0.2)
+        self.assertAlmostEqual(model_clamped, clamped[1], delta=0.2)
+
+    def test_clamp_shortens_the_time_below(self):
+        self.assertLess(self.below(100.0, 40.0, 2000.0), self.below(100.0, 40.0, 5000.0))
+
+    def test_slower_pulse_gives_longer_slow_time(self):
+        fast = fit.fit_recovery(1.0, 5.0, 60.0, 500.0, (30.0, 28.0), (100.0, 45.0))[0]
+        slow = fit.fit_recovery(1.0, 5.0, 60.0, 500.0, (30.0, 32.0), (100.0, 45.0))[0]
+        self.assertLess(fast, slow)
+
+
+class Solve(unittest.TestCase):
+
+    def test_root_inside(self):
+        self.assertAlmostEqual(fit.solve(lambda x: x - 1.7, 0.0, 5.0), 1.7, places=4)
+
+    def test_root_beyond_either_end_takes_that_end(self):
+        self.assertEqual(fit.solve(lambda x: x - 7.0, 0.0, 5.0), 5.0)
+        self.assertEqual(fit.solve(lambda x: x + 1.0, 0.0, 5.0), 0.0)
+
+
+class BalanceAndStep(unittest.TestCase):
+
+    codes = list(range(0, 41, 2))
+
+    def test_known_answer(self):
+        ref = [57.0 - 3.5 * code for code in self.codes]
+        balance, step = fit.balance_and_step(self.codes, ref, 0.0)
+        self.assertAlmostEqual(balance, 57.0 / 3.5)
+        self.assertAlmostEqual(step, 3.5)
+
+    def test_trip_offset_moves_the_balance_only(self):
+        ref = [57.0 - 3.5 * code for code in self.codes]
+        balance, step = fit.balance_and_step(self.codes, ref, 7.0)
+        self.assertAlmostEqual(balance, 50.0 / 3.5)
+        self.assertAlmostEqual(step, 3.5)
+
+    def test_order_of_codes_does_not_matter(self):
+        ref = [57.0 - 3.5 * code for code in self.codes]
+        forward = fit.balance_and_step(self.codes, ref, 0.0)
+        backward = fit.balance_and_step(self.codes[::-1], ref[::-1], 0.0)
+        self.assertEqual(forward, backward)
+
+    def test_rising_ref_fails(self):
+        ref = [-57.0 + 3.5 * code for code in self.codes]
+        with self.assertRaises(fit.FitError):
+            fit.balance_and_step(self.codes, ref, 0.0)
+
+    def test_trip_out_of_range_fails(self):
+        ref = [57.0 - 3.5 * code for code in self.codes]
+        with self.assertRaises(fit.FitError):
+            fit.balance_and_step(self.codes, ref, 100.0)
+
+    def test_unequal_lengths_fail(self):
+        with self.assertRaises(fit.FitError):
+            fit.balance_and_step(self.codes, [1.0, 0.0], 0.5)
+
+
+class Replay(unittest.TestCase):
+
+    def test_unit_peak_at_the_pulse(self):
+        times = [0.1 * index for index in range(800)]
+        drop = [66.0 if 20.0 <= time <= 21.0 else 0.0 for time in times]
+        text = fit.replay_text(times, drop, 66.0)
+        points = [line.split() for line in text.splitlines() if line.startswith("+ ") and line != "+ )"]
+        values = {float(time.rstrip("n")): float(value) for _, time, value in points}
+        self.assertAlmostEqual(values[20.5], 1.0)
+        self.assertAlmostEqual(values[10.0], 0.0)
+        self.assertIn(".csparam pe_peak = 0.066", text)
 
 
 if __name__ == "__main__":

@@ -9,14 +9,115 @@ from pathlib import Path
 
 from scripts import results_table
 
-VALUES = """row,where,value,unit,netlist
-zin,tt,216.5,ohm,schematic
-zin,ss_hot,254.9,ohm,schematic
-zin,ff_cold,186.7,ohm,schematic
-power,tt,2.65,mW,schematic
-offset,"ss_cold, 3sigma of 200 samples",0.23,pe,schematic
-offset,"ss_cold, 3sigma of 200 samples",-0.26,pe,schematic
+LIMITS = """
+[[spec]]
+name = "jitter"
+figure = "jitter.jitter_ps"
+max = 25
+unit = "ps"
+
+[[spec]]
+name = "jitter_stretch"
+figure = "jitter.jitter_ps"
+max = 15
+unit = "ps"
+stretch = true
+
+[[spec]]
+name = "input_impedance"
+figure = "zin.zin_ohm"
+min = 150
+max = 300
+unit = "ohm"
+
+[[spec]]
+name = "offset_before_trim"
+figure = "trim.offset_pe"
+stretch = true
+unit = "pe"
+
+[[spec]]
+name = "model_agreement"
+figure = "model.delay_error_ps"
+max = 100
+unit = "ps"
+
+[[spec]]
+name = "logic_reset"
+figure = "reset.unknown_outputs"
+max = 0
 """
+
+CONFIG = """
+include = "signoff/limits.toml"
+
+[[cell]]
+name = "jd_core"
+layout = "build/gds/jd_core.gds"
+
+[[bench]]
+name = "jitter"
+deck = "benches/jitter.sp"
+
+[[bench]]
+name = "zin"
+deck = "benches/zin.sp"
+
+[[bench]]
+name = "trim"
+deck = "benches/trim.sp"
+
+[[bench]]
+name = "model"
+command = "python3 model/fit.py"
+
+[[bench]]
+name = "reset"
+command = "make -s reset-test"
+
+[[spec]]
+name = "headroom"
+figure = "trim.margin_mv"
+min = 100
+unit = "mV"
+"""
+
+FILES = {
+    "signoff/limits.toml": LIMITS,
+    "signoff/test.toml": CONFIG,
+    "benches/jitter.sp": "title\n.include benches/afe.inc\nXafe in out jd_afe\n.end\n",
+    "benches/afe.inc": ".include spice/afe.spice\n",
+    "spice/afe.spice": ".subckt jd_afe in out\nXcore in out jd_core\n.ends jd_afe\n",
+    "benches/zin.sp": "title\nXcore in\n+ out jd_core w=1\n.end\n",
+    "benches/trim.sp": "title\n.include spice/pa.spice\nXpa in pa jd_pa\n.control\nxjd_core\n.endc\n.end\n",
+    "spice/pa.spice": ".subckt jd_pa in pa\nXM1 pa in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends jd_pa\n",
+}
+
+VALUES = """row,where,value,unit,netlist
+jitter,tt,17.18,ps,schematic
+jitter,ss_hot,26.5,ps,schematic
+jitter_stretch,tt,17.18,ps,schematic
+jitter_stretch,ss_hot,26.5,ps,schematic
+input_impedance,tt,213.9,ohm,schematic
+input_impedance,ff_cold,187.1,ohm,schematic
+offset_before_trim,"ss_cold, 3sigma of 200 samples",0.3176,pe,schematic
+offset_before_trim,"ss_cold, 3sigma of 200 samples",-0.3354,pe,schematic
+model_agreement,tt,14.03,ps,configured
+logic_reset,tt,0,,configured
+headroom,tt,185.3,mV,schematic
+headroom,ss_cold,98.2,mV,schematic
+"""
+
+REPORT = {
+    "verdict": "FAIL",
+    "checks": {"spec": {"status": "fail", "items": [
+        {"name": "jitter", "status": "fail", "text": "26.5 ps (at most 25) at ss_hot"},
+        {"name": "input_impedance", "status": "pass", "text": ""},
+        {"name": "model_agreement", "status": "pass", "text": ""},
+        {"name": "logic_reset", "status": "pass", "text": ""},
+        {"name": "headroom", "status": "fail", "text": "", "pending": "a reason"},
+    ]}},
+}
 
 README = """# title
 
@@ -34,36 +135,101 @@ class ResultsTable(unittest.TestCase):
 
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp())
-        (self.folder / "spec").mkdir()
-        (self.folder / "spec" / "values.csv").write_text(VALUES)
-        (self.folder / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
+        for name, text in FILES.items():
+            (self.folder / name).parent.mkdir(parents=True, exist_ok=True)
+            (self.folder / name).write_text(text)
+        self.run = self.folder / "run"
+        (self.run / "spec").mkdir(parents=True)
+        (self.run / "spec" / "values.csv").write_text(VALUES)
+        (self.run / "report.json").write_text(json.dumps(REPORT))
         self.readme = self.folder / "README.md"
         self.readme.write_text(README)
 
-    def run_table(self):
-        return results_table.main([str(self.folder), "--into", str(self.readme)])
+    def run_table(self, *more):
+        return results_table.main([str(self.run), "--into", str(self.readme), "--root", str(self.folder),
+                                   "--config", "signoff/test.toml", *more])
 
-    def test_values_land_in_their_corner_columns(self):
+    def table_lines(self):
+        self.assertEqual(self.run_table(), 0)
+        return [line for line in self.readme.read_text().splitlines() if line.startswith("| ")]
+
+    def test_values_limits_and_verdicts_land_in_their_columns(self):
         self.assertEqual(self.run_table(), 0)
         text = self.readme.read_text()
-        self.assertIn("| zin | ohm | 216.5 |  | 254.9 | 186.7 |  | schematic |", text)
-        self.assertIn("| power | mW | 2.65 |  |  |  |  | schematic |", text)
-        self.assertIn("| offset | pe |  |  |  |  | ss_cold, 3sigma of 200 samples -0.26 to 0.23 | schematic |", text)
-        self.assertIn("verdict OPEN", text)
+        self.assertIn("| jitter |  | 25 | ps | 17.18 met |  | 26.5 missed |  | extracted | fail |", text)
+        self.assertIn("| jitter_stretch |  | 15 | ps | 17.18 missed |  | 26.5 missed |  | extracted | stretch |", text)
+        self.assertIn("| input_impedance | 150 | 300 | ohm | 213.9 met |  |  | 187.1 met | extracted | pass |", text)
+        self.assertIn("| offset_before_trim |  |  | pe |  | -0.3354 to 0.3176 (3sigma of 200 samples) |  |  "
+                      "| schematic | stretch |", text)
+        self.assertIn("| headroom | 100 |  | mV | 185.3 met | 98.2 missed |  |  | schematic | open |", text)
+        self.assertIn("verdict FAIL", text)
         self.assertNotIn("old table", text)
         self.assertTrue(text.endswith("text after\n"))
 
+    def test_rows_follow_the_configuration(self):
+        names = [line.split("|")[1].strip() for line in self.table_lines()[1:]]
+        self.assertEqual(names, ["jitter", "jitter_stretch", "input_impedance", "offset_before_trim",
+                                 "model_agreement", "logic_reset", "headroom"])
+
+    def test_sources_from_what_each_bench_instantiates(self):
+        sources = {line.split("|")[1].strip(): line.split("|")[-3].strip() for line in self.table_lines()[1:]}
+        self.assertEqual(sources["jitter"], "extracted")
+        self.assertEqual(sources["input_impedance"], "extracted")
+        self.assertEqual(sources["offset_before_trim"], "schematic")
+        self.assertEqual(sources["model_agreement"], "model")
+        self.assertEqual(sources["logic_reset"], "logic")
+
+    def test_no_layout_key_reads_schematic(self):
+        (self.folder / "signoff/test.toml").write_text(CONFIG.replace('layout = "build/gds/jd_core.gds"', ""))
+        self.assertEqual(self.run_table(), 0)
+        self.assertIn("| 17.18 met |  | 26.5 missed |  | schematic |", self.readme.read_text())
+
+    def test_verdict_takes_every_value_in_either_order(self):
+        self.assertEqual(results_table.verdict([200, 400], 150, 300), "missed")
+        self.assertEqual(results_table.verdict([400, 200], 150, 300), "missed")
+        self.assertEqual(results_table.verdict([100, 200], 150, 300), "missed")
+        self.assertEqual(results_table.verdict([200, 100], 150, 300), "missed")
+        self.assertEqual(results_table.verdict([150, 300], 150, 300), "met")
+        self.assertEqual(results_table.verdict([-30], None, 25), "met")
+        self.assertEqual(results_table.verdict([30], None, 25), "missed")
+        self.assertEqual(results_table.verdict([30], 25, None), "met")
+        self.assertEqual(results_table.verdict([0.5], None, None), "")
+
     def test_garbled_value_fails(self):
-        (self.folder / "spec" / "values.csv").write_text(VALUES.replace("216.5", "fast"))
+        (self.run / "spec" / "values.csv").write_text(VALUES.replace("213.9", "fast"))
         self.assertEqual(self.run_table(), 1)
         self.assertIn("old table", self.readme.read_text())
 
+    def test_nan_value_fails(self):
+        (self.run / "spec" / "values.csv").write_text(VALUES.replace("213.9", "nan"))
+        self.assertEqual(self.run_table(), 1)
+
     def test_unknown_netlist_fails(self):
-        (self.folder / "spec" / "values.csv").write_text(VALUES.replace("schematic", "guess"))
+        (self.run / "spec" / "values.csv").write_text(VALUES.replace("schematic", "guess"))
         self.assertEqual(self.run_table(), 1)
 
     def test_missing_values_fail(self):
-        (self.folder / "spec" / "values.csv").unlink()
+        (self.run / "spec" / "values.csv").unlink()
+        self.assertEqual(self.run_table(), 1)
+
+    def test_missing_report_fails(self):
+        (self.run / "report.json").unlink()
+        self.assertEqual(self.run_table(), 1)
+
+    def test_report_without_spec_items_fails(self):
+        (self.run / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
+        self.assertEqual(self.run_table(), 1)
+
+    def test_row_outside_the_configuration_fails(self):
+        (self.run / "spec" / "values.csv").write_text(VALUES + "walk,tt,1.2,ns,schematic\n")
+        self.assertEqual(self.run_table(), 1)
+
+    def test_unit_against_the_configuration_fails(self):
+        (self.run / "spec" / "values.csv").write_text(VALUES.replace("213.9,ohm", "213.9,kohm"))
+        self.assertEqual(self.run_table(), 1)
+
+    def test_missing_deck_fails(self):
+        (self.folder / "spice" / "afe.spice").unlink()
         self.assertEqual(self.run_table(), 1)
 
     def test_missing_markers_fail(self):
@@ -73,8 +239,7 @@ class ResultsTable(unittest.TestCase):
     def test_every_target_or_none_is_written(self):
         other = self.folder / "datasheet.rst"
         other.write_text("no markers here\n")
-        result = results_table.main([str(self.folder), "--into", str(self.readme), "--into", str(other)])
-        self.assertEqual(result, 1)
+        self.assertEqual(self.run_table("--into", str(other)), 1)
         self.assertIn("old table", self.readme.read_text())
 
 

@@ -84,8 +84,9 @@ The table below lists every row measured by `signoff run signoff/jackdaw.toml` (
 ## Drawn core
 
 The preamplifier, its replica, the gain stage and the comparator are drawn by `layout/jd_core.py`
-(klayout.db, `make layout`) in 213 um by 96 um, with mirrored ABBA pairs, a guard ring around
-each block and the input devices in an isolated p-well on VSSIN. `signoff run
+(klayout.db, `make layout`) in 213 um by 117 um, with mirrored ABBA pairs, a guard ring around
+each block, the input devices in an isolated p-well on VSSIN and the IN clamp into VSS below the
+routing band. `signoff run
 signoff/jd_core.toml` holds it to the PDK's KLayout deck, Magic's rules and LVS, and `make pex`
 merges the parallel fingers of its extraction for the channel's benches. The picture is made
 from the GDS by `make layout-picture`.
@@ -105,6 +106,13 @@ Two commands do all set-up and use on a fresh machine:
 make trigger      # builds the search logic and runs the channel at typical: one pe, one TRIG edge
 make test         # logic, reset and model tests, and a check of every sign-off configuration
 ```
+
+One bench runs at one corner with `make sim BENCH=zin CORNER=ss_hot`, which builds the search
+logic, the core and its extraction first (CORNER is tt unless given). `make block-tables` runs
+the six block benches at every corner, three at a time, and rewrites the block tables of the
+datasheet. `make curves` draws the datasheet's curves into `doc/curves/` from the last sign-off
+run and from `make model-records`. It needs matplotlib, which CI does not install and which
+comes from PyPI with `python3 -m pip install matplotlib`.
 
 `.ci/run` builds the search logic, draws the core (`make layout`), merges its extraction
 (`make pex`), runs `make test` and then `signoff run` on every configuration in `signoff/`. On a

@@ -26,11 +26,137 @@ The channel's pins are listed in the following table.
 | IN | analog in | SiPM anode, 30 pF sensor, current into the pin |
 | IREF | analog in | 10 uA reference current into the pin |
 | CLK | in | 50 MHz calibration clock |
-| EN | in | enable; low powers the channel down and holds the logic in reset |
-| OFS[4:0] | in | threshold above the baseline, in steps of 0.05 pe |
+| EN | in | enable; low powers the channel down and holds the logic in reset; must be low until VDD is valid |
+| OFS[4:0] | in | threshold above the baseline, in steps of 0.05 pe; sampled 16 cycles before CAL_DONE rises |
 | TRIG | out | trigger edge, armed once the search is done |
 | CAL_DONE | out | the search has finished and the channel is armed |
 | THR[5:0] | out | applied DAC code, the baseline code plus OFS |
+
+### 2.1 Block pins
+
+The pins of each block are those of its subcircuit in `spice/` or of its module in `rtl/`, in
+the order written there. The analog blocks take their bias lines from jd_bias.
+
+jd_pa, the preamplifier, has the following pins.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | load source and cascode |
+| vss | ground | body of the feedback and filter resistors |
+| vssin | ground | source and isolated p-well of the input device |
+| in | analog in | input device gate and end of the feedback resistor |
+| pa | analog out | output, falling with the pulse at IN |
+| vbp | bias in | load source gate, filtered inside the block |
+| vbpc | bias in | load cascode gate |
+
+jd_parep, the quarter-size replica, has the following pins.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | load source, DAC return source and cascode |
+| vss | ground | body of the feedback and filter resistors |
+| vssin | ground | input device, its p-well and C_rep |
+| rep | analog out | baseline at the rest level of PA, carrying the 47-unit standing draw of the DAC |
+| vbp | bias in | source gates, filtered inside the block |
+| vbpc | bias in | cascode gate |
+
+jd_gs, the gain stage, has the following pins.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | followers, loads and local bias |
+| vss | ground | tail, follower drains and local bias |
+| inp | analog in | PA |
+| inn | analog in | REF |
+| gp | analog out | positive output, gp - gn = A (inp - inn) |
+| gn | analog out | negative output |
+| vbp | bias in | local bias source gate |
+
+jd_cmp, the comparator, has the following pins.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | both stages, buffers and TRIG gate |
+| vss | ground | both stages, buffers and TRIG gate |
+| inp | analog in | gp of the gain stage |
+| inn | analog in | gn of the gain stage |
+| en | in | enable; low pulls the second-stage output to vss, so HIT and TRIG rest low |
+| arm | in | TRIG gate |
+| hit | out | high while inp is below inn, ungated |
+| trig | out | HIT gated by ARM, sized for 50 fF and a flip-flop pin |
+| vbp | bias in | local bias source gate |
+| c1p | analog out | first-stage output, brought out for the jitter bench only |
+| c1n | analog out | first-stage output, brought out for the jitter bench only |
+
+jd_dac, the threshold DAC, has the following pins.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | REF source |
+| vss | ground | unit sinks and source mirror |
+| vssin | ground | return of C_ref |
+| rep | analog in | replica output, the top of R_th |
+| ref | analog out | threshold, REP - (code - 16) LSB |
+| d0 to d5 | in | code, d0 the least significant bit |
+| vbn | bias in | gate of the unit sinks |
+| vbp | bias in | not connected inside the block |
+
+jd_bias, the bias block, has the following pins.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | PMOS diodes and pull-ups |
+| vss | ground | reference diode and NMOS sinks |
+| iref | analog in | 10 uA reference current into the pin, still drawn while EN is low |
+| en | in | enable; low clamps vbn to vss and pulls vbp and vbpc to vdd |
+| vbp | bias out | PMOS source gate line |
+| vbpc | bias out | PMOS cascode gate line |
+| vbn | bias out | NMOS unit gate line |
+
+jd_core, the drawn core (jd_pa, jd_parep, jd_gs and jd_cmp), has the following pins.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | all four blocks |
+| vss | ground | all four blocks |
+| vssin | ground | input ground of jd_pa and jd_parep |
+| in | analog in | SiPM input |
+| en | in | enable of the comparator |
+| rep | analog out | replica output to the DAC |
+| ref | analog in | threshold from the DAC |
+| arm | in | TRIG gate |
+| hit | out | comparator output, ungated |
+| trig | out | trigger output |
+| vbp | bias in | PMOS source gate line |
+| vbpc | bias in | PMOS cascode gate line |
+
+jd_afe, the analog macro (jd_core, jd_dac and jd_bias with their routes), has the following pins.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.62 V to 1.98 V |
+| vss | ground | every transient current |
+| vssin | ground | input ground, bonded beside the sensor's return |
+| in | analog in | SiPM anode |
+| iref | analog in | 10 uA reference current into the pin |
+| en | in | enable of the bias and the comparator |
+| d0 to d5 | in | DAC code from jd_search, d0 the least significant bit |
+| arm | in | TRIG gate from jd_search |
+| hit | out | comparator output to jd_search |
+| trig | out | trigger output |
+
+jd_search, the search logic, has the following ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | 50 MHz calibration clock |
+| en | in | low resets at once, and the release passes two flops |
+| hit | in | comparator output, passed through two flops |
+| ofs[4:0] | in | threshold above the baseline code, in LSB |
+| dac[5:0] | out | DAC code, 16 at reset and the trial codes during the search |
+| arm | out | high once the search is done, the same as cal_done |
+| cal_done | out | the search has finished and the channel is armed |
+| thr[5:0] | out | applied DAC code, the same as dac |
 
 ## 3 Operation
 
@@ -82,6 +208,14 @@ The search runs on CLK after EN rises. Its steps are listed in the following tab
 | Arm | 16 | REF settles on the final code, then CAL_DONE rises |
 
 The search takes 205 cycles (4.1 us) from EN.
+
+The logic is reset only by a low EN, so EN must stay low while VDD ramps and until VDD is within
+its range (1.62 V or above), and must then rise once for each search. With EN already high at
+power-up the logic starts in an unknown state and never searches. OFS is sampled once, at the
+clock edge of the Apply step, 16 cycles before CAL_DONE rises, and must be stable from the rise
+of EN until then. A later change of OFS takes effect only after EN has been low again. The reset
+test (`make reset-test`, row logic_reset) starts the logic with EN low and fails on any output
+that is still unknown after reset.
 
 ## 4 Characteristics
 
@@ -136,6 +270,207 @@ The table below lists every row measured by `signoff run signoff/jackdaw.toml` (
 | trim_yield |  |  |  |  |  | ss_cold, mean of 200 samples 1 | schematic |
 | walk_stretch | ns | 1.242 | 1.312 | 1.541 | 1.129 |  | schematic |
 <!-- end of results table -->
+
+### 4.1 Curves
+
+The curves below are drawn by `scripts/curves.py` from the files that the benches write into
+their run folders, with one line for each corner, and `make curves` draws them all from the last
+sign-off run and the model records. Each caption names the run and the netlist.
+
+![1 pe pulse at PA](curves/pa_pulse.png)
+
+*Figure 1. PA minus its rest level for a 1 pe pulse. Extracted core, from the model bench of
+`signoff run signoff/jackdaw.toml` at commit XXXXXXX.*
+
+![Input impedance](curves/zin.png)
+
+*Figure 2. Input impedance at IN of the whole macro with the sensor attached, 10 points a
+decade. The dotted line marks 100 MHz, where the input_impedance row is judged. Extracted core,
+from `signoff sim signoff/jackdaw.toml zin --corner tt,ss_cold,ss_hot,ff_cold` on the core of
+commit 3fac34b.*
+
+![Preamplifier loop gain](curves/loop_preamp.png)
+
+*Figure 3. Loop gain of the preamplifier with the sensor and the gain stage as loads, opened
+between the feedback resistor and the input gate. Schematic, from `signoff sim
+signoff/jackdaw.toml stability --corner tt,ss_cold,ss_hot,ff_cold` on the schematics of commit
+3fac34b.*
+
+![Trigger delay against pulse size](curves/delay.png)
+
+*Figure 4. Trigger delay against pulse size at the 0.5 pe code, transistors (solid) and model
+(dashed). Extracted core and the model fitted in the same run, from the model bench of
+`signoff run signoff/jackdaw.toml` at commit XXXXXXX.*
+
+![Recovery after large pulses](curves/recovery.png)
+
+*Figure 5. Recovery time and IN peak after pulses and events of 1 to 5000 pe. Extracted core,
+from the large_signal bench of `signoff run signoff/jackdaw.toml` at commit XXXXXXX.*
+
+![S-curve and pulse-height sweep](curves/scurve.png)
+
+*Figure 6. Noisy S-curve at DC around the baseline code, and share of pulses that fire at the
+0.5 pe code against pulse size. Model, from `make model-records` at commit XXXXXXX.*
+
+![Jitter histogram](curves/jitter_histogram.png)
+
+*Figure 7. Trigger delay of 1000 pulses of 1 pe at the 0.5 pe code in 10 ps bins, with the rms
+jitter of each corner. Model, from `make model-records` at commit XXXXXXX.*
+
+### 4.2 Block figures
+
+Each block bench in `benches/blocks/` drives one block, or a block and its load, on its own and
+judges no row. jd_core, jd_afe and jd_search have no block bench, so their figures are the
+rows of the results table above. `make block-tables` runs the benches and writes the tables
+below.
+
+<!-- block tables: generated by scripts/block_tables.py from `make block-tables`, do not edit -->
+The block figures below come from `make block-tables` at commit 3fac34b-dirty, which runs `signoff sim signoff/jackdaw.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold` for each block bench. Every figure comes from block schematics with estimated wire loads.
+
+#### jd_pa
+
+The figures of jd_pa from blk_pa and blk_zin are listed in the following table.
+
+| Figure | Printed as | Unit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Supply current | blk_pa.i_pa_ma | mA | 0.3793 | 0.3685 | 0.3854 | 0.3757 |
+| PA at rest | blk_pa.pa_dc | V | 0.5484 | 0.5915 | 0.5431 | 0.5452 |
+| Transconductance of the input device | blk_pa.gm_ms | mS | 7.225 | 7.584 | 6.483 | 7.778 |
+| Output resistance at PA | blk_pa.ro_kohm | kohm | 9.531 | 9.488 | 10.46 | 8.751 |
+| Feedback resistor | blk_zin.rf_kohm | kohm | 3.308 | 3.721 | 3.721 | 2.857 |
+| Input impedance at 100 MHz | blk_zin.zin_pa_ohm | ohm | 206 | 207.4 | 243.8 | 181.6 |
+| Phase of the input impedance at 100 MHz | blk_zin.zin_pa_phase_deg | deg | 10.56 | 12.54 | 13.07 | 8.09 |
+| Sensitivity of Zin to the input device's gm | blk_zin.zin_sens_gm |  | -1.006 | -1.01 | -1.013 | -0.9999 |
+| Sensitivity of Zin to the output resistance | blk_zin.zin_sens_ro |  | -0.1915 | -0.1982 | -0.181 | -0.1934 |
+| Sensitivity of Zin to the feedback resistor | blk_zin.zin_sens_rf |  | 0.386 | 0.4226 | 0.4556 | 0.3307 |
+| Peak at PA for 1 pe | blk_pa.pa_peak_mv | mV | 66.7 | 74.51 | 68.18 | 62.57 |
+| Rise time at PA for 1 pe, 10-90 % | blk_pa.pa_rise_ns | ns | 1.45 | 1.508 | 1.6 | 1.333 |
+| Slope at PA at half height for 1 pe | blk_pa.pa_slope_mvns | mV/ns | 46.89 | 50.45 | 43.73 | 47.55 |
+| Noise at PA, rms, 10 kHz to 10 GHz | blk_pa.pa_noise_mv | mV | 0.6868 | 0.657 | 0.7555 | 0.6278 |
+| Part of it from the input device | blk_pa.noise_input_mv | mV | 0.5619 | 0.5343 | 0.624 | 0.5078 |
+| Part of it from the load source | blk_pa.noise_load_mv | mV | 0.3277 | 0.3231 | 0.3565 | 0.3044 |
+| Part of it from the load cascode | blk_pa.noise_cascode_mv | mV | 0.126 | 0.12 | 0.1358 | 0.1165 |
+| Part of it from the feedback resistor | blk_pa.noise_rf_mv | mV | 0.09964 | 0.09203 | 0.1064 | 0.0954 |
+| Input device above V_dsat | blk_pa.margin_pa_input_mv | mV | 469.9 | 523 | 449.2 | 476.5 |
+| Load source above V_dsat | blk_pa.margin_pa_load_mv | mV | 187.7 | 163.2 | 188.8 | 195 |
+| Load cascode above V_dsat | blk_pa.margin_pa_cascode_mv | mV | 831.3 | 646.2 | 622.2 | 1033 |
+
+#### jd_parep
+
+The figures of jd_parep from blk_pa are listed in the following table.
+
+| Figure | Printed as | Unit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Supply current | blk_pa.i_rep_ma | mA | 0.1134 | 0.1101 | 0.1151 | 0.1125 |
+| REP at rest | blk_pa.rep_dc | V | 0.5478 | 0.5906 | 0.5426 | 0.5445 |
+| REP minus PA at rest | blk_pa.rep_offset_mv | mV | -0.6278 | -0.9597 | -0.4776 | -0.6915 |
+| Standing draw of the DAC, from a stand-in sink | blk_pa.i_sink_ua | uA | 19.71 | 19.89 | 19.56 | 19.81 |
+| Load source above V_dsat | blk_pa.margin_rep_load_mv | mV | 187.3 | 162.9 | 188.5 | 194.6 |
+| Load cascode above V_dsat | blk_pa.margin_rep_cascode_mv | mV | 832.1 | 647.4 | 623 | 1034 |
+
+#### jd_gs
+
+The figures of jd_gs from blk_gs are listed in the following table.
+
+| Figure | Printed as | Unit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Supply current | blk_gs.gs_current_ma | mA | 0.4937 | 0.4635 | 0.4921 | 0.4978 |
+| Input level of PA and REF in the bench | blk_gs.gs_in_level_v | V | 0.6213 | 0.6853 | 0.6415 | 0.5783 |
+| Output common mode | blk_gs.gs_out_cm_v | V | 1.51 | 1.295 | 1.275 | 1.741 |
+| Gain for a 1 pe step (72 mV) | blk_gs.gs_gain |  | 3.515 | 3.985 | 3.654 | 3.15 |
+| Small-signal gain at 1 MHz | blk_gs.gs_gain_small |  | 3.69 | 4.096 | 3.777 | 3.344 |
+| Gain at 1.4 pe over gain at 1 pe | blk_gs.gs_gain_1p4pe_over_1pe |  | 0.9563 | 0.9602 | 0.9678 | 0.9471 |
+| Differential output for 1 pe | blk_gs.gs_swing_1pe_mv | mV | 253.1 | 286.9 | 263.1 | 226.8 |
+| Bandwidth, -3 dB | blk_gs.gs_f3db_ghz | GHz | 1.04 | 0.9898 | 0.9145 | 1.191 |
+| Output rise, 10-90 %, for a 1 ns input edge | blk_gs.gs_rise_1ns_input_ns | ns | 0.866 | 0.866 | 0.8839 | 0.853 |
+| Output rise, 10-90 %, for a 20 ps input edge | blk_gs.gs_rise_own_ns | ns | 0.3464 | 0.3564 | 0.3912 | 0.3069 |
+| Input capacitance at PA, 100 MHz | blk_gs.gs_cin_pa_ff | fF | 1.11 | 2.341 | 1.652 | 0.9526 |
+| Input capacitance at REF, 100 MHz | blk_gs.gs_cin_ref_ff | fF | 1.11 | 2.341 | 1.652 | 0.9522 |
+| Noise referred to PA, rms, 10 kHz to 10 GHz | blk_gs.gs_noise_at_pa_mv | mV | 0.5278 | 0.4567 | 0.5823 | 0.5049 |
+| Pair above V_dsat | blk_gs.gs_margin_pair_mv | mV | 950.1 | 636.6 | 674.2 | 1245 |
+| Tail above V_dsat | blk_gs.gs_margin_tail_mv | mV | 374.3 | 488.5 | 370.9 | 341.7 |
+| PA follower source above V_dsat | blk_gs.gs_margin_follower_src_p_mv | mV | 365.8 | 36.37 | 132.7 | 634.2 |
+| REF follower source above V_dsat | blk_gs.gs_margin_follower_src_n_mv | mV | 365.8 | 36.37 | 132.7 | 634.2 |
+| Local bias source above V_dsat | blk_gs.gs_margin_bias_mv | mV | 963.9 | 757.2 | 781.4 | 1150 |
+| Pair above V_dsat, inputs at 0.45 V | blk_gs.gs_margin_pair_at_0p45_mv | mV | 1101 | 843.9 | 843.8 | 1357 |
+| Tail above V_dsat, inputs at 0.45 V | blk_gs.gs_margin_tail_at_0p45_mv | mV | 239.9 | 304.1 | 221.8 | 241 |
+| Pair above V_dsat, inputs at 0.65 V | blk_gs.gs_margin_pair_at_0p65_mv | mV | 924.9 | 667.1 | 666.8 | 1182 |
+| Follower source above V_dsat, inputs at 0.65 V | blk_gs.gs_margin_follower_src_at_0p65_mv | mV | 339.4 | 68.09 | 125 | 568.2 |
+
+#### jd_cmp
+
+The figures of jd_cmp from blk_cmp are listed in the following table.
+
+| Figure | Printed as | Unit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Supply current at rest | blk_cmp.cmp_current_idle_ma | mA | 0.3691 | 0.3203 | 0.3477 | 0.4006 |
+| Input common mode from the gain stage | blk_cmp.cmp_in_cm_v | V | 1.511 | 1.296 | 1.276 | 1.742 |
+| Input overdrive for 0.1 pe above the threshold | blk_cmp.cmp_overdrive_0p1pe_mv | mV | 26.3 | 29.95 | 27.08 | 23.8 |
+| Input overdrive for 0.5 pe above the threshold | blk_cmp.cmp_overdrive_0p5pe_mv | mV | 129.6 | 148.3 | 133.9 | 116.9 |
+| Input overdrive for 1 pe above the threshold | blk_cmp.cmp_overdrive_1pe_mv | mV | 249.3 | 286.5 | 260.1 | 223.2 |
+| Delay from the gain-stage output crossing zero to HIT, 0.1 pe overdrive | blk_cmp.delay_gs_to_hit_od0p1_ns | ns | 0.5413 | 0.5672 | 0.6405 | 0.5115 |
+| Delay from the gain-stage output crossing zero to HIT, 0.5 pe overdrive | blk_cmp.delay_gs_to_hit_od0p5_ns | ns | 0.4091 | 0.4333 | 0.4795 | 0.3688 |
+| Delay from the gain-stage output crossing zero to HIT, 1 pe overdrive | blk_cmp.delay_gs_to_hit_od1_ns | ns | 0.3792 | 0.4041 | 0.4471 | 0.3374 |
+| Delay from PA through jd_gs to TRIG, 0.1 pe overdrive | blk_cmp.delay_pa_to_trig_od0p1_ns | ns | 0.8047 | 0.8816 | 0.9687 | 0.7319 |
+| Delay from PA through jd_gs to TRIG, 0.5 pe overdrive | blk_cmp.delay_pa_to_trig_od0p5_ns | ns | 0.6654 | 0.7431 | 0.7995 | 0.5806 |
+| Delay from PA through jd_gs to TRIG, 1 pe overdrive | blk_cmp.delay_pa_to_trig_od1_ns | ns | 0.6304 | 0.7084 | 0.7602 | 0.5454 |
+| TRIG rise, 10-90 %, into 50 fF and a flip-flop | blk_cmp.trig_rise_ps | ps | 67.97 | 90.95 | 89.23 | 55.82 |
+| TRIG fall, 90-10 %, into the same load | blk_cmp.trig_fall_ps | ps | 53.8 | 64.79 | 71.95 | 43.67 |
+| HIT edges for six pulses | blk_cmp.edges_hit |  | 6 | 6 | 6 | 6 |
+| TRIG edges for three pulses with ARM high | blk_cmp.edges_trig_arm_high |  | 3 | 3 | 3 | 3 |
+| TRIG edges for three pulses with ARM low | blk_cmp.edges_trig_arm_low |  | 0 | 0 | 0 | 0 |
+| First-stage pair above V_dsat | blk_cmp.cmp_margin_pair_mv | mV | 195.1 | 167.8 | 207.8 | 187.8 |
+| First-stage tail above V_dsat | blk_cmp.cmp_margin_tail_mv | mV | 659.6 | 409.5 | 398.2 | 925.5 |
+| Local bias source above V_dsat | blk_cmp.cmp_margin_bias_mv | mV | 915.1 | 708.5 | 724.3 | 1107 |
+
+#### jd_dac
+
+The figures of jd_dac from blk_dac are listed in the following table.
+
+| Figure | Printed as | Unit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| LSB, from the end points | blk_dac.lsb_mv | mV | 3.549 | 3.822 | 3.926 | 3.149 |
+| Largest DNL | blk_dac.dnl_max_lsb | LSB | 0.01072 | 0.02203 | 0.02072 | 0.01147 |
+| Largest INL | blk_dac.inl_max_lsb | LSB | 0.1463 | 0.1437 | 0.1271 | 0.1647 |
+| REF minus REP at code 0 | blk_dac.ref_rep_c0_mv | mV | 57.52 | 61.06 | 63.13 | 51.62 |
+| REF minus REP at code 16 | blk_dac.ref_rep_c16_mv | mV | 0.3646 | -0.4818 | -0.05528 | 0.869 |
+| REF minus REP at code 31 | blk_dac.ref_rep_c31_mv | mV | -53.01 | -57.96 | -59.09 | -46.51 |
+| REF minus REP at code 63 | blk_dac.ref_rep_c63_mv | mV | -166 | -179.7 | -184.2 | -146.8 |
+| REF minus REP at code 16, in LSB | blk_dac.code16_shift_lsb | LSB | 0.1027 | -0.1261 | -0.01408 | 0.276 |
+| REF source against 16 sink units | blk_dac.source_err_pct | % | 0.6421 | -0.7879 | -0.08799 | 1.725 |
+| REF at code 0, REP from a stand-in | blk_dac.ref_c0_v | V | 0.6066 | 0.7102 | 0.7123 | 0.5006 |
+| REF at code 63, REP from a stand-in | blk_dac.ref_c63_v | V | 0.383 | 0.4695 | 0.4649 | 0.3022 |
+| Sink unit current | blk_dac.unit_ua | uA | 0.4041 | 0.3922 | 0.3833 | 0.4245 |
+| Source unit current | blk_dac.source_unit_ua | uA | 0.4064 | 0.3885 | 0.3825 | 0.4316 |
+| Current drawn from REP at code 0 | blk_dac.irep_c0_ua | uA | 18.94 | 18.45 | 18 | 19.83 |
+| Current drawn from REP at code 63 | blk_dac.irep_c63_ua | uA | 18.77 | 18.29 | 17.86 | 19.63 |
+| Current drawn from REP, in sink units | blk_dac.irep_units |  | 46.88 | 47.04 | 46.95 | 46.71 |
+| Settling to half an LSB, code 15 to 16 | blk_dac.settle_ns | ns | 12.12 | 16.91 | 17.53 | 7.59 |
+| Excursion outside the step, code 15 to 16 | blk_dac.glitch_mv | mV | 0.07637 | 0.1189 | 0.108 | 0.09283 |
+| REF within half an LSB after EN rises, code 31 | blk_dac.startup_us | us | 0.9648 | 0.9808 | 1.058 | 0.8941 |
+| REF error at the end of the start-up run | blk_dac.startup_end_mv | mV | -2.648e-06 | -5.735e-05 | -1.045e-05 | 2.826e-06 |
+| Sink units above V_dsat, code 0 | blk_dac.sink_margin_c0_mv | mV | 412.9 | 467.7 | 448.5 | 334.4 |
+| Sink units above V_dsat, code 63 | blk_dac.sink_margin_c63_mv | mV | 252.2 | 339.2 | 298.5 | 189.1 |
+| REF source above V_dsat, code 0 | blk_dac.source_margin_c0_mv | mV | 1084 | 809.7 | 788.5 | 1377 |
+| REF source above V_dsat, code 63 | blk_dac.source_margin_c63_mv | mV | 1308 | 1050 | 1036 | 1575 |
+| Source mirror sink above V_dsat | blk_dac.mirror_margin_mv | mV | 577.6 | 346.2 | 462 | 720.6 |
+
+#### jd_bias
+
+The figures of jd_bias from blk_bias are listed in the following table.
+
+| Figure | Printed as | Unit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| IREF pin | blk_bias.iref_v | V | 0.6476 | 0.6827 | 0.6346 | 0.6519 |
+| VDD minus vbp | blk_bias.vbp_drop_v | V | 1.088 | 1.164 | 1.01 | 1.132 |
+| vbpc | blk_bias.vbpc_v | V | 0.4587 | 0.2187 | 0.3277 | 0.6157 |
+| vbn | blk_bias.vbn_v | V | 0.6476 | 0.6827 | 0.6346 | 0.6519 |
+| PMOS unit on vbp (W=8, L=0.5) | blk_bias.pmos_unit_ua | uA | 9.978 | 9.532 | 9.81 | 10.22 |
+| NMOS unit on vbn (W=2, L=8) | blk_bias.nmos_unit_ua | uA | 0.4034 | 0.3901 | 0.3816 | 0.4254 |
+| IREF pin, EN low | blk_bias.off_iref_v | V | 0.6476 | 0.6827 | 0.6346 | 0.6519 |
+| PMOS unit, EN low | blk_bias.off_pmos_unit_ua | uA | 9.048e-07 | 7.2e-07 | 3.053e-06 | 1.081e-06 |
+| NMOS unit, EN low | blk_bias.off_nmos_unit_ua | uA | 5.564e-07 | 5.02e-07 | 2.377e-06 | 5.056e-07 |
+<!-- end of block tables -->
 
 ## 5 Behavioural model
 
