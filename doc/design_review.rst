@@ -113,8 +113,9 @@ The findings are listed in the following table.
 The findings are listed in the following table. Figures marked extracted come from the sign-off
 run of commit 4ea7a3c in CI on a clean clone, whose benches simulated the drawn core's
 extraction; the trim figures come from the run of commit 1455485, whose trip search is finer
-than the trim row needs but coarser than before (design notes, 2.16). R13, R14, R15, R18 and
-R22 are not covered yet and stand in the pending list.
+than the trim row needs but coarser than before (design notes, 2.16). R13, R14, R15, R18 and R22
+are covered by the sign-off run of commit 9d80aca in CI on a clean clone, with the IN clamp in the
+drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -137,22 +138,38 @@ R22 are not covered yet and stand in the pending list.
      - ground_step rows ground_step_quiet, ground_step_0p25pe and ground_step_0p8pe, and package
        rows package_1pe, package_3pe, package_10pe and package_quiet, every corner
    * - R13
-     - Nothing holds the channel at large pulses.
+     - Nothing holds the channel at large pulses. Without a clamp IN reached 3.1 to 3.3 V at
+       1000 pe and 14 to 15 V at 5000 pe, and a following 1 pe pulse fired only 81 to 94 ns after
+       100 pe and 464 to 529 ns after 5000 pe (large_signal on the core without a clamp, tt to
+       ss_hot, extracted, no pad diode in the bench).
      - high
-     - Not covered yet: the IN clamp and the large-signal bench come with the next issue.
-     - pending (large_signal)
+     - An 8 um pfet senses IN - PA, zero at rest, and lifts a 120 um nfet from IN to VSS once the
+       preamplifier runs out of swing. IN now peaks at 1.21 to 1.37 V, and a following 1 pe pulse
+       fires 43 to 60 ns after 100 pe and 301 to 340 ns after 5000 pe. Every pulse and event of 1
+       to 5000 pe gives exactly one TRIG edge, and the model saturates on a swing, a slow decay
+       and a clamp level fitted from the preamplifier run (large_signal and model records, every
+       corner, extracted).
+     - large_signal rows large_signal_in_peak and large_signal_single_edge, every corner; recovery
+       in the datasheet, section 3.4
    * - R14
      - The model agreement row compares the model with its own fit.
      - medium
-     - Not covered yet. The preamplifier, gain-stage and comparator runs of the fit now use the
-       drawn core, but the threshold step, balance and compared delay still come from one
-       whole-channel run.
-     - pending (model_from_blocks, model_fault)
+     - The fit takes the pulse, gain, noise, swing and clamp from a preamplifier run, the trip and
+       the delay against overdrive from a gain-stage and comparator run with REF driven, and the
+       step and balance from a DC run over the codes. The whole channel's delay at 0.8, 1 and 3
+       pe comes from a fourth run that gives the fit nothing, and the 1 pe delay agrees within
+       0.9 to 15.7 ps (model, every corner, extracted core). The row model_lsb holds the fitted
+       step within 0.04 to 0.06 pe, and the fault rth_width_slip, R_th drawn at 0.69 um, moves
+       it to 0.109 pe (model, tt, scratch copy).
+     - model rows model_agreement and model_lsb, every corner; fault rth_width_slip (fails
+       model_lsb)
    * - R15
      - The logic bench runs around committed parameters.
      - medium
-     - Not covered yet.
-     - pending (logic_params)
+     - The logic bench repeats the block runs at its corner and runs the self-checking bench
+       around that fit, so the search is checked at every corner against the circuit of the same
+       run. The committed parameters remain for quick runs and say which command made them.
+     - logic rows logic_bench (tt) and logic_bench_corners (every corner)
    * - R16
      - Offsets 0 and 31 were not held. With them added, offset 31 landed 0.076 to 0.121 pe low
        in a 2-sample run (trim, ss_cold, schematic).
@@ -175,8 +192,10 @@ R22 are not covered yet and stand in the pending list.
      - The logic never resets if EN is high at power-up, and the datasheet does not say when OFS
        is taken.
      - medium
-     - Not covered yet.
-     - pending (enable_sequence)
+     - The datasheet's pin table and section 3.3 state that EN must stay low until VDD is valid,
+       and that OFS is sampled once, 16 cycles before CAL_DONE rises. The logic gains no power-on
+       reset of its own, so the sequence on EN is a requirement on the platform.
+     - datasheet, sections 2 and 3.3; reset row logic_reset
    * - R19
      - Device reads and a circuit fault stopped reaching the circuit once the core was drawn.
      - low
@@ -200,8 +219,11 @@ R22 are not covered yet and stand in the pending list.
    * - R22
      - A clamp into VSSIN would fire the neighbours.
      - high
-     - Not covered yet: no clamp is built.
-     - pending (large_signal)
+     - The clamp returns into VSS. In a 5000 pe event VSSIN carries a spike of 1.4 to 1.5 mA for
+       0.5 ns, the input device's gate charge, then about 0.35 mA through Rf, while VSS carries
+       23 to 26 mA. A second channel on the same VDD and VSS bonds, with its own VSSIN bond and an
+       idle sensor, gives no TRIG edge in any run (large_signal, every corner, extracted).
+     - large_signal row large_signal_neighbour, every corner
    * - R23
      - The extracted rows would still run on the schematic.
      - medium

@@ -1,5 +1,5 @@
 // ==========================================================================================
-// tb_records.sv  S-curve, pulse-height sweep and jitter histogram on the model
+// tb_records.sv  S-curve, pulse heights, jitter and recovery of the model
 // ==========================================================================================
 
 `timescale 1ns / 1ps
@@ -19,6 +19,9 @@ module tb_records;
     real sum_squares;
     real delay;
     int  histogram[0:19];
+    real delays[1000];
+    real mean;
+    int  bin_index;
     real early;
     real late;
     real middle;
@@ -81,26 +84,33 @@ module tb_records;
             $display("height %0.2f %0.2f", 0.05 * step, fired / 100.0);
         end
 
-        // ---- jitter histogram: 1 pe at the 0.5 pe code, 1000 pulses ---------------------------
+        // ---- jitter histogram: 1 pe at the 0.5 pe code, 1000 pulses, about the mean -------------
         sum = 0.0;
         sum_squares = 0.0;
+        samples = 0;
         foreach (histogram[bin]) histogram[bin] = 0;
         for (int pulse = 0; pulse < 1000; pulse++) begin
             fired = 0;
             channel.inject(1.0, 5.0);
             #50;
+            delays[pulse] = (fired == 1) ? trigger_time - ($realtime - 45.0) : -1.0;
             if (fired == 1) begin
-                delay = trigger_time - ($realtime - 45.0);
-                sum += delay;
-                sum_squares += delay * delay;
-                samples = $rtoi($floor((delay - 1.0) / 0.01 + 10.0));
-                if (samples >= 0 && samples < 20) histogram[samples]++;
+                sum += delays[pulse];
+                sum_squares += delays[pulse] * delays[pulse];
+                samples++;
             end
         end
-        $display("# jitter: delay histogram in 10 ps bins, centred on 1 ns");
-        foreach (histogram[bin]) $display("bin %0.3f %0d", 1.0 + 0.01 * (bin - 10), histogram[bin]);
-        $display("mean_delay_ns = %0.4f", sum / 1000.0);
-        $display("jitter_ps = %0.2f", 1000.0 * $sqrt(sum_squares / 1000.0 - (sum / 1000.0) ** 2));
+        mean = sum / samples;
+        foreach (delays[pulse]) begin
+            if (delays[pulse] >= 0.0) begin
+                bin_index = $rtoi($floor((delays[pulse] - mean) / 0.01 + 10.0));
+                if (bin_index >= 0 && bin_index < 20) histogram[bin_index]++;
+            end
+        end
+        $display("# jitter: delay histogram in 10 ps bins about the mean, %0d of 1000 pulses fired once", samples);
+        foreach (histogram[bin]) $display("bin %0.3f %0d", mean + 0.01 * (bin - 10) + 0.005, histogram[bin]);
+        $display("mean_delay_ns = %0.4f", mean);
+        $display("jitter_ps = %0.2f", 1000.0 * $sqrt(sum_squares / samples - mean ** 2));
 
         // ---- recovery after large pulses and events, noise-free, to 1 ns ---------------------
         $display("# recovery: pe, start of the first following 1 pe pulse that fires, ns");

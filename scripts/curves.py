@@ -86,6 +86,8 @@ def read_records(path):
     for name in RECORD_FIGURES:
         if name not in records:
             raise CurveError(f"{path}: no '{name} = X' line")
+    if sum(count for _, count in records["bin"]) <= 0:
+        raise CurveError(f"{path}: no pulse falls in the jitter histogram's bins")
     return records
 
 

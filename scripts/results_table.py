@@ -135,7 +135,13 @@ def verdict(values, low, high):
 
 
 def cell_text(where, values, low, high):
-    text = " to ".join(number(value) for value in sorted(values))
+    """Every value printed under one name is shown, but one that prints the same twice is
+    shown once."""
+    shown = []
+    for value in sorted(values):
+        if number(value) not in shown:
+            shown.append(number(value))
+    text = " to ".join(shown)
     qualifier = where.partition(",")[2].strip()
     if qualifier:
         text += f" ({qualifier})"

@@ -90,6 +90,11 @@ class Curves(unittest.TestCase):
         with self.assertRaisesRegex(curves.CurveError, "'bin'"):
             curves.read_records(self.write("tt.txt", RECORDS.replace("bin 1.120 30\n", "")))
 
+    def test_records_with_an_empty_histogram_fail(self):
+        empty = RECORDS.replace("bin 1.110 12\n", "bin 1.110 0\n").replace("bin 1.120 30\n", "bin 1.120 0\n")
+        with self.assertRaises(curves.CurveError):
+            curves.read_records(self.write("tt.txt", empty))
+
     def test_missing_corner_fails_before_drawing(self):
         for corner in ["tt", "ss_cold", "ss_hot"]:
             self.write(f"run/spec/zin/{corner}/zin_curve.txt", ZIN)

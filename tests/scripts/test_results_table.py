@@ -195,6 +195,10 @@ class ResultsTable(unittest.TestCase):
         self.assertEqual(results_table.verdict([30], 25, None), "met")
         self.assertEqual(results_table.verdict([0.5], None, None), "")
 
+    def test_a_value_printed_twice_shows_once(self):
+        self.assertEqual(results_table.cell_text("tt", [3.305675e-07, 3.30567e-07], None, 0.1), "3.306e-07 met")
+        self.assertEqual(results_table.cell_text("tt", [2.0, 1.0], None, 0.1), "1 to 2 missed")
+
     def test_garbled_value_fails(self):
         (self.run / "spec" / "values.csv").write_text(VALUES.replace("213.9", "fast"))
         self.assertEqual(self.run_table(), 1)

@@ -168,6 +168,12 @@ impedance follows 1/gm of the input device, and its output PA falls by about 68 
 tt (blk_pa and channel, tt, schematic). The replica (jd_parep) is the same circuit at a quarter of the size with a 4 pF MIM capacitor
 on its input and no sensor, and its output REP tracks the DC level of PA.
 
+A clamp from IN into VSS holds IN within the input device's gate rating once the preamplifier
+runs out of swing, near 8 pe. An 8 um pfet with its gate on PA and its n-well on IN senses IN - PA,
+which is zero at rest and under 0.4 V up to about 5 pe, and lifts the gate of a 120 um nfet from
+IN to VSS, which a 50 kohm pull-down otherwise holds low. Both devices sit at V_GS = 0 at 1 pe, so
+the clamp adds no noise or leakage there, and its current returns through VSS, never VSSIN.
+
 The input devices of the preamplifier and the replica sit in isolated p-wells, and they, C_rep
 and the DAC's C_ref return to VSSIN rather than VSS. The sensor holds IN at its own ground for
 the length of a pulse, so PA, REP and REF must follow that ground, and a step of VSS against it
@@ -192,8 +198,8 @@ After EN rises the search logic (jd_search) finds the first code at which HIT st
 baseline code b, and applies b + OFS. The LSB is 0.05 of the noise-free 1 pe peak at PA at tt.
 Because the LSB follows IREF and R_th while the pe follows Rf and the input device's gm, one step
 in the corner's own pe falls slightly in the cold and rises in the heat. At ss_cold it is 0.048 to
-0.052 pe over 200 mismatch samples, and offsets 0, 10, 20 and 31 land within -0.048 to +0.078 pe
-of their targets (trim, ss_cold, schematic, sign-off run of commit 1455485).
+0.052 pe over 200 mismatch samples, and offsets 0, 10, 20 and 31 land within -0.035 to +0.088 pe
+of their targets (trim, ss_cold, schematic, sign-off run of commit 9d80aca).
 
 ### 3.3 Search timing
 
@@ -217,58 +223,87 @@ of EN until then. A later change of OFS takes effect only after EN has been low 
 test (`make reset-test`, row logic_reset) starts the logic with EN low and fails on any output
 that is still unknown after reset.
 
+### 3.4 Large signals
+
+A 511 keV event in a fast scintillator gives a few thousand photoelectrons over about 40 ns, and
+a pile-up of dark pulses up to about 100 pe in one nanosecond. Each gives exactly one TRIG edge,
+whose width follows the sensor's own tail, because TRIG stays high while the tail current exceeds
+about 11 uA (0.5 pe at PA through Rf). The clamp holds IN at most 1.21 to 1.37 V above VSSIN at
+5000 pe over the corners, and a second channel on the same VDD and VSS bonds, with its own VSSIN
+bond and an idle sensor, gives no edge. The recovery time is the start of the first following
+1 pe pulse, from the centre of a pulse or the onset of an event, that gives a TRIG edge of its
+own. It is listed against the event size in the following table, from the large_signal bench
+(extracted core, 1 nH and 0.2 ohm on VDD, VSS and VSSIN) and from the model's records.
+
+| Event | tt, core and model | ss_cold, core and model | ss_hot, core and model | ff_cold, core and model | IN peak over the corners | TRIG width over the corners |
+|---|---|---|---|---|---|---|
+| 1 pe | 8.1, 8.8 ns | 8.7, 9.8 ns | 11.1, 9.8 ns | 6.9, 7.8 ns | 0.551 to 0.599 V | 5.1 to 6.4 ns |
+| 10 pe | 20.8, 20.5 ns | 21.0, 20.5 ns | 25.9, 22.5 ns | 18.2, 17.6 ns | 0.592 to 0.639 V | 17.6 to 22.4 ns |
+| 100 pe | 47.3, 47.9 ns | 60.2, 60.5 ns | 52.7, 50.8 ns | 43.1, 43.9 ns | 1.023 to 1.085 V | 42.9 to 59.7 ns |
+| 1000 pe, 40 ns decay | 267.3, 244.1 ns | 269.1, 244.1 ns | 275.4, 246.1 ns | 236.9, 238.3 ns | 0.965 to 1.117 V | 235.5 to 243.0 ns |
+| 5000 pe, 40 ns decay | 331.6, 308.6 ns | 333.5, 308.6 ns | 339.8, 310.5 ns | 301.3, 302.7 ns | 1.206 to 1.371 V | 300.1 to 307.6 ns |
+
+The core's figures come from the large_signal bench of the sign-off run of commit 9d80aca, and
+the model's from `make -j4 model-records` on the same tree.
+
+The model follows the core within 3.4 ns up to 100 pe. After events of 1000 and 5000 pe it
+recovers up to 29 ns early at tt, ss_cold and ss_hot, because the core's input node still holds
+charge at the clamp when the sensor's tail falls below the threshold current, and the model's
+does not.
+
 ## 4 Characteristics
 
-The figures below are those of the sign-off run in CI of commit 1455485 on a clean clone, one
-column for each corner. The corners
-are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, high resistors and capacitors), ss_hot (ss,
-1.62 V, 85 C, high) and ff_cold (ff, 1.98 V, -10 C, low). The bench of each figure is named in
-section 7.
+The figures below are those of the sign-off run in CI of commit 9d80aca on a clean clone, one
+column for each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, high
+resistors and capacitors), ss_hot (ss, 1.62 V, 85 C, high) and ff_cold (ff, 1.98 V, -10 C, low).
+The bench of each figure is named in section 7.
 
-signoff marks a figure as schematic wherever any block of its bench is simulated from its
-schematic, and the DAC and the bias block are not drawn, so the Netlist column reads schematic
-throughout. Every row whose bench includes the macro simulates the drawn core's extraction:
-jitter, rise_time and input_impedance (the rows the specification names as extracted), the
-channel, trigger, power, walk, startup, power-down, ground-step, package and model rows. The
-headroom and trim rows come from block schematics at DC, and the stability rows open the loops
-of the preamplifier and replica schematics.
+signoff itself marks every figure as schematic, because the DAC and the bias block are not drawn.
+The Source column is read from the decks instead: extracted where a bench includes the drawn
+core, schematic where it builds the blocks from their schematics (headroom, trim and the
+stability loops), model for the model bench's figures, and logic for the search logic's benches.
 
 <!-- results table: generated by scripts/results_table.py, do not edit -->
-The table below lists every row measured by `signoff run signoff/jackdaw.toml` (verdict PASS), one column for each corner, with the netlist that each figure comes from.
+The table below lists every row of `signoff run signoff/jackdaw.toml` (verdict PASS) in the order of the specification's figures, then the main function, stability and start-up, the search logic and the project's own rows. Each corner gives the value and whether it meets the limits. Source names the netlist: extracted where the bench includes the drawn core and simulates its extraction, schematic, model, or logic for the search logic's own benches.
 
-| Row | Unit | tt | ss_cold | ss_hot | ff_cold | Other | Netlist |
-|---|---|---|---|---|---|---|---|
-| fires_0p8pe |  | 10 | 10 | 10 | 10 |  | schematic |
-| flow_hold_slack | ns | 0.0709 |  |  |  |  | configured |
-| flow_setup_slack | ns | 13.01 |  |  |  |  | configured |
-| flow_violations |  | 0 |  |  |  |  | configured |
-| ground_step_0p25pe |  | 0 | 0 | 0 | 0 |  | schematic |
-| ground_step_0p8pe |  | 0 | 0 | 0 | 0 |  | schematic |
-| ground_step_quiet |  | 0 | 0 | 0 | 0 |  | schematic |
-| headroom | mV | 185.3 | 118.8 | 182.7 | 192.4 |  | schematic |
-| input_impedance | ohm | 213.9 | 215.9 | 255.1 | 187.1 |  | schematic |
-| jitter | ps | 17.18 | 15.22 | 22.49 | 15.22 |  | schematic |
-| jitter_stretch | ps | 17.18 | 15.22 | 22.49 | 15.22 |  | schematic |
-| logic_bench |  | 0 |  |  |  |  | configured |
-| logic_reset |  | 0 |  |  |  |  | configured |
-| model_agreement | ps | 14.03 | 9.74 | 22.79 | 19.62 |  | schematic |
-| offset_before_trim | pe |  |  |  |  | ss_cold, 3sigma of 200 samples -0.3354 to 0.3176 | schematic |
-| package_10pe |  | 1 | 1 | 1 | 1 |  | schematic |
-| package_1pe |  | 1 | 1 | 1 | 1 |  | schematic |
-| package_3pe |  | 1 | 1 | 1 | 1 |  | schematic |
-| package_quiet |  | 0 | 0 | 0 | 0 |  | schematic |
-| power | mW | 2.593 |  |  |  |  | schematic |
-| powerdown_current | uA | 0.926 | 0.529 | 1.416 | 1.012 |  | schematic |
-| powerdown_hit | V | 3.305e-07 to 3.305e-07 | 1.784e-09 to 1.784e-09 | 1.085e-06 to 1.085e-06 | 5.439e-07 to 5.439e-07 |  | schematic |
-| quiet_0p25pe |  | 0 | 0 | 0 | 0 |  | schematic |
-| rise_time | ns | 1.575 | 1.636 | 1.747 | 1.438 |  | schematic |
-| search_completes |  | 1 | 1 | 1 | 1 |  | schematic |
-| stability_preamp | deg | 83.24 | 82.65 | 82.9 | 83.78 |  | schematic |
-| stability_replica | deg | 76.28 | 77.5 | 76.86 | 75.84 |  | schematic |
-| startup |  | 1 | 1 | 1 | 1 |  | schematic |
-| trigger_typical |  | 1 |  |  |  |  | schematic |
-| trim_yield |  |  |  |  |  | ss_cold, mean of 200 samples 1 | schematic |
-| walk_stretch | ns | 1.242 | 1.312 | 1.541 | 1.129 |  | schematic |
+| Row | Min | Max | Unit | tt | ss_cold | ss_hot | ff_cold | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| jitter |  | 25 | ps | 17.38 met | 15.44 met | 22.89 met | 15.36 met | extracted | pass |
+| jitter_stretch |  | 15 | ps | 17.38 missed | 15.44 missed | 22.89 missed | 15.36 missed | extracted | stretch |
+| rise_time | 0.8 | 2 | ns | 1.588 met | 1.65 met | 1.762 met | 1.449 met | extracted | pass |
+| input_impedance | 150 | 300 | ohm | 215.2 met | 217.4 met | 257.2 met | 187.9 met | extracted | pass |
+| trim_yield | 0.975 |  |  |  | 1 (mean of 200 samples) met |  |  | schematic | pass |
+| offset_before_trim |  |  | pe |  | -0.3174 to 0.289 (3sigma of 200 samples) |  |  | schematic | stretch |
+| search_completes | 1 |  |  | 1 met | 1 met | 1 met | 1 met | extracted | pass |
+| fires_0p8pe | 10 | 10 |  | 10 met | 10 met | 10 met | 10 met | extracted | pass |
+| quiet_0p25pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
+| power |  | 9 | mW | 2.593 met |  |  |  | extracted | pass |
+| model_agreement |  | 100 | ps | 12.73 met | 15.73 met | 13.53 met | 0.9 met | model | pass |
+| walk_stretch |  | 1.5 | ns | 1.256 met | 1.328 met | 1.563 missed | 1.141 met | extracted | stretch |
+| trigger_typical | 1 | 1 |  | 1 met |  |  |  | extracted | pass |
+| stability_preamp | 45 |  | deg | 83.17 met | 82.59 met | 82.84 met | 83.71 met | schematic | pass |
+| stability_replica | 45 |  | deg | 76.28 met | 77.5 met | 76.86 met | 75.84 met | schematic | pass |
+| startup | 1 |  |  | 1 met | 1 met | 1 met | 1 met | extracted | pass |
+| logic_bench |  | 0 |  | 0 met |  |  |  | logic | pass |
+| logic_reset |  | 0 |  | 0 met |  |  |  | logic | pass |
+| flow_setup_slack | 0 |  | ns | 13.01 met |  |  |  | logic | pass |
+| flow_hold_slack | 0 |  | ns | 0.0709 met |  |  |  | logic | pass |
+| flow_violations |  | 0 |  | 0 met |  |  |  | logic | pass |
+| headroom | 100 |  | mV | 185.3 met | 118.8 met | 182.7 met | 192.4 met | schematic | pass |
+| ground_step_quiet |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
+| ground_step_0p25pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
+| ground_step_0p8pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
+| package_1pe | 1 | 1 |  | 1 met | 1 met | 1 met | 1 met | extracted | pass |
+| package_3pe | 1 | 1 |  | 1 met | 1 met | 1 met | 1 met | extracted | pass |
+| package_10pe | 1 | 1 |  | 1 met | 1 met | 1 met | 1 met | extracted | pass |
+| package_quiet |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
+| powerdown_hit |  | 0.1 | V | 3.306e-07 met | 1.704e-09 met | 1.085e-06 met | 5.439e-07 met | extracted | pass |
+| powerdown_current |  | 5 | uA | 0.9256 met | 0.5291 met | 1.416 met | 1.012 met | extracted | pass |
+| large_signal_in_peak |  | 1.8 | V | 1.266 met | 1.371 met | 1.288 met | 1.206 met | extracted | pass |
+| large_signal_single_edge |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
+| large_signal_neighbour |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
+| logic_bench_corners |  | 0 |  | 0 met | 0 met | 0 met | 0 met | logic | pass |
+| model_lsb | 0.04 | 0.06 | pe | 0.0541 met | 0.05207 met | 0.05832 met | 0.05138 met | model | pass |
 <!-- end of results table -->
 
 ### 4.1 Curves
@@ -280,42 +315,40 @@ sign-off run and the model records. Each caption names the run and the netlist.
 ![1 pe pulse at PA](curves/pa_pulse.png)
 
 *Figure 1. PA minus its rest level for a 1 pe pulse. Extracted core, from the model bench of
-`signoff run signoff/jackdaw.toml` at commit XXXXXXX.*
+`signoff run signoff/jackdaw.toml` at commit 9d80aca.*
 
 ![Input impedance](curves/zin.png)
 
 *Figure 2. Input impedance at IN of the whole macro with the sensor attached, 10 points a
 decade. The dotted line marks 100 MHz, where the input_impedance row is judged. Extracted core,
-from `signoff sim signoff/jackdaw.toml zin --corner tt,ss_cold,ss_hot,ff_cold` on the core of
-commit 3fac34b.*
+from the zin bench of `signoff run signoff/jackdaw.toml` at commit 9d80aca.*
 
 ![Preamplifier loop gain](curves/loop_preamp.png)
 
 *Figure 3. Loop gain of the preamplifier with the sensor and the gain stage as loads, opened
-between the feedback resistor and the input gate. Schematic, from `signoff sim
-signoff/jackdaw.toml stability --corner tt,ss_cold,ss_hot,ff_cold` on the schematics of commit
-3fac34b.*
+between the feedback resistor and the input gate. Schematic, from `signoff run
+signoff/jackdaw.toml` (stability bench) at commit 9d80aca.*
 
 ![Trigger delay against pulse size](curves/delay.png)
 
 *Figure 4. Trigger delay against pulse size at the 0.5 pe code, transistors (solid) and model
 (dashed). Extracted core and the model fitted in the same run, from the model bench of
-`signoff run signoff/jackdaw.toml` at commit XXXXXXX.*
+`signoff run signoff/jackdaw.toml` at commit 9d80aca.*
 
 ![Recovery after large pulses](curves/recovery.png)
 
 *Figure 5. Recovery time and IN peak after pulses and events of 1 to 5000 pe. Extracted core,
-from the large_signal bench of `signoff run signoff/jackdaw.toml` at commit XXXXXXX.*
+from the large_signal bench of `signoff run signoff/jackdaw.toml` at commit 9d80aca.*
 
 ![S-curve and pulse-height sweep](curves/scurve.png)
 
 *Figure 6. Noisy S-curve at DC around the baseline code, and share of pulses that fire at the
-0.5 pe code against pulse size. Model, from `make model-records` at commit XXXXXXX.*
+0.5 pe code against pulse size. Model, from `make model-records` at commit 9d80aca.*
 
 ![Jitter histogram](curves/jitter_histogram.png)
 
 *Figure 7. Trigger delay of 1000 pulses of 1 pe at the 0.5 pe code in 10 ps bins, with the rms
-jitter of each corner. Model, from `make model-records` at commit XXXXXXX.*
+jitter of each corner. Model, from `make model-records` at commit 9d80aca.*
 
 ### 4.2 Block figures
 
@@ -474,24 +507,77 @@ The figures of jd_bias from blk_bias are listed in the following table.
 
 ## 5 Behavioural model
 
-`model/jd_channel_model.sv` is a real-number SystemVerilog model of the analog channel. It
-injects Gaussian current pulses of 1 ns FWHM, passes them through an amplifier pole and the
-input node's decay, scaled to the 1 pe peak at PA, adds first-order Gaussian noise of the rms
-referred to PA, and fires HIT when PA falls below the threshold (code - balance code) LSB, after
-a comparator delay that is interpolated against the overdrive. `model/fit.py` takes every
-parameter from runs at the same corner: the drawn core's pulse at PA, balance, noise and delay
-against overdrive with REF from a source, and the whole channel's step and balance at DC. The
-model's 1 pe trigger delay against the transistors is the model_agreement row of section 4
-(extracted core). The parameters in `model/params/` were generated by `make model-params` before
-the core was drawn, and the logic bench still runs around them.
+`model/jd_channel_model.sv` is a real-number SystemVerilog model of the analog channel. Gaussian
+current pulses of 1 ns FWHM, and scintillation events with a rise and a decay time, pass an
+amplifier pole (tau_rise) into the input node, which decays with tau_decay and is scaled to the
+1 pe peak at PA. PA's drop stops at its swing, beyond which the input node decays with the slower
+tau_slow, and the node itself stops at the clamp level. First-order Gaussian noise of the rms at
+PA is added, and HIT rises when PA falls below the threshold (code - balance code) LSB, after a
+comparator delay interpolated against the overdrive, and falls a fixed delay after PA recovers.
 
-`make model-records` runs the model's noisy S-curve, a pulse-height sweep and a jitter histogram
-at every corner, records too long for CI. At tt (`make model-records`, tt only, parameters fitted
-on the schematic before the core was drawn) the histogram of 1000 pulses of 1 pe
-gave 17.2 ps rms around a mean delay of 1.12 ns, against 17.1 ps from the transistor estimate of
-the jitter bench. The S-curve moves from all hits to none between codes 15 and 17, with 17 % of
-hits at code 16, and the pulse-height sweep at code 26 fires on 7 % of 0.50 pe pulses and on every
-pulse of 0.55 pe and above.
+The model bench (`python3 model/fit.py` under signoff) fits every parameter at each corner from
+three block runs and compares the result with a fourth run of the whole channel, which gives the
+fit nothing. Its decks are listed in the following table.
+
+| Deck | Circuit | Gives |
+|---|---|---|
+| `benches/model_pa.sp` | drawn core, bias, sensor at IN, REF held 0.5 pe below PA through R_th and C_ref | 1 pe pulse at PA (peak, half-peak time and decay, so pe_mv, tau_rise and tau_decay), noise at PA (noise_mv), swing and time below 0.5 pe after 30 and 100 pe (swing_mv, tau_slow and clamp_mv) |
+| `benches/model_cmp.sp` | drawn core, bias, quiet sensor, REF driven with the 1 pe shape of the first run | REF at which HIT trips with PA at rest, then the delay from that crossing to TRIG and back for overdrives of 5 to 300 mV (od_mv, delay_ns, fall_delay_ns) |
+| `benches/model_dac.sp` | whole macro at DC, quiet sensor, every second code from 0 to 40 | REF - PA at each code, so the step per code (lsb_mv) and the code at which REF meets the trip (balance_code) |
+| `benches/model_channel.sp` | whole macro with the search at DC, 0.5 pe code | transistor trigger delay for 0.8, 1, 2, 3, 5 and 10 pe, compared with the model at the same code |
+
+The model's 1 pe delay against the transistors is the model_agreement row. The model bench also
+prints the difference at 0.8 pe and 3 pe, and the row model_lsb holds the fitted step between 0.04
+and 0.06 pe of the same corner. The logic bench (`python3 model/fit.py --logic`) repeats the
+block runs at its corner and runs the search logic's self-checking bench
+(`model/tb_logic.sv`) around that fit, so the logic is checked against the circuit of the same run
+at every corner (rows logic_bench and logic_bench_corners). `model/params/` holds the parameters
+of each corner as generated by `make model-params`, for quick runs of `make logic-test` while the
+logic is edited.
+
+The fitted parameters and the comparison of the sign-off run of commit 9d80aca are listed in
+the following table (model bench, drawn core extracted).
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 1 pe peak at PA, pe_mv | 65.81 mV | 73.43 mV | 67.24 mV | 61.77 mV |
+| Amplifier pole, tau_rise | 1.282 ns | 1.451 ns | 1.533 ns | 1.060 ns |
+| Input node decay, tau_decay | 4.652 ns | 4.401 ns | 5.199 ns | 4.326 ns |
+| Swing of PA, swing_mv | 540.1 mV | 584.6 mV | 532.8 mV | 538.0 mV |
+| Clamp level, clamp_mv | 3681 mV | 5976 mV | 3368 mV | 3647 mV |
+| Time below 0.5 pe after 30 pe, core and model | 36.86, 36.46 ns | 37.11, 36.64 ns | 42.72, 42.12 ns | 32.19, 32.06 ns |
+| Time below 0.5 pe after 100 pe, core and model | 46.85, 46.85 ns | 59.23, 59.23 ns | 50.12, 50.12 ns | 43.10, 43.10 ns |
+| Noise at PA, noise_mv | 0.655 mV | 0.628 mV | 0.723 mV | 0.597 mV |
+| Threshold step, lsb_mv | 3.560 mV | 3.823 mV | 3.922 mV | 3.174 mV |
+| Threshold step in pe (model_lsb) | 0.0541 | 0.0521 | 0.0583 | 0.0514 |
+| Balance code, model and whole channel's baseline | 15.81, 16 | 16.34, 17 | 16.29, 17 | 15.09, 16 |
+| Delay at 0.8 pe, transistors and model | 2.287, 2.30 ns | 2.603, 2.63 ns | 3.105, 3.15 ns | 1.941, 1.96 ns |
+| Delay at 1 pe, transistors and model | 1.937, 1.95 ns | 2.184, 2.20 ns | 2.526, 2.54 ns | 1.639, 1.64 ns |
+| Delay at 3 pe, transistors and model | 1.126, 1.11 ns | 1.309, 1.30 ns | 1.468, 1.45 ns | 0.914, 0.89 ns |
+| Difference at 0.8, 1 and 3 pe | 12.8, 12.7, 15.9 ps | 27.0, 15.7, 9.4 ps | 44.5, 13.5, 17.9 ps | 18.6, 0.9, 23.7 ps |
+
+The slow time constant reached the end of its range, 100 tau_decay, at every corner, because the
+model cannot stay below 0.5 pe after 30 pe for as long as the core (design notes, 2.21), and the
+model's time there is 0.1 to 0.6 ns short. The model's delays are resolved to its 10 ps step.
+
+`make -j4 model-records` fits every corner afresh and runs the model's noisy S-curve, a
+pulse-height sweep, a jitter histogram of 1000 pulses of 1 pe and the recovery after large pulses
+(`model/tb_records.sv`), records too long for CI. Their figures are listed in the following table.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| S-curve, last code with every sample high | 15 | 16 | 16 (99 %) | 14 (15: 79.5 %) |
+| S-curve, first code with no sample high | 17 (16: 1.8 %) | 17 | 17 | 16 |
+| Pulse size that fires every time at the 0.5 pe code | 0.65 pe | 0.65 pe | 0.75 pe | 0.65 pe |
+| Largest pulse size that never fires there | 0.55 pe | 0.55 pe | 0.60 pe | 0.55 pe |
+| Jitter of 1000 pulses of 1 pe | 17.03 ps | 15.48 ps | 21.68 ps | 15.07 ps |
+| Mean 1 pe delay | 1.949 ns | 2.202 ns | 2.544 ns | 1.641 ns |
+
+The records come from `make -j4 model-records` on the tree of commit 9d80aca, whose fits match
+those of its sign-off run. The S-curve takes 400 samples 20 ns apart at each code, and the
+pulse-height sweep 100 pulses of each size in steps of 0.05 pe. The model's jitter is 0.4 to 1.2 ps
+below the jitter row's estimate. That estimate divides the noise at the comparator's first stage
+by the slope there, while the model adds the noise at PA with a correlation time of tau_rise.
 
 ## 6 Layout
 
@@ -501,7 +587,8 @@ fingers with a dummy at each end of every row, and every current mirror uses fin
 reference's width. The gain stage's pair and followers, and the comparator's first-stage pair,
 diode loads and second-stage pair, are placed as mirrored ABBA rows. The input devices sit in an
 isolated p-well in deep n-well, tapped only to VSSIN, and every block has its own guard ring. The
-capacitors are MIM and sit over the devices. The picture below is made from the GDS by
+capacitors are MIM and sit over the devices. The IN clamp has a cell of its own below the routing
+band, and IN and VSS reach it on 2.7 um met3 straps with via arrays. The picture below is made from the GDS by
 `make layout-picture` (`scripts/layout_png.py`).
 
 ![jd_core layout](jd_core_layout.png)
@@ -512,15 +599,16 @@ counting every capacitor on the net.
 
 | Figure | Value |
 |---|---|
-| Size | 213.4 um x 95.9 um |
-| Area | 20466 um2 |
+| Size | 213.4 um x 116.8 um |
+| Area | 24925 um2 |
 | DRC (KLayout deck and Magic), LVS | clean |
-| PA | 139.0 fF, 58.5 fF of it to the supplies |
+| PA | 142.3 fF, 60.6 fF of it to the supplies |
+| IN, inside the core | 81.1 fF, 63.2 fF of it to the supplies |
 | c1p, c1n | 34.4 fF, 33.7 fF |
 | gp, gn | 38.7 fF, 35.8 fF |
 
 PA carries most of its wiring inside the preamplifier, against the cascode node and VSSIN. The
-extracted comparator is slower than its schematic, so the 1 pe trigger delay at tt is 1.92 ns
+extracted comparator is slower than its schematic, so the 1 pe trigger delay at tt is 1.94 ns
 extracted against 1.14 ns schematic (trigger, tt), which moves no row beyond its limit.
 
 ## 7 Verification
@@ -543,8 +631,9 @@ The benches are listed in the following table. Each runs at the four corners unl
 | ground_step | VSS stepped by +-2, +-5 and +-10 mV against the sensor's ground at the 0.5 pe code, then 0.25 pe and 0.8 pe pulses 2 and 5 ns after each 10 mV step |
 | package | 1 nH and 0.2 ohm on VDD, VSS and VSSIN, pulses of 1, 3 and 10 pe and 1 us without a pulse |
 | core | the drawn core alone, PA against REP at rest (signoff/jd_core.toml, with the core's DRC and LVS) |
-| model | model fit from block runs and its 1 pe delay against the transistors |
-| logic | search logic around the model at every corner's parameters (once) |
+| large_signal | 1, 10 and 100 pe pulses and 1000 and 5000 pe events on bonded supplies, with a quiet second channel: IN peak, TRIG edges and width, recovery for a following 1 pe pulse |
+| model | model fit from the preamplifier, comparator and DAC runs, and its delay against the whole channel at 0.8, 1 and 3 pe (section 5) |
+| logic | the same fit, then the search logic's self-checking bench around it |
 | reset | reset test of the search logic in Icarus (once) |
 | flow | stock OpenROAD flow of the search logic, slack at slow and fast with 5 % derate (once) |
 
