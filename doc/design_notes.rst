@@ -398,3 +398,12 @@ The results table finds the netlist of each row from the decks that its bench in
 skipped the first line of every included file as a title, so the jitter row read as schematic.
 Only a deck's own first line is its title.
 
+2.26 Run time after the clamp
+-----------------------------
+
+In CI on a clean clone the whole sign-off took 101 CPU-minutes at commit 41ef91e, against 174 at
+commit 3fac34b. The trim bench fell from 77 to 42 CPU-minutes and the channel bench from about 10
+to 4.2 minutes a corner, with no change to either deck. The clamp and the model's block runs are
+the only changes to what those benches simulate, and the cause of the speed-up was not looked
+into.
+

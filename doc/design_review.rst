@@ -114,7 +114,7 @@ The findings are listed in the following table. Figures marked extracted come fr
 run of commit 4ea7a3c in CI on a clean clone, whose benches simulated the drawn core's
 extraction; the trim figures come from the run of commit 1455485, whose trip search is finer
 than the trim row needs but coarser than before (design notes, 2.16). R13, R14, R15, R18 and R22
-are covered by the sign-off run of commit 9d80aca in CI on a clean clone, with the IN clamp in the
+are covered by the sign-off run of commit 41ef91e in CI on a clean clone, with the IN clamp in the
 drawn core.
 
 .. list-table::

@@ -25,12 +25,15 @@ ground reaches the gain stage only as common mode. Its replica at a quarter of t
 baseline that tracks process, supply and temperature. The DAC sets REF a programmed number of
 steps below the replica output, the gain stage amplifies PA minus REF, and the comparator fires
 when PA falls below REF. The search runs a binary search over codes 0 to 31 with a 16-sample
-majority at each step, then adds the offset pins. The datasheet in `doc/datasheet.md` gives the
-pins, the operation and the figures in full.
+majority at each step, then adds the offset pins. A clamp from IN into VSS holds IN below
+1.4 V for events of up to 5000 pe, each of which gives exactly one TRIG edge. A real-number
+SystemVerilog model of the channel is fitted at every corner from runs of the preamplifier, the
+comparator and the DAC, and the search logic's self-checking bench runs around it. The datasheet
+in `doc/datasheet.md` gives the pins, the operation, the curves and the figures in full.
 
 ## Results
 
-The figures come from `signoff run signoff/jackdaw.toml` in the CI run of commit 9d80aca on a
+The figures come from `signoff run signoff/jackdaw.toml` in the CI run of commit 41ef91e on a
 clean clone. Every bench that includes the core simulates its extracted layout (`layout/`,
 capacitance only), and the DAC and the bias block are simulated as schematics. Rows still open
 are listed with their reasons in `signoff/pending`.
@@ -118,10 +121,10 @@ comes from PyPI with `python3 -m pip install matplotlib`.
 
 `.ci/run` builds the search logic, draws the core (`make layout`), merges its extraction
 (`make pex`), runs `make test` and then `signoff run` on every configuration in `signoff/`. On a
-clean clone with 8 cores it took 21.8 minutes and 150 minutes of CPU time (commit 1455485), most
-of it in the 200 mismatch samples of the trim bench (77 CPU-minutes) and the channel bench (about
-10 minutes a corner, the corners in parallel). Judged from that CPU time, a machine with 2
-cores would need about 75 minutes.
+clean clone with 8 cores it took 17.4 minutes and 101 minutes of CPU time (commit 41ef91e). The
+200 mismatch samples of the trim bench took about 40 CPU-minutes, the channel bench about
+4.2 minutes a corner with the corners in parallel, and the large-signal bench about 3 minutes a
+corner. Judged from that CPU time, a machine with 2 cores would need about 55 minutes.
 
 ## Sign-off
 
@@ -139,12 +142,13 @@ The folders are listed in the following table.
 | `spice/` | one hand-written subcircuit a block, the levels `jd_core` and `jd_afe`, estimated wire loads in `spice/wires/` |
 | `layout/` | the klayout.db script of the drawn core (`make layout` writes `build/gds/jd_core.gds`) |
 | `rtl/` | the search logic and its one-vector wrapper for ngspice d_cosim |
-| `benches/` | ngspice decks, one for each bench of the sign-off configuration, and block benches in `benches/blocks/` |
-| `model/` | the real-number channel model, its fit from block runs and the fitted parameters of each corner |
+| `benches/` | ngspice decks, one for each bench of the sign-off configuration, the four runs of the model fit (`model_*.sp`), and block benches in `benches/blocks/` |
+| `model/` | the real-number channel model, its fit from block runs, its benches and the fitted parameters of each corner |
+| `scripts/` | finger merging of the extraction, the results and block tables, the datasheet's curves and the layout picture |
 | `flow/` | the stock OpenROAD flow of the search logic and its timing script |
 | `signoff/` | the sign-off configurations (the channel, and the drawn core's DRC, LVS and extraction), the locked limits and the pending list |
 | `tests/` | logic and reset tests, tests of the project's scripts, planted faults, the crossings configuration |
-| `doc/` | datasheet, design review table and design notes |
+| `doc/` | datasheet with its curves in `doc/curves/`, design review table and design notes |
 
 ## Results table
 
