@@ -403,7 +403,7 @@ Only a deck's own first line is its title.
 
 In CI on a clean clone the whole sign-off took 101 CPU-minutes at commit 41ef91e, against 174 at
 commit 3fac34b. The trim bench fell from 77 to 42 CPU-minutes and the channel bench from about 10
-to 4.2 minutes a corner, with no change to either deck. The clamp and the model's block runs are
-the only changes to what those benches simulate, and the cause of the speed-up was not looked
-into.
+to 4.2 minutes a corner, with no change to either deck. The IN clamp, in jd_pa's schematic and in
+the drawn core, is the only change to what those benches simulate, and the cause of the speed-up
+was not looked into.
 
