@@ -56,6 +56,15 @@ def parse_figures(text, names):
     return found
 
 
+def printed_figures(text, names):
+    """Returns {key: float} for each of names {key: name} that is printed; one that is not
+    printed is left out, and one printed as no number fails."""
+    printed = {match.group(1) for match in map(FIGURE.match, text.splitlines()) if match}
+    chosen = {key: name for key, name in names.items() if name in printed}
+    values = parse_figures(text, list(chosen.values()))
+    return {key: values[name] for key, name in chosen.items()}
+
+
 def read_columns(path):
     """Reads ngspice wrdata output of one vector: time and value columns."""
     times, values = [], []
@@ -399,12 +408,7 @@ def compare(directory, report):
     # the fit's own figures are still judged.
     text = run_deck("model_channel", directory, may_fail=r"measure\s+t_trig\b.*out of interval")
     channel = parse_figures(text, ["baseline_code", "code_run"])
-    fired = {}
-    for index, size in enumerate(SIZES_PE):
-        try:
-            fired[size] = parse_figures(text, [f"transistor_delay_{index}"])[f"transistor_delay_{index}"]
-        except FitError:
-            pass
+    fired = printed_figures(text, {size: f"transistor_delay_{index}" for index, size in enumerate(SIZES_PE)})
     code = int(round(channel["code_run"]))
     binary = compile_model(directory, "tb_delay")
     modelled = {size: model_delay(binary, code, size) for size in SIZES_PE}

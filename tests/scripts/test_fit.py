@@ -40,6 +40,22 @@ class ParseFigures(unittest.TestCase):
             fit.parse_figures("alpha = nan\n", ["alpha"])
 
 
+class PrintedFigures(unittest.TestCase):
+
+    def test_missing_left_out(self):
+        text = "delay_0 = 2.5\ndelay_2 = 1.5\n"
+        self.assertEqual(fit.printed_figures(text, {0.8: "delay_0", 1.0: "delay_1", 2.0: "delay_2"}),
+                         {0.8: 2.5, 2.0: 1.5})
+
+    def test_garbled_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.printed_figures("delay_0 = 2.5x\n", {0.8: "delay_0"})
+
+    def test_nan_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.printed_figures("delay_0 = nan\n", {0.8: "delay_0"})
+
+
 class ReadColumns(unittest.TestCase):
 
     def write(self, text):
