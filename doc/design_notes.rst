@@ -407,3 +407,11 @@ to 4.2 minutes a corner, with no change to either deck. The IN clamp, in jd_pa's
 the drawn core, is the only change to what those benches simulate, and the cause of the speed-up
 was not looked into.
 
+2.27 Jitter histogram outside its window
+----------------------------------------
+
+The model's jitter histogram had fixed bins from 0.9 to 1.1 ns, set when the 1 pe delay was near
+1.1 ns on the schematic. On the extracted core the delay is 1.64 to 2.54 ns, so every bin was
+empty and the first curve of it was flat at zero. The bins now lie about each corner's mean,
+and the curve script stops on a histogram with no pulse in it.
+

@@ -160,7 +160,8 @@ drawn core.
        pe comes from a fourth run that gives the fit nothing, and the 1 pe delay agrees within
        0.9 to 15.7 ps (model, every corner, extracted core). The row model_lsb holds the fitted
        step within 0.04 to 0.06 pe, and the fault rth_width_slip, R_th drawn at 0.69 um, moves
-       it to 0.109 pe (model, tt, scratch copy).
+       it to 0.105 to 0.118 pe at the four corners (faults of the sign-off run of commit
+       123a704).
      - model rows model_agreement and model_lsb, every corner; fault rth_width_slip (fails
        model_lsb)
    * - R15

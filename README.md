@@ -33,7 +33,7 @@ in `doc/datasheet.md` gives the pins, the operation, the curves and the figures 
 
 ## Results
 
-The figures come from `signoff run signoff/jackdaw.toml` in the CI run of commit 41ef91e on a
+The figures come from `signoff run signoff/jackdaw.toml` in the CI run of commit 123a704 on a
 clean clone. Every bench that includes the core simulates its extracted layout (`layout/`,
 capacitance only), and the DAC and the bias block are simulated as schematics. Rows still open
 are listed with their reasons in `signoff/pending`.
@@ -121,7 +121,7 @@ comes from PyPI with `python3 -m pip install matplotlib`.
 
 `.ci/run` builds the search logic, draws the core (`make layout`), merges its extraction
 (`make pex`), runs `make test` and then `signoff run` on every configuration in `signoff/`. On a
-clean clone with 8 cores it took 17.4 minutes and 101 minutes of CPU time (commit 41ef91e). The
+clean clone with 8 cores it took 17.2 minutes and 102 minutes of CPU time (commit 123a704). The
 200 mismatch samples of the trim bench took about 40 CPU-minutes, the channel bench about
 4.2 minutes a corner with the corners in parallel, and the large-signal bench about 3 minutes a
 corner. Judged from that CPU time, a machine with 2 cores would need about 55 minutes.

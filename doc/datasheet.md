@@ -253,7 +253,7 @@ does not.
 
 ## 4 Characteristics
 
-The figures below are those of the sign-off run in CI of commit 41ef91e on a clean clone, one
+The figures below are those of the sign-off run in CI of commit 123a704 on a clean clone, one
 column for each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, high
 resistors and capacitors), ss_hot (ss, 1.62 V, 85 C, high) and ff_cold (ff, 1.98 V, -10 C, low).
 The bench of each figure is named in section 7.
