@@ -26,7 +26,8 @@ Xwcmp   0    arm  hit  trig  jd_cmp_wires
 Varm    arm  0  {vdd}
 Ctrig   trig 0  50f
 
-* REF as the DAC presents it, R_th and C_ref, set 0.5 pe below PA's rest once it is known
+* REF as the DAC presents it, R_th and C_ref, set 35 mV (about 0.5 pe) below PA's rest once
+* the operating point gives it
 Vref    refsrc 0  0.8
 Rref    refsrc ref  9k
 Cref    ref  0  2p

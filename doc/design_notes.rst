@@ -165,8 +165,9 @@ device's gate rating. The clamp took five tries:
 Fix: an 8 um pfet sense device between IN and the clamp gate, with its gate on PA and its n-well
 on IN, lifts a 120 um nfet_01v8 from IN to VSS, and 50 kohm of res_high_po holds that gate low.
 IN - PA is zero at rest and under 0.4 V up to about 5 pe, so both devices sit at V_GS = 0 at
-1 pe. Zin rose by 0.8 to 2.1 ohm, the jitter by 0.2 to 0.4 ps and the rise time by 0.015 ns, and
-the baseline row moved by 1.5 uV at most (extracted, tt, ss_hot and ff_cold). The IN peak is
+1 pe. Zin rose by 0.8 to 2.1 ohm, the jitter by 0.14 to 0.40 ps and the rise time by 0.011 to
+0.015 ns at the four corners (extracted, CI runs of commits 3fac34b and 41ef91e), and the
+baseline row moved by 1.5 uV at most (core, extracted, tt, ss_hot and ff_cold). The IN peak is
 1.21 to 1.37 V at 5000 pe, and the recovery after 100 pe fell from 81 to 94 ns to 47 to 60 ns
 (large_signal, extracted). The extraction holds capacitance only, so the clamp path's contact
 and via resistance, about 4 ohm from the kit's Magic values, is not simulated; at 20 mA it

@@ -25,8 +25,9 @@ ground reaches the gain stage only as common mode. Its replica at a quarter of t
 baseline that tracks process, supply and temperature. The DAC sets REF a programmed number of
 steps below the replica output, the gain stage amplifies PA minus REF, and the comparator fires
 when PA falls below REF. The search runs a binary search over codes 0 to 31 with a 16-sample
-majority at each step, then adds the offset pins. A clamp from IN into VSS holds IN below
-1.4 V for events of up to 5000 pe, each of which gives exactly one TRIG edge. A real-number
+majority at each step, then adds the offset pins. A clamp from IN into VSS holds IN at 1.37 V
+or below for events of up to 5000 pe, each of which gives exactly one TRIG edge (large_signal
+bench, extracted core, CI run of commit 123a704). A real-number
 SystemVerilog model of the channel is fitted at every corner from runs of the preamplifier, the
 comparator and the DAC, and the search logic's self-checking bench runs around it. The datasheet
 in `doc/datasheet.md` gives the pins, the operation, the curves and the figures in full.
