@@ -31,7 +31,7 @@ $(BUILD)/gds/jd_core.gds: $(wildcard layout/*.py)
 # simulate about five times faster
 pex: $(BUILD)/pex/jd_core.spice
 
-$(BUILD)/pex/jd_core.spice: $(BUILD)/gds/jd_core.gds spice/jd_core.spice spice/jd_pa.spice spice/jd_parep.spice spice/jd_gs.spice spice/jd_cmp.spice scripts/merge_fingers.py
+$(BUILD)/pex/jd_core.spice: $(BUILD)/gds/jd_core.gds spice/jd_core.spice spice/jd_pa.spice spice/jd_parep.spice spice/jd_gs.spice spice/jd_cmp.spice spice/jd_decap.spice spice/jd_decap_mim.spice scripts/merge_fingers.py
 	@mkdir -p $(@D)
 	signoff extract signoff/jd_core.toml jd_core --out $(BUILD)/signoff/extract --to $(BUILD)/extracted
 	python3 scripts/merge_fingers.py $(BUILD)/extracted/jd_core.spice $@

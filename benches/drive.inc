@@ -11,8 +11,9 @@
 .param supply_ramp = 1u
 
 * ---- supplies and reference ------------------------------------------------------------
-* The macro has its own supply source, so i(vdd) is the channel's current alone.
+* The macro has its own supply sources, so i(vdd) + i(vddo) is the channel's current alone.
 Vdd     vdd  0  pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
+Vddo    vddo 0  pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
 Vdig    vdig 0  pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
 Xiref   vdig iref  jd_iref
 
@@ -20,8 +21,8 @@ Xiref   vdig iref  jd_iref
 Xben    enin  0 0 vdig vdig en  sky130_fd_sc_hd__buf_2
 
 * ---- grounds ----------------------------------------------------------------------------
-* The sensor returns to board ground, node 0. VSSIN is bonded beside it, and VSS is node vss
-* on a 0 V source, which the ground-step bench turns into a PWL by alter.
+* The sensor returns to board ground, node 0. VSSIN, VSSCL and VSSO are bonded beside it, and
+* VSS is node vss on a 0 V source, which the ground-step bench turns into a PWL by alter.
 Vvss    vss  0  0
 
 * ---- output loads -----------------------------------------------------------------------

@@ -19,6 +19,7 @@ Xsipm   in  amount shape start probe  jd_sipm_event
 
 * ---- board supplies ---------------------------------------------------------------------
 Vdd     vddb  0  {vdd}
+Vddo    vddob 0  {vdd}
 Vdig    vdig  0  {vdd}
 Xiref   vdig  iref  jd_iref
 Ven     enin  0  {vdd}
@@ -27,21 +28,24 @@ Xben    enin  0 0 vdig vdig en  sky130_fd_sc_hd__buf_2
 * ---- bonds ------------------------------------------------------------------------------
 Xbvdd   vddb  vdd    jd_bond
 Xbvss   0     vss    jd_bond
+Xbvddo  vddob vddo   jd_bond
+Xbvsso  0     vsso   jd_bond
+Xbvsscl 0     vsscl  jd_bond
 Xbvssin 0     vssin  jd_bond
 
 * ---- channel ----------------------------------------------------------------------------
-Xafe    vdd vss vssin in iref en d0 d1 d2 d3 d4 d5 arm hit trig  jd_afe
+Xafe    vdd vss vddo vsso vssin vsscl in iref en d0 d1 d2 d3 d4 d5 arm hit trig  jd_afe
 Ctrig   trig  0  50f
 Xtff    trig  vdig 0 0 vdig vdig tq  sky130_fd_sc_hd__dfxtp_1
 Xhitld  hit   0 0 vdig vdig hitb    sky130_fd_sc_hd__inv_1
 
 * ---- neighbour --------------------------------------------------------------------------
-* A second channel on the same VDD and VSS pads, with its own VSSIN bond, an idle sensor and
-* the same code and ARM. Any TRIG edge of it is a fault.
+* A second channel on the same VDD, VSS, VDDO, VSSO and VSSCL bonds, with its own VSSIN bond,
+* an idle sensor and the same code and ARM. Any TRIG edge of it is a fault.
 Xiref2  vdig  iref2  jd_iref
 Xbvssi2 0     vssin2 jd_bond
 Xsipm2  in2   jd_sipm  npe=0
-Xafe2   vdd vss vssin2 in2 iref2 en d0 d1 d2 d3 d4 d5 arm hit2 trig2  jd_afe
+Xafe2   vdd vss vddo vsso vssin2 vsscl in2 iref2 en d0 d1 d2 d3 d4 d5 arm hit2 trig2  jd_afe
 Ctrig2  trig2 0  50f
 Xtff2   trig2 vdig 0 0 vdig vdig tq2  sky130_fd_sc_hd__dfxtp_1
 Xhitld2 hit2  0 0 vdig vdig hitb2   sky130_fd_sc_hd__inv_1

@@ -1,4 +1,4 @@
-jackdaw-edge package: 1, 3 and 10 pe through bonded VDD, VSS and VSSIN
+jackdaw-edge package: 1, 3 and 10 pe through bonded supplies and grounds
 * ------------------------------------------------------------------------------------------
 * package.sp  pulses and a quiet stretch with bond wires on the macro
 * ------------------------------------------------------------------------------------------
@@ -33,21 +33,27 @@ Rw    m out 1
 Xsipm   in   jd_sipm_three  tstart={pulse_start} period={pulse_period}
 
 * ---- board supplies ---------------------------------------------------------------------
-* The macro draws from Vdd alone. The kit cells sit on vdig and board ground, off the bonds.
+* The macro draws from Vdd and Vddo alone. The kit cells sit on vdig and board ground, off
+* the bonds.
 Vdd     vddb  0  {vdd}
+Vddo    vddob 0  {vdd}
 Vdig    vdig  0  {vdd}
 Xiref   vdig  iref  jd_iref
 Ven     enin  0  {vdd}
 Xben    enin  0 0 vdig vdig en  sky130_fd_sc_hd__buf_2
 
 * ---- bonds ------------------------------------------------------------------------------
-* VSSIN has a bond of its own to the sensor's return, as VSS and VDD do.
+* Every supply and ground pin has a bond of its own. VSSIN and VSSCL land at the sensor's
+* return, which is board ground here.
 Xbvdd   vddb  vdd    jd_bond
 Xbvss   0     vss    jd_bond
+Xbvddo  vddob vddo   jd_bond
+Xbvsso  0     vsso   jd_bond
 Xbvssin 0     vssin  jd_bond
+Xbvsscl 0     vsscl  jd_bond
 
 * ---- channel ----------------------------------------------------------------------------
-Xafe    vdd vss vssin in iref en d0 d1 d2 d3 d4 d5 arm hit trig  jd_afe
+Xafe    vdd vss vddo vsso vssin vsscl in iref en d0 d1 d2 d3 d4 d5 arm hit trig  jd_afe
 
 * ---- output loads -----------------------------------------------------------------------
 Ctrig   trig  0  50f
@@ -64,8 +70,18 @@ reset
 * A 100 ps ceiling resolves the TRIG pulses, and the bond ringing sets its own steps.
 let quiet_start = pulse_start + 2.5*pulse_period
 let tstop = quiet_start + quiet_length
-save v(trig) v(vdig)
+save v(trig) v(vdig) v(vss)
 tran 100p $&tstop 0 100p
+
+* ---- VSS bounce -------------------------------------------------------------------------
+* The macro's VSS against board ground, from just before the first pulse to the end, so
+* every TRIG edge and the pulses themselves are inside
+let bounce_start = pulse_start - 20n
+let vss_abs = abs(v(vss))
+let vss_peak = 1
+meas tran vss_peak max vss_abs from=$&bounce_start to=$&tstop
+let vss_bounce_mv = 1000*vss_peak
+echo "vss_bounce_mv = $&vss_bounce_mv"
 
 * ---- rising TRIG edges ------------------------------------------------------------------
 let high = v(trig) gt 0.5*v(vdig)

@@ -16,9 +16,10 @@ Xsipm   in   jd_sipm  npe=0
 let code_run = baseline + 10
 alterparam code = $&code_run
 reset
-save i(vdd) v(vdd)
+save i(vdd) i(vddo) v(vdd)
 tran 10p 200n
-meas tran supply_ua avg i(vdd) from=100n to=200n
+let supply = i(vdd) + i(vddo)
+meas tran supply_ua avg supply from=100n to=200n
 let power_mw = -supply_ua*v(vdd)[0]*1e3
 let current_ma = -supply_ua*1e3
 echo "current_ma = $&current_ma"

@@ -10,6 +10,8 @@
 .include spice/jd_parep.spice
 .include spice/jd_gs.spice
 .include spice/jd_cmp.spice
+.include spice/jd_decap.spice
+.include spice/jd_decap_mim.spice
 .include spice/wires/jd_parep_wires.spice
 .include spice/wires/jd_gs_wires.spice
 .include spice/wires/jd_pad_wires.spice
@@ -18,22 +20,24 @@
 .include benches/drive.inc
 
 * ---- core and macro -----------------------------------------------------------------------
-.subckt sch_core vdd vss vssin in en rep ref arm hit trig vbp vbpc
-Xpa     vdd vss vssin in pa vbp vbpc               jd_pa
-Xparep  vdd vss vssin rep vbp vbpc                 jd_parep
-Xgs     vdd vss pa ref gp gn vbp                   jd_gs
-Xcmp    vdd vss gp gn en arm hit trig vbp c1p c1n  jd_cmp
-Xwrep   rep vss                                    jd_parep_wires
-Xwgs    vss pa ref gp gn                           jd_gs_wires
+.subckt sch_core vdd vss vddo vsso vssin vsscl in en rep ref arm hit trig vbp vbpc
+Xpa     vdd vss vssin vsscl in pa vbp vbpc                   jd_pa
+Xparep  vdd vss vssin rep vbp vbpc                           jd_parep
+Xgs     vdd vss pa ref gp gn vbp                             jd_gs
+Xcmp    vdd vss vddo vsso gp gn en arm hit trig vbp c1p c1n  jd_cmp
+Xdeca   vdd vss vss                                          jd_decap
+Xdeco   vddo vsso vss                                        jd_decap_mim
+Xwrep   rep vss                                              jd_parep_wires
+Xwgs    vss pa ref gp gn                                     jd_gs_wires
 .ends sch_core
 
-.subckt sch_afe vdd vss vssin in iref en d0 d1 d2 d3 d4 d5 arm hit trig
-Xcore   vdd vss vssin in en rep ref arm hit trig vbp vbpc     sch_core
+.subckt sch_afe vdd vss vddo vsso vssin vsscl in iref en d0 d1 d2 d3 d4 d5 arm hit trig
+Xcore   vdd vss vddo vsso vssin vsscl in en rep ref arm hit trig vbp vbpc  sch_core
 Xdac    vdd vss vssin rep ref d0 d1 d2 d3 d4 d5 vbn vbp       jd_dac
 Xbias   vdd vss iref en vbp vbpc vbn                          jd_bias
 Xwin    in vss                                                jd_pad_wires
-Xwcmp   vss arm hit trig                                      jd_cmp_wires
+Xwcmp   vss vsso arm hit trig                                 jd_cmp_wires
 Xwdac   vss rep ref d0 d1 d2 d3 d4 d5                         jd_dac_wires
 .ends sch_afe
 
-Xafe    vdd vss 0 in iref en d0 d1 d2 d3 d4 d5 arm hit trig  sch_afe
+Xafe    vdd vss vddo 0 0 0 in iref en d0 d1 d2 d3 d4 d5 arm hit trig  sch_afe

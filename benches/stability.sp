@@ -23,7 +23,7 @@ Xb     vdd    0     iref  en  vbp  vbpc  vbn  jd_bias
 * The loop opens between the feedback resistor (fb, driving side) and the input gate (in).
 * The sensor and the input wiring stay on the gate side, as at the pin.
 Xs     in     jd_sipm  npe=0
-Xpa    vdd    0  0  in  fb  pa  vbp  vbpc  jd_pa_amp
+Xpa    vdd    0  0  0  in  fb  pa  vbp  vbpc  jd_pa_amp
 Xwpa   in     pa  0  jd_pa_wires
 Vpa    in     fb  dc 0 ac 1
 Ipa    0      fb  dc 0 ac 0
@@ -31,7 +31,7 @@ Ipa    0      fb  dc 0 ac 0
 * ---- loads: gain stage, comparator and DAC at code 16 ------------------------------------
 Xgs    vdd    0  pa  ref  gp  gn  vbp  jd_gs
 Xwgs   0      pa  ref  gp  gn  jd_gs_wires
-Xcmp   vdd    0  gp  gn  vdd  0  hit  trig  vbp  c1p  c1n  jd_cmp
+Xcmp   vdd    0  vdd  0  gp  gn  vdd  0  hit  trig  vbp  c1p  c1n  jd_cmp
 Vd     dhigh  0  {vdd}
 Xdac   vdd    0  0  rep  ref  0  0  0  0  dhigh  0  vbn  vbp  jd_dac
 Xwdac  0      rep  ref  0  0  0  0  dhigh  0  jd_dac_wires

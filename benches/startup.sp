@@ -9,13 +9,15 @@ jackdaw-edge startup: supply ramp with EN low, then EN
 Ven     enin 0  pwl(0 0 2u 0 2.001u {vdd})
 Xsipm   in   jd_sipm  npe=0
 
+.csparam supply = {vdd}
+
 * The search starts its first trial 2 + 64 clock cycles (1.32 us) after EN rises. Each node
 * is compared there with its value 3 us later.
 .control
 alterparam supply_start = 0
 alterparam code = 16
 reset
-save v(iref) v(xafe.vbp) v(xafe.vbpc) v(xafe.vbn) v(xafe.xcore.pa) v(xafe.ref) v(hit) v(trig) i(vdd)
+save v(iref) v(xafe.vbp) v(xafe.vbpc) v(xafe.vbn) v(xafe.xcore.pa) v(xafe.ref) v(hit) v(trig) i(vdd) i(vddo)
 tran 1n 6.4u
 meas tran iref_off_v max v(iref) from=1u to=2u
 
@@ -25,7 +27,8 @@ let trig_off_v = 9
 let off_current = 1
 meas tran hit_off_v max v(hit) from=1.5u to=2u
 meas tran trig_off_v max v(trig) from=1.5u to=2u
-meas tran off_current avg i(vdd) from=1.5u to=2u
+let supply_current = i(vdd) + i(vddo)
+meas tran off_current avg supply_current from=1.5u to=2u
 let off_current_ua = -1e6*off_current
 
 * ---- error at the start of the search against the value 3 us later ---------------------
@@ -56,5 +59,22 @@ echo "vbn_error_mv = $&vbn_error_mv"
 echo "vbpc_error_mv = $&vbpc_error_mv"
 echo "input_error_mv = $&input_error_mv"
 echo "settled = $&settled"
+
+* ---- power-down at the leakage crossing ---------------------------------------------------
+* The fast corner is the only one at 1.98 V. Its run repeats the power-down at 1.62 V and
+* 85 C, where the fast low-Vt devices leak most. The temperature goes after reset, which
+* would restore the deck's own.
+if supply gt 1.9
+  alterparam vdd = 1.62
+  reset
+  option temp = 85
+  save i(vdd) i(vddo)
+  tran 1n 2u
+  let crossing_current = i(vdd) + i(vddo)
+  let crossing_off = 1
+  meas tran crossing_off avg crossing_current from=1.5u to=2u
+  let crossing_off_ua = -1e6*crossing_off
+  echo "crossing_off_ua = $&crossing_off_ua"
+end
 .endc
 .end

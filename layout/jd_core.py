@@ -20,6 +20,8 @@ WELL_GAP  = 1.27
 PIN       = 1.2     # pin stub outside the ring
 PIN_H     = 0.6
 PIN_PAIR  = 0.9     # pitch of the two pins of a pair
+SIDE      = 0.35    # tap ring of the isolated p-well to the rows beside it
+STRAP_GAP = 0.5     # between the vddo and vsso straps
 
 
 # ---- block assembly ----------------------------------------------------------------------
@@ -30,6 +32,14 @@ class Group:
         self.pins = {}
         self.bbox = None
         self.well = None
+        self.exits = {}
+
+
+def measure(draw):
+    """Draw a part at the origin of a scratch layout, for its outline and pins."""
+    scratch = kdb.Layout()
+    scratch.dbu = 0.001
+    return draw(scratch, scratch.create_cell("part"), 0.0, 0.0)
 
 
 def mos(kind, segments, **options):
@@ -66,6 +76,60 @@ def resistors(pairs, w, l):
     return draw
 
 
+def output_stage(nmos, pmos):
+    """The nfet row in an isolated p-well on vsso, the pfet row above the hole in the deep
+    n-well's own n-well on vddo.
+
+    Each supply gets a met1 and met2 plate from its bar down to its tap ring, and a met3
+    strap from the plate to the bottom of the part, listed in exits as (x1, x2). Neither
+    supply is in pins, so the block's channel never carries them.
+    """
+    def draw(layout, cell, x, y):
+        group = Group()
+        ring = ps.TAP_W + 0.4
+        hole_x = x + ps.NW_OUT + ps.DNW_HOLE
+        hole_y = y + ps.NW_OUT + ps.DNW_HOLE
+
+        # rows
+        nmos_x = hole_x + ring + SIDE
+        lower = nmos(layout, cell, nmos_x, hole_y + ring + SIDE - measure(nmos).bbox[1])
+        hole = (hole_x, hole_y, lower.bbox[2] + SIDE + ring, lower.bbox[3] + SIDE + ring)
+        pmos_x = hole_x - 0.4
+        upper = pmos(layout, cell, pmos_x, hole[3] + ring + SIDE - measure(pmos).bbox[1])
+        outer = (x + ps.NW_OUT, y + ps.NW_OUT, max(hole[2] + ps.DNW_HOLE, upper.bbox[2] + 0.4),
+                 upper.bbox[3] + 0.4)
+        ps.isolated_pwell(layout, cell, hole, outer)
+
+        # supply plates
+        plates = {}
+        for net, row, ring_y, left in (("vsso", lower, hole[1] + 0.4, nmos_x),
+                                       ("vddo", upper, hole[3] + 0.4, pmos_x)):
+            bar = row.pins.pop(net)[0][1]
+            plate = (left, ring_y, bar.right / 1000, bar.top / 1000)
+            dv.rect(layout, cell, dv.MET1, *plate)
+            dv.rect(layout, cell, dv.MET2, *plate)
+            dv.cuts(layout, cell, dv.VIA, left, ring_y, plate[2], bar.bottom / 1000 - 0.1,
+                    0.15, 0.17, 0.085)
+            plates[net] = plate
+
+        # straps
+        middle = dv.snap((nmos_x + plates["vsso"][2]) / 2)
+        spans = {"vddo": (nmos_x, middle - STRAP_GAP / 2),
+                 "vsso": (middle + STRAP_GAP / 2, plates["vsso"][2])}
+        for net, (left, right) in spans.items():
+            plate = plates[net]
+            dv.rect(layout, cell, dv.MET3, left, y, right, plate[3])
+            dv.cuts(layout, cell, dv.VIA2, left, plate[1], right, plate[3], 0.2, 0.2, 0.09)
+            group.exits[net] = (left, right)
+
+        for row in (lower, upper):
+            for net, shapes in row.pins.items():
+                group.pins.setdefault(net, []).extend(shapes)
+        group.bbox = (x, y, outer[2] + ps.NW_OUT, outer[3] + ps.NW_OUT)
+        return group
+    return draw
+
+
 def block(layout, name, parts, ports, labelled, pairs=(), near=(), east=()):
     """Stack the parts bottom to top right of a met1 track channel, inside a p-tap ring.
 
@@ -73,16 +137,15 @@ def block(layout, name, parts, ports, labelled, pairs=(), near=(), east=()):
     Both nets of each of pairs get tracks of the same length and pins 0.9 um apart, the
     first net above. The nets of near take the tracks next to the rows, the last one
     nearest. Each port leaves on met2 across the ring's left side, or the right side for
-    those in east. Returns (cell, pins).
+    those in east. A part may list exits, met3 straps that run down across the ring's
+    bottom side. Returns (cell, pins).
     """
     cell = layout.create_cell(name)
 
     # measure
-    scratch = kdb.Layout()
-    scratch.dbu = layout.dbu
     sizes, count = [], {}
     for draw in parts:
-        drawn = draw(scratch, scratch.create_cell("part"), 0.0, 0.0)
+        drawn = measure(draw)
         well = (drawn.well[1], drawn.well[3]) if drawn.well else None
         sizes.append((drawn.bbox[1], drawn.bbox[3], well))
         for net, shapes in drawn.pins.items():
@@ -108,7 +171,7 @@ def block(layout, name, parts, ports, labelled, pairs=(), near=(), east=()):
     x += PITCH + 0.3
 
     # place
-    pins, right = {}, x
+    pins, right, exits = {}, x, {}
     cursor, well_top = RING + MARGIN, None
     for draw, (bottom, top, well) in zip(parts, sizes):
         y = cursor - bottom
@@ -117,6 +180,8 @@ def block(layout, name, parts, ports, labelled, pairs=(), near=(), east=()):
         drawn = draw(layout, cell, x, y)
         for net, shapes in drawn.pins.items():
             pins.setdefault(net, []).extend(shapes)
+        for net, (left, end) in getattr(drawn, "exits", {}).items():
+            exits[net] = (left, end, drawn.bbox[1])
         right = max(right, drawn.bbox[2])
         cursor = drawn.bbox[3] + ROW_GAP
         well_top = drawn.well[3] if drawn.well else None
@@ -188,11 +253,20 @@ def block(layout, name, parts, ports, labelled, pairs=(), near=(), east=()):
                 shape.top / 1000)
         result[port] = [dv.wire(layout, cell, "met2", -PIN, centre - PIN_H / 2, -0.2,
                                 centre + PIN_H / 2)]
+    # supplies of a part that leave on met3 at the bottom
+    for net, (left, end, top) in exits.items():
+        dv.rect(layout, cell, dv.MET3, left, -PIN, end, top)
+        result[net] = [(dv.MET3, dv.box(left, -PIN, end, -0.2))]
+
     if labelled:
         for port, shapes in result.items():
-            shape = shapes[0][1]
+            layer, shape = shapes[0]
+            centre = shape.center()
+            if layer == dv.MET3:
+                dv.label(layout, cell, "met3", port, centre.x / 1000, centre.y / 1000)
+                continue
             x = width + PIN / 2 + 0.1 if port in east else -PIN / 2 - 0.1
-            dv.label(layout, cell, "met2", port, x, (shape.bottom + shape.top) / 2000)
+            dv.label(layout, cell, "met2", port, x, centre.y / 1000)
     return cell, result
 
 
@@ -237,6 +311,26 @@ def draw_jd_cmp(layout, labelled=False):
     loads_a = ["c1n", "c1p", "c1p", "c1n"]
     loads_b = ["c1p", "c1n", "c1n", "c1p"]
     parts = [
+        # HIT buffer, TRIG gate and driver on the output supplies
+        output_stage(
+            mos("nfet_01v8", [(0.15, 0.65, ["out"], ["hb", "vsso"]),
+                              (0.15, 2, ["hb", "arm", "hit", "hit", "arm"] + ["tb"] * 4,
+                               ["hit", "vsso", "gm", "tb", "gm", "vsso", "trig", "vsso", "trig",
+                                "vsso"])],
+                dummy="vsso", south=("out", "hb", "hit", "tb", "arm"),
+                order=["hit", "trig", "tb", "gm", "hb", "vsso"]),
+            mos("pfet_01v8", [(0.15, 1.3, ["out"], ["hb", "vddo"]),
+                              (0.15, 2, ["hb", "hb", "hit", "arm", "arm", "hit"] + ["tb"] * 8,
+                               ["vddo", "hit", "vddo", "tb", "vddo", "tb"] + ["vddo", "trig"] * 4
+                               + ["vddo"])],
+                dummy="vddo", south=("out",), order=["hb", "hit", "trig", "tb", "vddo"])),
+
+        # mirror and power-down
+        mos("nfet_01v8", [(0.15, 1, ["enb"], ["out", "vss"]),
+                          (0.15, 2, ["na"] * 4, ["na", "vss", "out", "vss", "na"]),
+                          (0.15, 0.42, ["en"], ["enb", "vss"])],
+            south=("na",), tap="vss", order=["out", "na", "enb"]),
+
         mos("nfet_01v8", [(0.3, 2, ["nb"] * 17, ["nb"] + ["vss", "cs"] * 8 + ["vss"])], tap="vss"),
 
         # first-stage pair, then diode loads beside the second-stage pair, each in ABBA rows
@@ -244,32 +338,19 @@ def draw_jd_cmp(layout, labelled=False):
             south=("inn",), tap="vss", order=["c1n", "cs", "c1p"]),
         mos("nfet_01v8_lvt", [(0.15, 2, baab, ["c1p", "cs", "c1n", "cs", "c1p"])],
             south=("inp",), tap="vss", order=["c1p", "cs", "c1n"]),
-        mos("pfet_01v8_lvt", [(0.35, 3, loads_a, ["na", "vdd", "out", "vdd", "na"]),
+        mos("pfet_01v8_lvt", [(0.35, 3, loads_a, ["na", "ps2", "out", "ps2", "na"]),
                               (0.35, 3, loads_a, ["c1n", "vdd", "c1p", "vdd", "c1n"])],
-            south=("c1p",), tap="vdd", order=["na", "c1n", "vdd", "c1p", "out"]),
-        mos("pfet_01v8_lvt", [(0.35, 3, loads_b, ["out", "vdd", "na", "vdd", "out"]),
+            south=("c1p",), tap="vdd", order=["na", "c1n", "ps2", "vdd", "c1p", "out"]),
+        mos("pfet_01v8_lvt", [(0.35, 3, loads_b, ["out", "ps2", "na", "ps2", "out"]),
                               (0.35, 3, loads_b, ["c1p", "vdd", "c1n", "vdd", "c1p"])],
-            south=("c1n",), tap="vdd", order=["out", "c1p", "vdd", "c1n", "na"]),
+            south=("c1n",), tap="vdd", order=["out", "c1p", "ps2", "vdd", "c1n", "na"]),
 
-        # mirror, buffers, gate and power-down
-        mos("nfet_01v8", [(0.15, 0.65, ["out"], ["hb", "vss"]),
-                          (0.15, 1, ["enb"], ["out", "vss"]),
-                          (0.15, 2, ["na"] * 4, ["na", "vss", "out", "vss", "na"])],
-            south=("na", "out"), tap="vss", order=["out", "na", "hb"]),
-        mos("pfet_01v8", [(0.15, 1.3, ["out"], ["hb", "vdd"]),
-                          (0.15, 2, ["hb", "hb", "hit", "arm", "arm", "hit"] + ["tb"] * 8,
-                           ["vdd", "hit", "vdd", "tb", "vdd", "tb"] + ["vdd", "trig"] * 4 + ["vdd"]),
+        # bias device, second-stage header and the EN inverter's pfet. The 8 um finger sets
+        # the height of every gate strap in the row, which only the static gates share.
+        mos("pfet_01v8", [(0.5, 8, ["vbp"], ["nb", "vdd"]),
+                          (0.15, 5, ["enb"] * 8, ["vdd", "ps2"] * 4 + ["vdd"]),
                           (0.15, 1, ["en"], ["enb", "vdd"])],
-            south=("out",), tap="vdd", order=["hb", "hit", "trig", "tb"]),
-        mos("nfet_01v8", [(0.15, 2, ["hb", "arm", "hit", "hit", "arm"] + ["tb"] * 4,
-                           ["hit", "vss", "gm", "tb", "gm", "vss", "trig", "vss", "trig", "vss"]),
-                          (0.15, 0.42, ["en"], ["enb", "vss"])],
-            south=("hb", "hit", "tb", "arm", "en"), tap="vss",
-            order=["hit", "trig", "tb", "gm"]),
-
-        # the 8 um bias device sits in a row of its own, because every gate strap of a row
-        # clears the row's widest finger
-        mos("pfet_01v8", [(0.5, 8, ["vbp"], ["nb", "vdd"])], tap="vdd"),
+            tap="vdd", order=["nb", "ps2", "enb", "vdd"]),
     ]
     ports = ["vdd", "vss", "inp", "inn", "en", "arm", "hit", "trig", "vbp", "c1p", "c1n"]
     return block(layout, "jd_cmp", parts, ports, labelled, [("c1p", "c1n"), ("inp", "inn")],
@@ -285,17 +366,22 @@ BLOCKS = [
                  ["vdd", "vss", "vssin", "in", "pa", "vbp", "vbpc"]),
     ("jd_gs",    ["vdd", "vss", "inp", "inn", "gp", "gn", "vbp"],
                  ["vdd", "vss", "pa", "ref", "gp", "gn", "vbp"]),
-    ("jd_cmp",   ["vdd", "vss", "inp", "inn", "en", "arm", "hit", "trig", "vbp", "c1p", "c1n"],
-                 ["vdd", "vss", "gp", "gn", "en", "arm", "hit", "trig", "vbp", "c1p", "c1n"]),
+    ("jd_cmp",   ["vdd", "vss", "vddo", "vsso", "inp", "inn", "en", "arm", "hit", "trig", "vbp",
+                  "c1p", "c1n"],
+                 ["vdd", "vss", "vddo", "vsso", "gp", "gn", "en", "arm", "hit", "trig", "vbp",
+                  "c1p", "c1n"]),
 ]
-SUPPLIES = ["vdd", "vss", "vssin"]
-BAND     = ["vbp", "vssin", "pa", "vss", "ref", "vbpc", "gp", "vdd", "gn"]
-PAIRS    = {("pa", "ref"), ("gp", "gn"), ("c1p", "c1n")}
-SHIELDS  = {("pa", "ref"): "vss", ("gp", "gn"): "vdd"}
-TRACK    = 0.8     # met3 pitch in the gaps
-CLEAR    = 1.5     # met3 from a block that may hold MIM capacitors
-LINE     = 0.4
-RAIL     = 1.0
+SUPPLIES  = ["vdd", "vss", "vssin"]
+OUTPUT    = ["vddo", "vsso"]
+BAND      = ["vbp", "vssin", "pa", "vss", "ref", "vbpc", "gp", "vdd", "gn"]
+PAIRS     = {("pa", "ref"), ("gp", "gn"), ("c1p", "c1n")}
+SHIELDS   = {("pa", "ref"): "vss", ("gp", "gn"): "vdd"}
+TRACK     = 0.8     # met3 pitch in the gaps
+CLEAR     = 1.5     # met3 from a block that may hold MIM capacitors
+LINE      = 0.4
+RAIL      = 1.0
+DECAP_GAP = 1.0     # decoupling cell's ring to the clamp's
+CHANNEL   = 3.6     # gap right of the comparator's east pins
 
 
 def edge(shape, bbox):
@@ -354,10 +440,13 @@ def draw_core(layout):
         cursor += bbox.width() / 1000 + clear + used(slots["right"]) * TRACK
 
     # tracks from every pin down to the band
-    drops = {}
+    drops, straps = {}, {}
     for bbox, sides, slots, shift, clear in placed:
         for net, shape in sides["bottom"]:
             pin = shape.transformed(shift)
+            if net in OUTPUT:
+                straps[net] = pin
+                continue
             drops.setdefault(net, []).append(((pin.left + pin.right) / 2000,
                                               (pin.bottom + pin.top) / 2000, True))
         for side in ("left", "right"):
@@ -389,7 +478,14 @@ def draw_core(layout):
         height = RAIL if net in SUPPLIES else LINE
         levels[net] = (y - height, y)
         y -= height + 0.4
-    clamp_straps(layout, core, drops, levels)
+    clamp, edges = clamp_straps(layout, core, drops, levels)
+    for net, pin in straps.items():
+        edges[net] = (pin.left / 1000, pin.right / 1000, pin.top / 1000)
+    ring = placed[-1][0].right / 1000 - PIN
+    bottom = decaps(layout, core, levels, clamp, edges, cursor, ring)
+    for net, (left, right, top) in edges.items():
+        dv.wire(layout, core, "met3", left, bottom, right, top)
+        dv.label(layout, core, "met3", net, (left + right) / 2, bottom + 1.0)
     for net, points in drops.items():
         if net == "in":
             continue
@@ -417,20 +513,22 @@ def draw_core(layout):
 def clamp_straps(layout, core, drops, levels):
     """Place the input clamp below the band, under the preamplifier's pa drop, and wire it.
 
-    The in and vss straps carry the clamp's current, so they are met3 as wide as half the
-    clamp row and reach the core's bottom edge, where the in pin is labelled. The preamplifier's
-    in pin carries no current and gets a plain line. pa rises straight into the preamplifier's
-    own pa drop, which keeps that net short, and the ring ties to the vss band.
+    The in and vsscl straps carry the clamp's current, so they are met3 as wide as half the
+    clamp row and run on to the core's bottom edge, where both pins are labelled. The
+    preamplifier's in pin carries no current and gets a plain line. pa rises straight into the
+    preamplifier's own pa drop, which keeps that net short, and the ring ties to the vss band.
+    Returns the clamp's outline and the two straps as (x1, x2, y of their lower end).
     """
     import jd_pa
 
     cell, places = jd_pa.draw_jd_clamp(layout)
-    height = places["size"][1]
+    width, height = places["size"]
     pa_x = min(x for x, _, _ in drops["pa"])
     band_bottom = min(low for low, _ in levels.values())
     x0 = dv.snap(pa_x - places["pa"][0])
     y0 = dv.snap(band_bottom - CLEAR - height)
     core.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(dv.um(x0), dv.um(y0))))
+    edges = {}
 
     # in strap, and a line to the preamplifier's pin
     left, right = x0 + places["in"][0], x0 + places["in"][1]
@@ -440,20 +538,79 @@ def clamp_straps(layout, core, drops, levels):
     dv.wire(layout, core, "met3", pin_x - LINE / 2, route, left + 0.1, route + LINE)
     dv.wire(layout, core, "met3", pin_x - LINE / 2, route, pin_x + LINE / 2, pin_y + 0.5)
     dv.cuts(layout, core, dv.VIA2, pin_x - 0.3, pin_y - 0.5, pin_x + 0.3, pin_y + 0.5, 0.2, 0.2, 0.09)
-    dv.label(layout, core, "met3", "in", (left + right) / 2, y0 + 1.0)
+    edges["in"] = (left, right, y0 + 1.0)
 
-    # vss strap
-    dv.wire(layout, core, "met3", x0 + places["vss"][0], y0, x0 + places["vss"][1],
-            y0 + places["vss_top"])
+    # vsscl strap
+    left, right = x0 + places["vsscl"][0], x0 + places["vsscl"][1]
+    dv.wire(layout, core, "met3", left, y0, right, y0 + places["vsscl_top"])
+    edges["vsscl"] = (left, right, y0 + 1.0)
 
     # pa into the preamplifier's drop, and a vss tie from the ring
     landing_x, landing_y = places["pa"]
     dv.wire(layout, core, "met3", x0 + landing_x - LINE / 2, y0 + landing_y - 0.25,
             x0 + landing_x + LINE / 2, levels["pa"][1])
-    tie = x0 + sum(places["vss"]) / 2
+    tie = x0 + sum(places["vsscl"]) / 2
     low, high = places["ring"]
     dv.via_stack(layout, core, tie - 0.25, y0 + low, tie + 0.25, y0 + high, "met1", "met3")
     drops["vss"].append((tie, y0 + low - 0.25, False))
+    return (x0, y0, x0 + width, y0 + height), edges
+
+
+def decaps(layout, core, levels, clamp, edges, right, ring):
+    """Place the two decoupling cells and wire them; returns the core's new bottom edge.
+
+    Xdeca sits left of the clamp with its top level with the clamp's, so its pos and neg pins
+    rise straight into the vdd and vss rails and sub joins neg along the top edge. Xdeco
+    stands on the bottom edge right of the comparator with its pins facing the vddo and vsso
+    straps, and its sub reaches the comparator's ring, whose outer right edge is at ring.
+    right is the core's right edge before Xdeco.
+    """
+    import jd_decap
+    import jd_decap_mim
+
+    cell, pins = jd_decap.draw_jd_decap(layout)
+    bbox = cell.dbbox()
+    clamp_x, clamp_y, _, clamp_top = clamp
+
+    # Xdeca
+    shift = kdb.DTrans(dv.snap(clamp_x - DECAP_GAP - bbox.right), dv.snap(clamp_top - bbox.top))
+    core.insert(kdb.DCellInstArray(cell.cell_index(), shift))
+    placed = {net: shapes[0][1].to_dtype(layout.dbu).transformed(shift)
+              for net, shapes in pins.items()}
+    for net, rail in (("pos", "vdd"), ("neg", "vss")):
+        pin = placed[net]
+        low, high = levels[rail]
+        dv.wire(layout, core, "met3", pin.left, pin.bottom, pin.right, high)
+        dv.cuts(layout, core, dv.VIA2, pin.left, low, pin.right, high, 0.2, 0.2, 0.09)
+
+    # The bridge reaches 0.3 um under the pins, onto the top of the cell's wide neg strap,
+    # because a gap of 0.2 um there breaks the 0.4 um spacing of wide met3.
+    dv.wire(layout, core, "met3", placed["neg"].left, placed["sub"].bottom - 0.3,
+            placed["sub"].right, placed["sub"].top)
+    bottom = min(clamp_y, bbox.bottom + shift.disp.y)
+
+    # Xdeco
+    cell, pins = jd_decap_mim.draw_jd_decap_mim(layout)
+    bbox = cell.dbbox()
+    shift = kdb.DTrans(dv.snap(right + CHANNEL - bbox.left), dv.snap(bottom - bbox.bottom))
+    core.insert(kdb.DCellInstArray(cell.cell_index(), shift))
+    placed = {net: shapes[0][1].to_dtype(layout.dbu).transformed(shift)
+              for net, shapes in pins.items()}
+
+    # vsso runs straight across, vddo passes under the vsso strap on met2
+    pos, neg = placed["pos"], placed["neg"]
+    vddo, vsso = edges["vddo"], edges["vsso"]
+    dv.wire(layout, core, "met3", vsso[0], neg.bottom, neg.right, neg.top)
+    hop = vsso[1] + 0.4
+    dv.cuts(layout, core, dv.VIA2, vddo[0], pos.bottom, vddo[1], pos.top, 0.2, 0.2, 0.09)
+    dv.wire(layout, core, "met2", vddo[0], pos.bottom, hop + 1.2, pos.top)
+    dv.cuts(layout, core, dv.VIA2, hop, pos.bottom, hop + 1.2, pos.top, 0.2, 0.2, 0.09)
+    dv.wire(layout, core, "met3", hop, pos.bottom, pos.right, pos.top)
+
+    # sub to the comparator's ring on met1
+    sub = placed["sub"]
+    dv.wire(layout, core, "met1", ring - RING, sub.bottom, sub.right, sub.top)
+    return bottom
 
 
 def main(path):

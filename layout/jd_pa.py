@@ -273,17 +273,18 @@ CLAMP_W    = 10.0    # clamp finger width, 12 fingers
 SENSE_W    = 4.0     # sense finger width, 2 fingers
 PULL_L     = 12.5    # each of the four pull-down resistors
 PULL_PITCH = 1.2     # so that their rpm merges
-STRAP_GAP  = 0.5     # between the in and vss straps over the clamp
+STRAP_GAP  = 0.5     # between the in and vsscl straps over the clamp
 
 
 def draw_jd_clamp(layout):
     """Clamp row on the left, a track channel, the sense row and the pull-down chain.
 
-    The clamp's in and vss bars drop via2 into two met3 straps that the core carries to its
-    edge, the in strap over the left half of the row and the vss strap over the right half,
-    where a met2 plate over the diffusion also ties the vss stripes. Returns the cell and a
-    dict of places in its own um: the two strap spans (x1, x2), the top of the vss strap,
-    the pa landing (x, y), the ring's north side (y1, y2) and the cell's size.
+    The clamp's in and vsscl bars drop via2 into two met3 straps that the core carries to its
+    edge, the in strap over the left half of the row and the vsscl strap over the right half,
+    where a met2 plate over the diffusion also ties the vsscl stripes. The chain's vsscl end
+    reaches that strap on met2 over the ring's south side. The ring itself is vss. Returns
+    the cell and a dict of places in its own um: the two strap spans (x1, x2), the top of the
+    vsscl strap, the pa landing (x, y), the ring's north side (y1, y2) and the cell's size.
     """
     block = Block(layout, "jd_clamp")
     cell = block.cell
@@ -291,32 +292,33 @@ def draw_jd_clamp(layout):
 
     # ---- clamp row ----
     clamp_row, clamp_y = block.row(
-        _mos("nfet_01v8", [(0.15, CLAMP_W, ["clamp"] * 12, ["vss", "in"] * 6 + ["vss"])],
-             order=["in", "vss"]),
+        _mos("nfet_01v8", [(0.15, CLAMP_W, ["clamp"] * 12, ["vsscl", "in"] * 6 + ["vsscl"])],
+             dummy="vsscl", order=["in", "vsscl"]),
         RING + MARGIN, RING + MARGIN)
     first = RING + MARGIN + dv.PAD + dv.EXIT_GAP + (2 * dv.SD + 0.15) + dv.BREAK + dv.SD / 2
     contacts = [first + index * (dv.SD + 0.15) for index in range(13)]
     middle = dv.snap((contacts[5] + contacts[7]) / 2)
     in_bar = block.pieces["in"][0][1]
-    vss_bar = block.pieces["vss"][0][1]
+    source_bar = block.pieces["vsscl"][0][1]
 
-    # vss stripes onto a met2 plate over the diffusion
+    # vsscl stripes onto a met2 plate over the diffusion
     plate = (contacts[0] - 0.13, clamp_y + 0.3, contacts[-1] + 0.13, clamp_y + CLAMP_W - 0.3)
     dv.rect(layout, cell, dv.MET2, *plate)
     for x in contacts[::2]:
         dv.cuts(layout, cell, dv.VIA, x - 0.13, plate[1], x + 0.13, plate[3], 0.15, 0.17, 0.055)
 
-    # via2 into the straps: in on the left half, vss on the right half
+    # via2 into the straps: in on the left half, vsscl on the right half
     in_span = (contacts[0] - 0.3, middle - STRAP_GAP / 2)
-    vss_span = (middle + STRAP_GAP / 2, contacts[-1] + 0.3)
+    source_span = (middle + STRAP_GAP / 2, contacts[-1] + 0.3)
     dv.cuts(layout, cell, dv.VIA2, in_span[0] + 0.2, in_bar.bottom / 1000, in_span[1] - 0.1,
             in_bar.top / 1000, 0.2, 0.2, 0.06)
-    dv.cuts(layout, cell, dv.VIA2, vss_span[0] + 0.1, vss_bar.bottom / 1000, contacts[-1],
-            vss_bar.top / 1000, 0.2, 0.2, 0.06)
-    dv.cuts(layout, cell, dv.VIA2, vss_span[0] + 0.1, plate[1], plate[2], plate[3], 0.2, 0.2, 0.09)
+    dv.cuts(layout, cell, dv.VIA2, source_span[0] + 0.1, source_bar.bottom / 1000, contacts[-1],
+            source_bar.top / 1000, 0.2, 0.2, 0.06)
+    dv.cuts(layout, cell, dv.VIA2, source_span[0] + 0.1, plate[1], plate[2], plate[3], 0.2, 0.2,
+            0.09)
     places["in"] = in_span
-    places["vss"] = vss_span
-    places["vss_top"] = plate[3] + 0.1
+    places["vsscl"] = source_span
+    places["vsscl_top"] = plate[3] + 0.1
 
     # ---- sense row ----
     channel = clamp_row.bbox[2] + 0.6
@@ -334,13 +336,20 @@ def draw_jd_clamp(layout):
     places["pa"] = (landing[0] + 0.25, centre)
 
     # ---- pull-down chain, both ends at the bottom ----
-    chain = [("vss", "pull1"), ("pull2", "pull1"), ("pull2", "pull3"), ("clamp", "pull3")]
+    chain = [("vsscl", "pull1"), ("pull2", "pull1"), ("pull2", "pull3"), ("clamp", "pull3")]
     chain_x = sense.bbox[2] + 1.0 + (ps.RPM_MIN - RFL_W) / 2
     ends, outline = _resistors(block, chain, chain_x, RING + MARGIN + ps.IMPLANT, RFL_W, PULL_L,
                                PULL_PITCH)
-    tie = ends["vss"]
-    dv.rect(layout, cell, dv.MET1, tie.left / 1000, RING / 2, tie.right / 1000, tie.top / 1000)
     block.stub("clamp", ends["clamp"], dv.snap(ends["clamp"].top / 1000 - 0.4))
+
+    # chain end to the vsscl strap, on met2 over the ring, which is vss
+    head = ends["vsscl"]
+    head_x1, head_x2 = head.left / 1000, head.right / 1000
+    head_y = head.bottom / 1000
+    dv.cuts(layout, cell, dv.VIA, head_x1, head_y + 0.1, head_x2, head_y + 1.1, 0.15, 0.17, 0.085)
+    dv.rect(layout, cell, dv.MET2, head_x1, 0.05, head_x2, head_y + 1.1)
+    dv.rect(layout, cell, dv.MET2, source_span[0], 0.05, head_x2, 0.45)
+    dv.cuts(layout, cell, dv.VIA2, source_span[0], 0.05, source_span[1], 0.45, 0.2, 0.2, 0.06)
 
     # ---- tracks, ring ----
     for net, x in tracks.items():
@@ -349,7 +358,6 @@ def draw_jd_clamp(layout):
     width = outline.right / 1000 + MARGIN + RING
     height = top + MARGIN + RING
     dv.guard_ring(layout, cell, 0, 0, width, height, "p")
-    dv.via_stack(layout, cell, vss_span[0], 0, vss_span[1], RING, "met1", "met3")
     places["ring"] = (height - RING, height)
     places["size"] = (width, height)
     return cell, places

@@ -117,9 +117,9 @@ def isolated_pwell(layout, cell, hole, outer):
     """Draw an isolated p-well, the hole (x1, y1, x2, y2 in um), in a deep n-well.
 
     outer is the deep n-well and must reach 1.1 um past the hole on every side. The
-    n-well covers outer grown by 0.5 um less the hole, and may hold pfets on vdd. An
-    n-tap ring (vdd) runs 0.4 um outside the hole and a p-tap ring (vssin) 0.4 um inside
-    it. Returns the met1 sides of both rings as (layer, Box) tuples.
+    n-well covers outer grown by 0.5 um less the hole, and may hold pfets. An n-tap ring
+    (vdd or vddo) runs 0.4 um outside the hole and a p-tap ring (vssin or vsso) 0.4 um
+    inside it. Returns the met1 sides of both rings as (layer, Box) tuples.
     """
     hx1, hy1, hx2, hy2 = hole
     ox1, oy1, ox2, oy2 = outer

@@ -7,12 +7,16 @@
 .include spice/jd_parep.spice
 .include spice/jd_gs.spice
 .include spice/jd_cmp.spice
+.include spice/jd_decap.spice
+.include spice/jd_decap_mim.spice
 
-.subckt jd_core vdd vss vssin in en rep ref arm hit trig vbp vbpc
+.subckt jd_core vdd vss vddo vsso vssin vsscl in en rep ref arm hit trig vbp vbpc
 
-Xpa     vdd vss vssin in pa vbp vbpc               jd_pa
-Xparep  vdd vss vssin rep vbp vbpc                 jd_parep
-Xgs     vdd vss pa ref gp gn vbp                   jd_gs
-Xcmp    vdd vss gp gn en arm hit trig vbp c1p c1n  jd_cmp
+Xpa     vdd vss vssin vsscl in pa vbp vbpc                   jd_pa
+Xparep  vdd vss vssin rep vbp vbpc                           jd_parep
+Xgs     vdd vss pa ref gp gn vbp                             jd_gs
+Xcmp    vdd vss vddo vsso gp gn en arm hit trig vbp c1p c1n  jd_cmp
+Xdeca   vdd vss vss                                          jd_decap
+Xdeco   vddo vsso vss                                        jd_decap_mim
 
 .ends jd_core

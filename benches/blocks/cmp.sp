@@ -41,8 +41,8 @@ Xarm    armb 0 0 vdd vdd arm sky130_fd_sc_hd__inv_1
 Xgs     vdd 0 pa ref gp gn vbp jd_gs
 Xgsw    0 pa ref gp gn jd_gs_wires
 Vsup    vdd     vdd_cmp 0
-Xcmp    vdd_cmp 0 gp gn vdd arm hit trig vbp c1p c1n jd_cmp
-Xcmpw   0 arm hit trig jd_cmp_wires
+Xcmp    vdd_cmp 0 vdd_cmp 0 gp gn vdd arm hit trig vbp c1p c1n jd_cmp
+Xcmpw   0 0 arm hit trig jd_cmp_wires
 
 * ---- TRIG load --------------------------------------------------------------------------
 Ctrig   trig    0       50f

@@ -38,8 +38,8 @@ Xgs     vdd_gs 0 pa_in ref_in gp gn vbp jd_gs
 Xgsw    0 pa ref gp gn jd_gs_wires
 
 * ---- load: the comparator ---------------------------------------------------------------
-Xcmp    vdd 0 gp gn vdd vdd hit trig vbp c1p c1n jd_cmp
-Xcmpw   0 vdd hit trig jd_cmp_wires
+Xcmp    vdd 0 vdd 0 gp gn vdd vdd hit trig vbp c1p c1n jd_cmp
+Xcmpw   0 0 vdd hit trig jd_cmp_wires
 
 .control
 set noaskquit

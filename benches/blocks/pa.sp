@@ -20,7 +20,7 @@ Xb     vdd    0     iref  en  vbp  vbpc  vbn  jd_bias
 
 * ---- preamplifier -----------------------------------------------------------------------
 Xs     in     jd_sipm  npe=1  t0=10n
-Xpa    vdpa   0  0  in  pa  vbp  vbpc  jd_pa
+Xpa    vdpa   0  0  0  in  pa  vbp  vbpc  jd_pa
 Xwpa   in     pa  0  jd_pa_wires
 
 * gain-stage input, assumed until jd_gs is sized

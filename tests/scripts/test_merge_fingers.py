@@ -5,6 +5,7 @@
 import os
 import tempfile
 import unittest
+from unittest import mock
 
 from scripts import merge_fingers
 
@@ -77,7 +78,69 @@ class MergeFingers(unittest.TestCase):
         folder = tempfile.mkdtemp()
         missing = os.path.join(folder, "none.spice")
         self.assertEqual(merge_fingers.main(["merge_fingers.py", missing, os.path.join(folder, "out")]), 1)
+        binary = os.path.join(folder, "binary.spice")
+        with open(binary, "wb") as handle:
+            handle.write(b".subckt cell a\n\xff\xfe\n.ends\n")
+        self.assertEqual(merge_fingers.main(["merge_fingers.py", binary, os.path.join(folder, "out")]), 1)
         self.assertEqual(merge_fingers.main(["merge_fingers.py"]), 2)
+
+
+def lines(body):
+    return (HEADER + body + FOOTER).splitlines(keepends=True)
+
+
+FINGERS = lines("X1 a b c vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=6 l=0.15\n"
+                "X2 c b a vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=6 l=0.15\n"
+                "X3 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=0.15\n")
+
+
+def merged(width, nf, nets="a b c vss", extra=""):
+    return lines(f"X1 {nets} sky130_fd_pr__nfet_01v8 ad=2 pd=8 as=2 ps=8 w={width} l=0.15 nf={nf}\n" + extra)
+
+
+class CheckMerge(unittest.TestCase):
+
+    def test_merged_total_width_passes(self):
+        self.assertEqual(merge_fingers.check(FINGERS, merged(12, 2)), [])
+        self.assertEqual(merge_fingers.check(FINGERS, merged(12, 2, nets="c b a vss")), [])
+        self.assertEqual(merge_fingers.check(FINGERS, merged(12.000001, 2)), [])
+        self.assertEqual(merge_fingers.check(FINGERS, merge_fingers.merge(FINGERS)), [])
+
+    def test_lost_or_doubled_width_fails(self):
+        for width, nf in ((6, 1), (24, 2), (12.0001, 2)):
+            problems = merge_fingers.check(FINGERS, merged(width, nf))
+            self.assertEqual(len(problems), 1)
+            self.assertIn("sky130_fd_pr__nfet_01v8 l=0.15 d/s=a,c g=b b=vss in cell", problems[0])
+            self.assertIn(f"merged w={width:g}", problems[0])
+        self.assertEqual(len(merge_fingers.check(merged(24, 2), FINGERS)), 1)
+
+    def test_device_on_one_side_fails(self):
+        problems = merge_fingers.check(FINGERS, merged(12, 2, nets="a vss c vss"))
+        self.assertEqual(len(problems), 2)
+        self.assertTrue(any("g=b b=vss in cell: extracted w=12, none merged" in item for item in problems))
+        self.assertTrue(any("g=vss b=vss in cell: merged w=12, none extracted" in item for item in problems))
+        extra = "X2 b b b b sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1\n"
+        self.assertEqual(merge_fingers.check(FINGERS, merged(12, 2, extra=extra)), [])
+
+    def test_garbled_mos_line_fails(self):
+        for line in ("X1 a b c sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2\n",
+                     "X1 a b c vss sky130_fd_pr__nfet_01v8 w=1x2 l=0.15 nf=2\n",
+                     "X1 a b c vss sky130_fd_pr__nfet_01v8 l=0.15 nf=2\n",
+                     "X1 a b c vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf 2\n"):
+            with self.assertRaises(merge_fingers.MergeError):
+                merge_fingers.check(FINGERS, lines(line))
+
+    def test_failed_check_leaves_no_merged_file(self):
+        folder = tempfile.mkdtemp()
+        extracted = os.path.join(folder, "extracted.spice")
+        target = os.path.join(folder, "merged.spice")
+        with open(extracted, "w") as handle:
+            handle.writelines(FINGERS)
+        self.assertEqual(merge_fingers.main(["merge_fingers.py", extracted, target]), 0)
+        self.assertTrue(os.path.exists(target))
+        with mock.patch.object(merge_fingers, "merge", lambda netlist: [HEADER, FOOTER]):
+            self.assertEqual(merge_fingers.main(["merge_fingers.py", extracted, target]), 1)
+        self.assertEqual(os.listdir(folder), ["extracted.spice"])
 
 
 if __name__ == "__main__":

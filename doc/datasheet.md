@@ -21,8 +21,10 @@ The channel's pins are listed in the following table.
 
 | Pin | Direction | Function |
 |---|---|---|
-| VDD, VSS | supply | 1.62 V to 1.98 V; VSS carries every transient current |
+| VDD, VSS | supply | 1.62 V to 1.98 V, the analog blocks |
+| VDDO, VSSO | supply | output supply at the voltage of VDD, for the HIT and TRIG buffers only; may be shared between channels |
 | VSSIN | ground | input ground, bonded beside the sensor's return; carries only the steady current of the preamplifier and the replica (about 0.5 mA), shared with no other channel |
+| VSSCL | ground | return of the IN clamp, bonded at the sensor's return; may be shared between the clamps of several channels and with nothing else |
 | IN | analog in | SiPM anode, 30 pF sensor, current into the pin |
 | IREF | analog in | 10 uA reference current into the pin |
 | CLK | in | 50 MHz calibration clock |
@@ -42,8 +44,9 @@ jd_pa, the preamplifier, has the following pins.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd | supply | load source and cascode |
-| vss | ground | body of the feedback and filter resistors |
+| vss | ground | body of the feedback and filter resistors and of the clamp |
 | vssin | ground | source and isolated p-well of the input device |
+| vsscl | ground | source of the IN clamp and end of its gate pull-down |
 | in | analog in | input device gate and end of the feedback resistor |
 | pa | analog out | output, falling with the pulse at IN |
 | vbp | bias in | load source gate, filtered inside the block |
@@ -76,11 +79,13 @@ jd_cmp, the comparator, has the following pins.
 
 | Pin | Direction | Description |
 |---|---|---|
-| vdd | supply | both stages, buffers and TRIG gate |
-| vss | ground | both stages, buffers and TRIG gate |
+| vdd | supply | both stages and the second stage's header switch |
+| vss | ground | both stages and the power-down pull-down |
+| vddo | supply | HIT buffer and TRIG gate and driver |
+| vsso | ground | HIT buffer and TRIG gate and driver, in an isolated p-well |
 | inp | analog in | gp of the gain stage |
 | inn | analog in | gn of the gain stage |
-| en | in | enable; low pulls the second-stage output to vss, so HIT and TRIG rest low |
+| en | in | enable; low cuts the second stage from vdd and pulls its output to vss, so HIT and TRIG rest low |
 | arm | in | TRIG gate |
 | hit | out | high while inp is below inn, ungated |
 | trig | out | HIT gated by ARM, sized for 50 fF and a flip-flop pin |
@@ -113,13 +118,25 @@ jd_bias, the bias block, has the following pins.
 | vbpc | bias out | PMOS cascode gate line |
 | vbn | bias out | NMOS unit gate line |
 
-jd_core, the drawn core (jd_pa, jd_parep, jd_gs and jd_cmp), has the following pins.
+jd_decap, the damped decoupling, has the following pins. The core holds two, one on each
+supply.
 
 | Pin | Direction | Description |
 |---|---|---|
-| vdd | supply | all four blocks |
-| vss | ground | all four blocks |
+| pos | supply | n-well, drains and sources of the eight PMOS capacitors |
+| neg | ground | far end of the eight series resistors |
+| sub | ground | guard ring and the substrate under the resistors, vss in the core |
+
+jd_core, the drawn core (jd_pa, jd_parep, jd_gs, jd_cmp and two jd_decap), has the following pins.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | all four blocks and the analog decoupling |
+| vss | ground | all four blocks, the analog decoupling and the substrate |
+| vddo | supply | output buffers of jd_cmp and the output decoupling |
+| vsso | ground | output buffers of jd_cmp and the output decoupling |
 | vssin | ground | input ground of jd_pa and jd_parep |
+| vsscl | ground | return of the IN clamp |
 | in | analog in | SiPM input |
 | en | in | enable of the comparator |
 | rep | analog out | replica output to the DAC |
@@ -135,8 +152,11 @@ jd_afe, the analog macro (jd_core, jd_dac and jd_bias with their routes), has th
 | Pin | Direction | Description |
 |---|---|---|
 | vdd | supply | 1.62 V to 1.98 V |
-| vss | ground | every transient current |
+| vss | ground | analog ground and substrate |
+| vddo | supply | output supply, at the voltage of vdd |
+| vsso | ground | output ground |
 | vssin | ground | input ground, bonded beside the sensor's return |
+| vsscl | ground | clamp return, bonded at the sensor's return |
 | in | analog in | SiPM anode |
 | iref | analog in | 10 uA reference current into the pin |
 | en | in | enable of the bias and the comparator |
