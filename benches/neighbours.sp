@@ -14,10 +14,10 @@ jackdaw-edge neighbours: two channels on shared supply, output and clamp bonds
 * event are DC sources that .control moves by alter; the trailing pulse is parked at 1 s.
 Vamount  amount  0  0
 Vshape   shape   0  0
-Vstart   start   0  12n
+Vstart   start   0  8n
 Vamount2 amount2 0  0
 Vshape2  shape2  0  0
-Vstart2  start2  0  12n
+Vstart2  start2  0  8n
 Vpark    park    0  1
 Xsipm    in   amount  shape  start  park  jd_sipm_event
 Xsipm2   in2  amount2 shape2 start2 park  jd_sipm_event
@@ -64,7 +64,7 @@ reset
 
 * ---- settings and results ---------------------------------------------------------------
 * Every vector that outlives an analysis is made in const first.
-let centre = 12n
+let centre = 8n
 let half = 0.9
 let stamp = -1
 let reference = -1
@@ -86,13 +86,13 @@ let clamp_edges_0p25pe = 0
 let idle_edges = 0
 
 * ---- victim alone -----------------------------------------------------------------------
-* The timestamp is TRIG's rise through half the logic supply. A 5 ps step keeps the
-* interpolation error far below the 5 ps of the row.
+* The timestamp is TRIG's rise through half the logic supply. A 10 ps step moved every
+* shift by under 0.04 ps against a 5 ps step at ff_cold, far inside the 5 ps of the row.
 alter vamount dc = 1
 alter vstart dc = $&centre
 alter vamount2 dc = 0
 save v(trig) v(trig2) v(vdig)
-tran 5p 19n
+tran 10p 16n
 let half = 0.5*v(vdig)[0]
 let stamp = -1
 meas tran stamp when v(trig)=$&half rise=1
@@ -105,7 +105,7 @@ foreach offset -3 -2.5 -2 -1.5 -1 -0.75 -0.5 -0.25 0 0.25 0.5
   alter vamount2 dc = 3
   alter vstart2 dc = $&agg_centre
   save v(trig) v(trig2) v(vdig)
-  tran 5p 19n
+  tran 10p 16n
   let stamp = -1
   meas tran stamp when v(trig)=$&half rise=1
   let shift = abs(stamp - reference)
@@ -128,7 +128,7 @@ alter vamount dc = 0
 alter vamount2 dc = 3
 alter vstart2 dc = $&centre
 save v(trig) v(trig2) v(vdig)
-tran 20p 45n
+tran 100p 45n 0 100p
 let agg_rise = -1
 let agg_fall = -1
 meas tran agg_rise when v(trig2)=$&half rise=1
@@ -141,13 +141,19 @@ let agg_rise = agg_rise - centre
 let agg_fall = agg_fall - centre
 
 * ---- victim pulses with the neighbour's TRIG edges landing on them ---------------------
+* Edges are only counted here, so a 100 ps ceiling serves, as in the package bench; the
+* bonds' ringing sets its own steps.
 * Each of the neighbour's two edges lands 0.5, 1.5 or 2.5 ns after the centre of the
-* victim's pulse, the span in which that pulse crosses the threshold and peaks.
-let victim = 32n
+* victim's pulse, the span in which that pulse crosses the threshold and peaks. The victim
+* sits just late enough for the neighbour's pulse to start 4 ns into the run.
 foreach size 0.8 0.25
   alter vamount dc = $size
-  alter vstart dc = $&victim
   foreach which 1 2
+    let victim = agg_rise + 4n
+    if $which = 2
+      let victim = agg_fall + 4n
+    end
+    alter vstart dc = $&victim
     foreach lead 0.5 1.5 2.5
       let agg_centre = victim + $lead*1n - agg_rise
       if $which = 2
@@ -156,7 +162,7 @@ foreach size 0.8 0.25
       alter vstart2 dc = $&agg_centre
       let stop = victim + 10n
       save v(trig) v(trig2) v(vdig)
-      tran 20p $&stop
+      tran 100p $&stop 0 100p
       let high = v(trig) gt half
       let points = length(high)
       let change = high[1,points-1] - high[0,points-2]
@@ -181,7 +187,7 @@ alter vamount2 dc = 5000
 alter vshape2 dc = 1
 alter vstart2 dc = 10n
 save v(trig) v(trig2) v(vdig) i(vclamp)
-tran 100p 450n 0 100p
+tran 100p 360n 0 100p
 let high = v(trig) gt half
 let points = length(high)
 let change = high[1,points-1] - high[0,points-2]
@@ -201,7 +207,7 @@ if onset > 0
       alter vstart dc = $&victim
       let stop = victim + 10n
       save v(trig) v(vdig)
-      tran 20p $&stop
+      tran 100p $&stop 0 100p
       let high = v(trig) gt half
       let points = length(high)
       let change = high[1,points-1] - high[0,points-2]

@@ -173,6 +173,61 @@ baseline row moved by 1.5 uV at most (core, extracted, tt, ss_hot and ff_cold). 
 and via resistance, about 4 ohm from the kit's Magic values, is not simulated; at 20 mA it
 would lift the worst IN peak to about 1.45 V.
 
+1.13 Comparator leakage with EN low
+-----------------------------------
+
+At ff, 1.62 V and 85 C the macro drew 6.1 to 6.8 uA with EN low, most of it in the comparator's
+second-stage pfet_01v8_lvt pair. A first fix pulled c1p and c1n to vdd with EN low, so that the
+pair's gates sat at their sources. It still drew 6.37 uA (startup, ff_cold deck at 1.62 V and
+85 C, schematic), because an lvt pfet of 12 um leaks 1.4 to 2.0 uA at V_SG = 0 there (operating
+point of the same state, device currents).
+
+Fix: a standard-Vt pfet_01v8 header of 40 um, gated by enb, feeds the second stage's sources, and
+the pull-ups were removed so that c1p and c1n carry nothing new. The macro draws 0.68 uA at the
+crossing on the schematic and 0.72 uA on the extracted core (startup, ff_cold deck and the
+crossing ff_hot_low_supply). The header's drop of about 10 mV costs 9 ps of 1 pe delay at tt
+(trigger, schematic, header against a 400 um one).
+
+1.14 Output decoupling on n-wells over the substrate
+----------------------------------------------------
+
+The first output decoupling used the PMOS capacitors of the analog one, on vddo and vsso. In the
+extraction their n-wells put 466 fF between vddo and vss, and a neighbour's TRIG edge on the
+shared output bonds moved a 1 pe timestamp by 26 ps (neighbours, tt, extracted core), against
+2 ps on the schematic, which has no well capacitance. With that capacitance removed from a copy
+of the extraction the move fell to 9.1 ps, and with the estimated HIT and TRIG wire loads also
+returned to vsso instead of vss (note 1.15) to 0.85 ps.
+
+Fix: the output decoupling is six MIM capacitors of 1.37 pF, each behind 101 ohm of res_high_po
+(jd_decap_mim), with the bottom plates on vsso and nothing under them. vddo now sees 77 fF to
+vss and vsso 77 fF, and the largest move over the corners is 4.55 ps at ff_cold (neighbours,
+single runs at each corner, extracted core). Each of the two remaining couplings accounts for
+about 2 to 3 ps of it (copies of the extraction with one removed, ff_cold).
+
+1.15 HIT and TRIG wire loads on the analog ground
+-------------------------------------------------
+
+The estimated routes of HIT and TRIG outside the core were 15 fF each to vss, so every edge of a
+channel pushed about 27 fC into the analog ground. These routes now run over a vsso shield and
+their loads return to vsso. The macro is not drawn yet, so the shield is an assumption of the
+wire model, and the pending list keeps it open until the macro's drawing holds it.
+
+1.16 Decoupling guard ring on its negative plate
+------------------------------------------------
+
+The PMOS decoupling cell first tied its p-tap guard ring to its neg pin. On vddo and vsso that
+ring would have joined vsso to the substrate, which Magic and LVS treat as vss. The ring and the
+resistors' body are now a third pin, sub, tied to vss in the core for every instance.
+
+1.17 Comparator delay after the output stage moved
+--------------------------------------------------
+
+With the buffers moved into their own isolated p-well on vddo and vsso, the 1 pe delay at tt
+rose from 1.937 ns to 2.052 ns (trigger, extracted core, before and after). The header of note
+1.13 accounts for 9 ps. The rest follows the redrawn comparator's wiring: out carries 18.8 fF
+against 14.5 fF, and gp and gn 45.9 and 41.0 fF against 38.7 and 35.8 fF (extracted netlists
+compared). The jitter is unchanged at 17.3 ps (jitter, tt), and the delay is not mended yet.
+
 2 Benches and tools
 ===================
 
@@ -415,4 +470,24 @@ The model's jitter histogram had fixed bins from 0.9 to 1.1 ns, set when the 1 p
 1.1 ns on the schematic. On the extracted core the delay is 1.64 to 2.54 ns, so every bin was
 empty and the first curve of it was flat at zero. The bins now lie about each corner's mean,
 and the curve script stops on a histogram with no pulse in it.
+
+2.28 Temperature lost on reset
+------------------------------
+
+The startup deck repeats its power-down at 1.62 V and 85 C in the fast corner's run. With
+`option temp = 85` placed before `reset`, the run stayed at -10 C, because reset restores the
+deck's own temperature, and the crossing read 0.20 uA. The option now follows the reset.
+
+2.29 Clamp current of the wrong sign
+------------------------------------
+
+The neighbours bench finds the clamp's onset where the current through its sense source passes
+2 mA. That current leaves the macro, so the source reads it negative and the first run found no
+onset. The deck now measures the negated current.
+
+2.30 Resistor length in the decoupling
+--------------------------------------
+
+Magic measures a res_high_po body 0.16 um inside its marker and refuses a body under 0.35 um,
+so the decoupling's 0.5 um resistors failed its rules. They are drawn and netlisted at 0.51 um.
 

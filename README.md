@@ -11,11 +11,12 @@ meant to be tiled once per pixel.
 ```
  SiPM (30 pF)                                   jd_core (drawn)
  160 fC/pe -- 1 nH -- 1 ohm -- IN --> jd_pa --- PA ---+
- sensor return = VSSIN: input devices, C_rep, C_ref
-                                                      +--> jd_gs --> jd_cmp --+--> TRIG
+ sensor return = VSSIN: input devices, C_rep, C_ref   |
+ IN clamp --> VSSCL                                   +--> jd_gs --> jd_cmp --+--> TRIG  (VDDO, VSSO)
             C_rep --> jd_parep -- REP --> jd_dac -- REF --+   (diff)  (2 stage) +--> HIT --> jd_search
                                             ^ code[5:0]                            ARM <----+
  IREF 10 uA --> jd_bias --> every block           CLK 50 MHz, EN, OFS[4:0] ----> jd_search
+ damped decoupling: VDD-VSS (PMOS), VDDO-VSSO (MIM)
 ```
 
 The preamplifier is a shunt-feedback common-source stage with an NMOS input, a cascoded PMOS load
@@ -25,9 +26,11 @@ ground reaches the gain stage only as common mode. Its replica at a quarter of t
 baseline that tracks process, supply and temperature. The DAC sets REF a programmed number of
 steps below the replica output, the gain stage amplifies PA minus REF, and the comparator fires
 when PA falls below REF. The search runs a binary search over codes 0 to 31 with a 16-sample
-majority at each step, then adds the offset pins. A clamp from IN into VSS holds IN at 1.37 V
-or below for events of up to 5000 pe, each of which gives exactly one TRIG edge (large_signal
-bench, extracted core, CI run of commit 123a704). A real-number
+majority at each step, then adds the offset pins. A clamp from IN into its own return, VSSCL,
+holds IN within the input device's gate rating for events of up to 5000 pe, each of which gives
+exactly one TRIG edge. The HIT and TRIG buffers run from an output supply of their own, VDDO and
+VSSO, and both supplies carry on-chip decoupling damped by series resistors, so that a
+neighbouring channel on the same bonds leaves the timestamp nearly where it was. A real-number
 SystemVerilog model of the channel is fitted at every corner from runs of the preamplifier, the
 comparator and the DAC, and the search logic's self-checking bench runs around it. The datasheet
 in `doc/datasheet.md` gives the pins, the operation, the curves and the figures in full.
