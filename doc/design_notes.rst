@@ -144,6 +144,11 @@ and none without, and the comparator input recovers without a second crossing, b
 several times the 13 mV estimated for one edge. On-chip decoupling between VDD and VSS is not
 drawn yet and should be weighed with the large-signal work, where a neighbour shares the bond.
 
+Fix: the HIT and TRIG buffers moved to an output supply of their own, and both supplies carry
+damped decoupling in the drawn core (notes 1.14 to 1.16). With every supply and ground pin on a
+bond, the macro's VSS bounce is 2.9 to 11.3 mV over the corners, the most at ff_cold (package,
+extracted core, CI run of commit f005e8c).
+
 1.12 IN clamp
 -------------
 
@@ -184,8 +189,8 @@ point of the same state, device currents).
 
 Fix: a standard-Vt pfet_01v8 header of 40 um, gated by enb, feeds the second stage's sources, and
 the pull-ups were removed so that c1p and c1n carry nothing new. The macro draws 0.68 uA at the
-crossing on the schematic and 0.72 uA on the extracted core (startup, ff_cold deck and the
-crossing ff_hot_low_supply). The header's drop of about 10 mV costs 9 ps of 1 pe delay at tt
+crossing on the schematic and 0.72 uA on the extracted core (startup, ff_cold deck in the CI
+run of commit f005e8c, and the crossing ff_hot_low_supply outside CI). The header's drop of about 10 mV costs 9 ps of 1 pe delay at tt
 (trigger, schematic, header against a 400 um one).
 
 1.14 Output decoupling on n-wells over the substrate
@@ -200,8 +205,8 @@ returned to vsso instead of vss (note 1.15) to 0.85 ps.
 
 Fix: the output decoupling is six MIM capacitors of 1.37 pF, each behind 101 ohm of res_high_po
 (jd_decap_mim), with the bottom plates on vsso and nothing under them. vddo now sees 77 fF to
-vss and vsso 77 fF, and the largest move over the corners is 4.55 ps at ff_cold (neighbours,
-single runs at each corner, extracted core). Each of the two remaining couplings accounts for
+vss and vsso 77 fF, and the largest move over the corners is 2.09 to 4.55 ps, the worst at
+ff_cold (neighbours, extracted core, CI run of commit f005e8c). Each of the two remaining couplings accounts for
 about 2 to 3 ps of it (copies of the extraction with one removed, ff_cold).
 
 1.15 HIT and TRIG wire loads on the analog ground
@@ -490,4 +495,15 @@ onset. The deck now measures the negated current.
 
 Magic measures a res_high_po body 0.16 um inside its marker and refuses a body under 0.35 um,
 so the decoupling's 0.5 um resistors failed its rules. They are drawn and netlisted at 0.51 um.
+
+2.31 Trim samples drawn afresh
+------------------------------
+
+The decoupling and the comparator's header added devices with mismatch to the block schematics
+that the trim bench simulates, so the fixed seeds now fall on other draws. The trim row went from
+200 to 198 of 200 samples (195 needed). Both misses are at offset 31, 0.1155 and 0.1044 pe above
+the target. There the error is +0.028 pe on average with a standard deviation of 0.026 pe, and
+-0.040 to +0.116 pe over all 200 samples (trim, ss_cold, schematic, CI run of commit f005e8c).
+The mean pe of the samples is 76.01 mV against 76.10 mV before, so the step itself did not move.
+The error at offset 31 is the one that R24 of the design review concerns, and it stays open there.
 

@@ -232,3 +232,89 @@ drawn core.
        probe only the nets labelled in its top cell (pa, gp, gn, c1p, c1n).
      - input_impedance, rise_time and jitter on the extracted core at every corner
 
+
+3 Findings on the drawn core and the plan for energy, neighbours and the macro
+===============================================================================
+
+The drawn core was reviewed again with single runs in a scratch copy, and the plan's sections on
+energy, neighbours and the whole macro were reviewed by hand calculation. Figures marked CI come
+from the sign-off run of commit f005e8c in CI on a clean clone, on the drawn core's extraction.
+R24, R27, R28, R31 and R32 have no covering run yet and stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The trimmed threshold is judged in the schematic's pe, and the step was sized from the
+       schematic's 1 pe peak, 3.7 % above the drawn core's.
+     - high
+     - Not covered yet. The step (model_lsb) reads 0.0514 to 0.0583 pe on the drawn core (CI).
+     - pending (review_r24)
+   * - R25
+     - A neighbour's own TRIG edge on shared VDD and VSS bonds moved a 1 pe timestamp by 22 to
+       47 ps.
+     - high
+     - The HIT and TRIG buffers run from VDDO and VSSO, their NMOS devices in an isolated p-well
+       on VSSO. Both supplies carry damped decoupling, PMOS capacitors on VDD and MIM
+       capacitors on VDDO, because a decoupling well on VDDO over the substrate coupled 466 fF
+       into VSS and left the move at 26 ps (design notes, 1.14). HIT and TRIG wire loads return
+       to VSSO. With VDD, VSS, VDDO, VSSO and VSSCL shared, the largest move is 2.09 to
+       4.55 ps over the corners, the worst at ff_cold (CI), and 4.84 ps at the crossing ff,
+       1.98 V, -10 C, high passives (outside CI).
+     - neighbours rows neighbours_timestamp, neighbours_trig_0p8pe, neighbours_trig_0p25pe,
+       neighbours_clamp_0p8pe, neighbours_clamp_0p25pe and neighbours_idle, every corner
+   * - R26
+     - The pending list blamed the preamplifier for 6.1 uA with EN low at ff, 1.62 V, 85 C; the
+       comparator's second-stage lvt pair drew 5.7 uA of it.
+     - medium
+     - A standard-Vt header cut by EN feeds the second stage. The macro draws 0.72 uA there
+       (startup, fast corner's deck at 1.62 V and 85 C, CI), and the pending entry is gone.
+       IREF's 10 uA still flows with EN low.
+     - startup row powerdown_crossing (ff_cold) and powerdown_current, every corner
+   * - R27
+     - The stability rows run on wire loads below the drawn core's.
+     - low
+     - Not covered yet. The margins stay 75.8 to 83.7 degrees on the schematics (CI).
+     - pending (review_r27)
+   * - R28
+     - A run-down current that flows during the integration swallows events below about
+       800 pe.
+     - high
+     - Not covered yet; the energy path is not built.
+     - pending (review_r28)
+   * - R29
+     - An output supply split by pins alone merges with VSS in the extraction and in LVS.
+     - high
+     - The output NMOS sit in a deep n-well with its p-well on VSSO, and every decoupling cell
+       ties its guard ring to VSS, never to VSSO (design notes, 1.16). LVS of the core keeps
+       VDDO, VSSO and VSSCL as nets of their own, and the planted fault that drops the input
+       devices' deep n-well fails LVS with VSS joined to VSSO and VSSIN.
+     - jd_core configuration, lvs and fault deep_nwell_dropped
+   * - R30
+     - Decoupling cannot be damped by sizing, and the clamp's current still shared VSS.
+     - high
+     - Each decoupling branch has its own series resistor near sqrt(L/C): 14.5 pF behind
+       12.6 ohm on VDD and 8.2 pF behind 16.8 ohm on VDDO. The peak impedance through the
+       bonds from 1 MHz to 4 GHz is 17.1 to 17.5 ohm on VDD and 20.6 to 24.5 ohm on VDDO,
+       against 50.3 ohm for the bonds alone (CI). The clamp returns through VSSCL. The macro's
+       own VSS bounce is 2.9 to 11.3 mV against 44 to 114 mV before (package, CI). The planted
+       fault that shorts the analog decoupling's resistors lifts the ratio to 3.03 at tt
+       (supply, scratch copy) and fails the row.
+     - supply row supply_impedance, package row package_vss_bounce, neighbours rows, fault
+       decap_resistor_shorted
+   * - R31
+     - Density rules cannot run on a macro about 0.2 mm across.
+     - medium
+     - Not covered yet; the macro is not drawn.
+     - pending (review_r31)
+   * - R32
+     - An energy model fitted from jd_tot alone ignores the charge split.
+     - medium
+     - Not covered yet; the energy path is not built.
+     - pending (review_r32)

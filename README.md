@@ -37,7 +37,7 @@ in `doc/datasheet.md` gives the pins, the operation, the curves and the figures 
 
 ## Results
 
-The figures come from `signoff run signoff/jackdaw.toml` in the CI run of commit 123a704 on a
+The figures come from `signoff run signoff/jackdaw.toml` in the CI run of commit f005e8c on a
 clean clone. Every bench that includes the core simulates its extracted layout (`layout/`,
 capacitance only), and the DAC and the bias block are simulated as schematics. Rows still open
 are listed with their reasons in `signoff/pending`.
@@ -52,18 +52,18 @@ The table below lists every row of `signoff run signoff/jackdaw.toml` (verdict P
 
 | Row | Min | Max | Unit | tt | ss_cold | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| jitter |  | 25 | ps | 17.38 met | 15.44 met | 22.89 met | 15.36 met | extracted | pass |
-| jitter_stretch |  | 15 | ps | 17.38 missed | 15.44 missed | 22.89 missed | 15.36 missed | extracted | stretch |
-| rise_time | 0.8 | 2 | ns | 1.588 met | 1.65 met | 1.762 met | 1.449 met | extracted | pass |
+| jitter |  | 25 | ps | 17.34 met | 15.38 met | 22.81 met | 15.33 met | extracted | pass |
+| jitter_stretch |  | 15 | ps | 17.34 missed | 15.38 missed | 22.81 missed | 15.33 missed | extracted | stretch |
+| rise_time | 0.8 | 2 | ns | 1.594 met | 1.656 met | 1.769 met | 1.453 met | extracted | pass |
 | input_impedance | 150 | 300 | ohm | 215.2 met | 217.4 met | 257.2 met | 187.9 met | extracted | pass |
-| trim_yield | 0.975 |  |  |  | 1 (mean of 200 samples) met |  |  | schematic | pass |
-| offset_before_trim |  |  | pe |  | -0.3174 to 0.289 (3sigma of 200 samples) |  |  | schematic | stretch |
+| trim_yield | 0.975 |  |  |  | 0.99 (mean of 200 samples) met |  |  | schematic | pass |
+| offset_before_trim |  |  | pe |  | -0.3082 to 0.2972 (3sigma of 200 samples) |  |  | schematic | stretch |
 | search_completes | 1 |  |  | 1 met | 1 met | 1 met | 1 met | extracted | pass |
 | fires_0p8pe | 10 | 10 |  | 10 met | 10 met | 10 met | 10 met | extracted | pass |
 | quiet_0p25pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
-| power |  | 9 | mW | 2.593 met |  |  |  | extracted | pass |
-| model_agreement |  | 100 | ps | 12.73 met | 15.73 met | 13.53 met | 0.9 met | model | pass |
-| walk_stretch |  | 1.5 | ns | 1.256 met | 1.328 met | 1.563 missed | 1.141 met | extracted | stretch |
+| power |  | 9 | mW | 2.561 met |  |  |  | extracted | pass |
+| model_agreement |  | 100 | ps | 8.22 met | 25.06 met | 15.36 met | 10.98 met | model | pass |
+| walk_stretch |  | 1.5 | ns | 1.294 met | 1.364 met | 1.619 missed | 1.176 met | extracted | stretch |
 | trigger_typical | 1 | 1 |  | 1 met |  |  |  | extracted | pass |
 | stability_preamp | 45 |  | deg | 83.17 met | 82.59 met | 82.84 met | 83.71 met | schematic | pass |
 | stability_replica | 45 |  | deg | 76.28 met | 77.5 met | 76.86 met | 75.84 met | schematic | pass |
@@ -81,23 +81,34 @@ The table below lists every row of `signoff run signoff/jackdaw.toml` (verdict P
 | package_3pe | 1 | 1 |  | 1 met | 1 met | 1 met | 1 met | extracted | pass |
 | package_10pe | 1 | 1 |  | 1 met | 1 met | 1 met | 1 met | extracted | pass |
 | package_quiet |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
-| powerdown_hit |  | 0.1 | V | 3.306e-07 met | 1.704e-09 met | 1.085e-06 met | 5.439e-07 met | extracted | pass |
-| powerdown_current |  | 5 | uA | 0.9256 met | 0.5291 met | 1.416 met | 1.012 met | extracted | pass |
-| large_signal_in_peak |  | 1.8 | V | 1.266 met | 1.371 met | 1.288 met | 1.206 met | extracted | pass |
+| powerdown_hit |  | 0.1 | V | 3.305e-07 met | 1.32e-09 met | 1.085e-06 met | 5.439e-07 met | extracted | pass |
+| powerdown_current |  | 5 | uA | 0.2198 met | 0.2171 met | 0.7022 met | 0.1453 met | extracted | pass |
+| large_signal_in_peak |  | 1.8 | V | 1.268 met | 1.377 met | 1.287 met | 1.209 met | extracted | pass |
 | large_signal_single_edge |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
 | large_signal_neighbour |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
+| package_vss_bounce |  | 30 | mV | 6.122 met | 3.68 met | 2.897 met | 11.26 met | extracted | pass |
+| powerdown_crossing |  | 5 | uA |  |  |  | 0.7177 met | extracted | pass |
+| neighbours_timestamp |  | 5 | ps | 3.35 met | 2.09 met | 2.1 met | 4.554 met | extracted | pass |
+| neighbours_trig_0p8pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
+| neighbours_trig_0p25pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
+| neighbours_clamp_0p8pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
+| neighbours_clamp_0p25pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
+| neighbours_idle |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
+| supply_impedance |  | 1 |  | 0.4315 met | 0.4097 met | 0.4115 met | 0.4871 met | extracted | pass |
 | logic_bench_corners |  | 0 |  | 0 met | 0 met | 0 met | 0 met | logic | pass |
-| model_lsb | 0.04 | 0.06 | pe | 0.0541 met | 0.05207 met | 0.05832 met | 0.05138 met | model | pass |
+| model_lsb | 0.04 | 0.06 | pe | 0.05411 met | 0.05208 met | 0.05833 met | 0.05139 met | model | pass |
 <!-- end of results table -->
 
 ## Drawn core
 
-The preamplifier, its replica, the gain stage and the comparator are drawn by `layout/jd_core.py`
-(klayout.db, `make layout`) in 213 um by 117 um, with mirrored ABBA pairs, a guard ring around
-each block, the input devices in an isolated p-well on VSSIN and the IN clamp into VSS below the
-routing band. `signoff run
+The preamplifier, its replica, the gain stage, the comparator and the damped decoupling of both
+supplies are drawn by `layout/jd_core.py` (klayout.db, `make layout`) in 288 um by 149 um, with
+mirrored ABBA pairs, a guard ring around each block, the input devices in an isolated p-well on
+VSSIN, the comparator's output buffers in an isolated p-well on VSSO and the IN clamp into VSSCL
+below the routing band. `signoff run
 signoff/jd_core.toml` holds it to the PDK's KLayout deck, Magic's rules and LVS, and `make pex`
-merges the parallel fingers of its extraction for the channel's benches. The picture is made
+merges the parallel fingers of its extraction for the channel's benches and fails if the merged
+netlist's total width of any device kind, length and set of nets differs from Magic's. The picture is made
 from the GDS by `make layout-picture`.
 
 ![jd_core layout](doc/jd_core_layout.png)
@@ -125,10 +136,11 @@ comes from PyPI with `python3 -m pip install matplotlib`.
 
 `.ci/run` builds the search logic, draws the core (`make layout`), merges its extraction
 (`make pex`), runs `make test` and then `signoff run` on every configuration in `signoff/`. On a
-clean clone with 8 cores it took 17.2 minutes and 102 minutes of CPU time (commit 123a704). The
-200 mismatch samples of the trim bench took about 40 CPU-minutes, the channel bench about
-4.2 minutes a corner with the corners in parallel, and the large-signal bench about 3 minutes a
-corner. Judged from that CPU time, a machine with 2 cores would need about 55 minutes.
+clean clone with 8 cores it took 28.0 minutes and 142 minutes of CPU time (commit f005e8c). The
+longest benches are the neighbours bench, two extracted channels, at about 6 to 7 minutes a
+corner, the channel bench at about 5 and the large-signal bench at about 4, with the corners in
+parallel, and the planted faults took 9 minutes of the run. Judged from that CPU time, a machine
+with 2 cores would need about 75 minutes.
 
 ## Sign-off
 
@@ -144,11 +156,11 @@ The folders are listed in the following table.
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, the levels `jd_core` and `jd_afe`, estimated wire loads in `spice/wires/` |
-| `layout/` | the klayout.db script of the drawn core (`make layout` writes `build/gds/jd_core.gds`) |
+| `layout/` | the klayout.db scripts of the drawn core and its decoupling cells (`make layout` writes `build/gds/jd_core.gds`) |
 | `rtl/` | the search logic and its one-vector wrapper for ngspice d_cosim |
 | `benches/` | ngspice decks, one for each bench of the sign-off configuration, the four runs of the model fit (`model_*.sp`), and block benches in `benches/blocks/` |
 | `model/` | the real-number channel model, its fit from block runs, its benches and the fitted parameters of each corner |
-| `scripts/` | finger merging of the extraction, the results and block tables, the datasheet's curves and the layout picture |
+| `scripts/` | finger merging of the extraction with its width check, the results and block tables, the datasheet's curves and the layout picture |
 | `flow/` | the stock OpenROAD flow of the search logic and its timing script |
 | `signoff/` | the sign-off configurations (the channel, and the drawn core's DRC, LVS and extraction), the locked limits and the pending list |
 | `tests/` | logic and reset tests, tests of the project's scripts, planted faults, the crossings configuration |

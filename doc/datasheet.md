@@ -10,7 +10,7 @@ channel's offset, so the threshold can be set in steps of 0.05 pe from the chann
 baseline.
 
 Every figure in this datasheet is marked with the netlist it comes from. The core (preamplifier,
-replica, gain stage and comparator) is drawn, and every bench that includes it simulates its
+replica, gain stage, comparator and the supply decoupling) is drawn, and every bench that includes it simulates its
 extracted netlist with wiring capacitance. The DAC and the bias block are not drawn and are
 simulated as schematics with estimated wire loads, and the figures of the real-number model are
 marked as such.
@@ -118,8 +118,7 @@ jd_bias, the bias block, has the following pins.
 | vbpc | bias out | PMOS cascode gate line |
 | vbn | bias out | NMOS unit gate line |
 
-jd_decap, the damped decoupling, has the following pins. The core holds two, one on each
-supply.
+jd_decap, the damped decoupling of VDD, has the following pins.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -127,7 +126,15 @@ supply.
 | neg | ground | far end of the eight series resistors |
 | sub | ground | guard ring and the substrate under the resistors, vss in the core |
 
-jd_core, the drawn core (jd_pa, jd_parep, jd_gs, jd_cmp and two jd_decap), has the following pins.
+jd_decap_mim, the damped decoupling of VDDO, has the following pins.
+
+| Pin | Direction | Description |
+|---|---|---|
+| pos | supply | far end of the six series resistors |
+| neg | ground | bottom plates of the six MIM capacitors |
+| sub | ground | guard ring and the substrate under the resistors, vss in the core |
+
+jd_core, the drawn core (jd_pa, jd_parep, jd_gs, jd_cmp, jd_decap and jd_decap_mim), has the following pins.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -188,11 +195,12 @@ impedance follows 1/gm of the input device, and its output PA falls by about 66 
 tt (blk_pa, tt, schematic). The replica (jd_parep) is the same circuit at a quarter of the size with a 4 pF MIM capacitor
 on its input and no sensor, and its output REP tracks the DC level of PA.
 
-A clamp from IN into VSS holds IN within the input device's gate rating once the preamplifier
+A clamp from IN into VSSCL holds IN within the input device's gate rating once the preamplifier
 runs out of swing, near 8 pe. An 8 um pfet with its gate on PA and its n-well on IN senses IN - PA,
 which is zero at rest and under 0.4 V up to about 5 pe, and lifts the gate of a 120 um nfet from
-IN to VSS, which a 50 kohm pull-down otherwise holds low. Both devices sit at V_GS = 0 at 1 pe, so
-the clamp adds no noise or leakage there, and its current returns through VSS, never VSSIN.
+IN to VSSCL, which a 50 kohm pull-down to VSSCL otherwise holds low. Both devices sit at V_GS = 0
+at 1 pe, so the clamp adds no noise or leakage there. Its current returns through VSSCL, a pin
+bonded at the sensor's return and shared only by clamps, never through VSS or VSSIN.
 
 The input devices of the preamplifier and the replica sit in isolated p-wells, and they, C_rep
 and the DAC's C_ref return to VSSIN rather than VSS. The sensor holds IN at its own ground for
@@ -207,10 +215,13 @@ REF, so REF = REP - (code - 16) LSB through R_th of about 8.8 kohm, with an LSB 
 The gain stage (jd_gs) lifts PA and REF through PMOS source followers into an NMOS pair with poly
 loads and a gain of about 4 (blk_gs, tt, schematic). The comparator (jd_cmp) has a low-gain NMOS first stage with PMOS
 diode loads (the nodes c1p and c1n), a mirrored second stage and an inverter buffer. HIT is its
-ungated full-swing output and TRIG is HIT gated by ARM. The bias block (jd_bias) derives every
-current from IREF and cuts its outputs while EN is low, with the IREF diode still conducting.
-While EN is low the comparator's output is pulled to VSS, so HIT and TRIG rest low and the macro
-draws 0.53 to 1.42 uA (startup, every corner, extracted core).
+ungated full-swing output and TRIG is HIT gated by ARM. Everything from the inverter buffer on
+runs from the output supply VDDO and VSSO. The bias block (jd_bias) derives every current from
+IREF and cuts its outputs while EN is low, with the IREF diode still conducting, so the bench's
+10 uA keeps flowing into IREF. While EN is low a standard-Vt header cuts the comparator's second
+stage from VDD and its output is pulled to VSS, so HIT and TRIG rest low. The macro then draws
+0.15 to 0.70 uA over the corners and 0.72 uA at ff, 1.62 V, 85 C (startup, extracted core, CI
+run of commit f005e8c), IREF's current aside.
 
 ### 3.2 Threshold and trim
 
@@ -218,8 +229,9 @@ After EN rises the search logic (jd_search) finds the first code at which HIT st
 baseline code b, and applies b + OFS. The LSB is 0.05 of the noise-free 1 pe peak at PA at tt.
 Because the LSB follows IREF and R_th while the pe follows Rf and the input device's gm, one step
 in the corner's own pe falls slightly in the cold and rises in the heat. At ss_cold it is 0.048 to
-0.052 pe over 200 mismatch samples, and offsets 0, 10, 20 and 31 land within -0.035 to +0.088 pe
-of their targets (trim, ss_cold, schematic, sign-off run of commit 41ef91e).
+0.052 pe over 200 mismatch samples, and offsets 0, 10, 20 and 31 land within -0.040 to +0.116 pe
+of their targets, within 0.1 pe in 198 of the 200 samples (trim, ss_cold, schematic, sign-off run
+of commit f005e8c). Both misses are at offset 31.
 
 ### 3.3 Search timing
 
@@ -249,31 +261,67 @@ A 511 keV event in a fast scintillator gives a few thousand photoelectrons over 
 a pile-up of dark pulses up to about 100 pe in one nanosecond. Each gives exactly one TRIG edge,
 whose width follows the sensor's own tail, because TRIG stays high while the tail current exceeds
 about 11 uA (0.5 pe at PA through Rf). The clamp holds IN at most 1.21 to 1.37 V above VSSIN at
-5000 pe over the corners, and a second channel on the same VDD and VSS bonds, with its own VSSIN
+5000 pe over the corners, and a second channel on the same VDD, VSS, VDDO, VSSO and VSSCL bonds, with its own VSSIN
 bond and an idle sensor, gives no edge. The recovery time is the start of the first following
 1 pe pulse, from the centre of a pulse or the onset of an event, that gives a TRIG edge of its
 own. It is listed against the event size in the following table, from the large_signal bench
-(extracted core, 1 nH and 0.2 ohm on VDD, VSS and VSSIN) and from the model's records.
+(extracted core, 1 nH and 0.2 ohm on every supply and ground pin) and from the model's records.
 
 | Event | tt, core and model | ss_cold, core and model | ss_hot, core and model | ff_cold, core and model | IN peak over the corners | TRIG width over the corners |
 |---|---|---|---|---|---|---|
-| 1 pe | 8.1, 8.8 ns | 8.7, 9.8 ns | 11.1, 9.8 ns | 6.9, 7.8 ns | 0.551 to 0.599 V | 5.1 to 6.4 ns |
-| 10 pe | 20.8, 20.5 ns | 21.0, 20.5 ns | 25.9, 22.5 ns | 18.2, 17.6 ns | 0.592 to 0.639 V | 17.6 to 22.4 ns |
-| 100 pe | 47.3, 47.9 ns | 60.2, 60.5 ns | 52.7, 50.8 ns | 43.1, 43.9 ns | 1.023 to 1.085 V | 42.9 to 59.7 ns |
-| 1000 pe, 40 ns decay | 267.3, 244.1 ns | 269.1, 244.1 ns | 275.4, 246.1 ns | 236.9, 238.3 ns | 0.965 to 1.117 V | 235.5 to 243.0 ns |
-| 5000 pe, 40 ns decay | 331.6, 308.6 ns | 333.5, 308.6 ns | 339.8, 310.5 ns | 301.3, 302.7 ns | 1.206 to 1.371 V | 300.1 to 307.6 ns |
+| 1 pe | 9.8, 8.8 ns | 9.9, 9.8 ns | 11.5, 9.8 ns | 7.0, 7.8 ns | 0.548 to 0.596 V | 5.1 to 6.4 ns |
+| 10 pe | 22.4, 20.5 ns | 22.2, 20.5 ns | 26.2, 22.5 ns | 18.3, 17.6 ns | 0.589 to 0.637 V | 17.6 to 22.5 ns |
+| 100 pe | 48.8, 47.9 ns | 61.3, 60.5 ns | 52.9, 50.8 ns | 42.9, 43.9 ns | 1.024 to 1.086 V | 42.7 to 59.7 ns |
+| 1000 pe, 40 ns decay | 269.6, 244.1 ns | 270.9, 244.1 ns | 277.7, 246.1 ns | 262.7, 238.3 ns | 0.966 to 1.118 V | 235.4 to 243.0 ns |
+| 5000 pe, 40 ns decay | 334.0, 308.6 ns | 335.3, 308.6 ns | 342.1, 310.5 ns | 327.1, 302.7 ns | 1.209 to 1.377 V | 299.9 to 307.6 ns |
 
-The core's figures come from the large_signal bench of the sign-off run of commit 41ef91e, and
-the model's from `make -j4 model-records` on the same tree.
+The core's figures come from the large_signal bench of the sign-off run of commit f005e8c, and
+the model's from `make -j4 model-records` on the same tree. The recovery search moves its trial
+pulse 10 % later after each miss, so a recovery can step by about a tenth between runs, as at
+1000 pe at ff_cold (236.9 ns at commit 41ef91e).
 
-The model follows the core within 3.4 ns up to 100 pe. After events of 1000 and 5000 pe it
-recovers up to 29 ns early at tt, ss_cold and ss_hot, because the core's input node still holds
+The model follows the core within 3.7 ns up to 100 pe. After events of 1000 and 5000 pe it
+recovers 24 to 32 ns early at every corner, because the core's input node still holds
 charge at the clamp when the sensor's tail falls below the threshold current, and the model's
 does not.
 
+### 3.5 Supplies and neighbours
+
+The channel is tiled, and neighbouring pixels fire together because light is shared between
+them, so one bond of each supply may serve several channels. The HIT and TRIG buffers run from
+VDDO and VSSO, at the voltage of VDD, so that their edge currents close through the output bonds.
+Their NMOS devices sit in an isolated p-well on VSSO, because a p-tap outside a deep n-well is the
+substrate, which is VSS. The clamp returns through VSSCL. VSSIN carries only the steady current
+of the preamplifier and the replica, and each channel keeps its own VSSIN bond.
+
+Both supplies are decoupled on chip. VDD to VSS has eight PMOS capacitors of 1.8 pF, each behind
+101 ohm of res_high_po (14.5 pF behind 12.6 ohm). VDDO to VSSO has six MIM capacitors of
+1.37 pF, each behind 101 ohm (8.2 pF behind 16.8 ohm), with nothing under the plates, because a
+well on VDDO over the substrate would carry every TRIG edge into VSS. Each series resistance is
+near sqrt(L/C) for the 2 nH of a supply's two bonds, so the ring with the bonds is damped. HIT
+and TRIG leave the core over a VSSO shield, which the drawing of the macro must keep.
+
+The figures with two extracted channels on shared VDD, VSS, VDDO, VSSO and VSSCL bonds (1 nH
+and 0.2 ohm each), each with its own VSSIN bond and sensor, are listed in the following table
+(neighbours, supply and package benches, CI run of commit f005e8c).
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Largest move of a 1 pe timestamp, neighbour's 3 pe from 3 ns before to 0.5 ns after | 3.35 ps | 2.09 ps | 2.10 ps | 4.55 ps |
+| 0.8 pe and 0.25 pe pulses under the neighbour's TRIG edges and 5000 pe clamp onset | one edge each, none | one edge each, none | one edge each, none | one edge each, none |
+| Idle channel beside a neighbour's 3 pe pulse and 5000 pe event | no edge | no edge | no edge | no edge |
+| Peak impedance, VDD-VSS, 1 MHz to 4 GHz | 17.1 ohm | 17.3 ohm | 17.4 ohm | 17.5 ohm |
+| Peak impedance, VDDO-VSSO | 21.7 ohm | 20.6 ohm | 20.7 ohm | 24.5 ohm |
+| The macro's own VSS bounce, pulses of 1 to 10 pe | 6.1 mV | 3.7 mV | 2.9 mV | 11.3 mV |
+
+The two bonds alone reach 50.3 ohm at 4 GHz. The largest timestamp move comes with the
+neighbour's pulse 1.5 ns ahead, so that its TRIG edge lands while the channel's own pulse rises.
+What remains of it follows the extracted coupling of VDDO and VSSO to the substrate, about 77 fF
+each, mostly the output wells and the MIM bottom plates (design notes, 1.14).
+
 ## 4 Characteristics
 
-The figures below are those of the sign-off run in CI of commit 123a704 on a clean clone, one
+The figures below are those of the sign-off run in CI of commit f005e8c on a clean clone, one
 column for each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, high
 resistors and capacitors), ss_hot (ss, 1.62 V, 85 C, high) and ff_cold (ff, 1.98 V, -10 C, low).
 The bench of each figure is named in section 7.
@@ -288,18 +336,18 @@ The table below lists every row of `signoff run signoff/jackdaw.toml` (verdict P
 
 | Row | Min | Max | Unit | tt | ss_cold | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| jitter |  | 25 | ps | 17.38 met | 15.44 met | 22.89 met | 15.36 met | extracted | pass |
-| jitter_stretch |  | 15 | ps | 17.38 missed | 15.44 missed | 22.89 missed | 15.36 missed | extracted | stretch |
-| rise_time | 0.8 | 2 | ns | 1.588 met | 1.65 met | 1.762 met | 1.449 met | extracted | pass |
+| jitter |  | 25 | ps | 17.34 met | 15.38 met | 22.81 met | 15.33 met | extracted | pass |
+| jitter_stretch |  | 15 | ps | 17.34 missed | 15.38 missed | 22.81 missed | 15.33 missed | extracted | stretch |
+| rise_time | 0.8 | 2 | ns | 1.594 met | 1.656 met | 1.769 met | 1.453 met | extracted | pass |
 | input_impedance | 150 | 300 | ohm | 215.2 met | 217.4 met | 257.2 met | 187.9 met | extracted | pass |
-| trim_yield | 0.975 |  |  |  | 1 (mean of 200 samples) met |  |  | schematic | pass |
-| offset_before_trim |  |  | pe |  | -0.3174 to 0.289 (3sigma of 200 samples) |  |  | schematic | stretch |
+| trim_yield | 0.975 |  |  |  | 0.99 (mean of 200 samples) met |  |  | schematic | pass |
+| offset_before_trim |  |  | pe |  | -0.3082 to 0.2972 (3sigma of 200 samples) |  |  | schematic | stretch |
 | search_completes | 1 |  |  | 1 met | 1 met | 1 met | 1 met | extracted | pass |
 | fires_0p8pe | 10 | 10 |  | 10 met | 10 met | 10 met | 10 met | extracted | pass |
 | quiet_0p25pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
-| power |  | 9 | mW | 2.593 met |  |  |  | extracted | pass |
-| model_agreement |  | 100 | ps | 12.73 met | 15.73 met | 13.53 met | 0.9 met | model | pass |
-| walk_stretch |  | 1.5 | ns | 1.256 met | 1.328 met | 1.563 missed | 1.141 met | extracted | stretch |
+| power |  | 9 | mW | 2.561 met |  |  |  | extracted | pass |
+| model_agreement |  | 100 | ps | 8.22 met | 25.06 met | 15.36 met | 10.98 met | model | pass |
+| walk_stretch |  | 1.5 | ns | 1.294 met | 1.364 met | 1.619 missed | 1.176 met | extracted | stretch |
 | trigger_typical | 1 | 1 |  | 1 met |  |  |  | extracted | pass |
 | stability_preamp | 45 |  | deg | 83.17 met | 82.59 met | 82.84 met | 83.71 met | schematic | pass |
 | stability_replica | 45 |  | deg | 76.28 met | 77.5 met | 76.86 met | 75.84 met | schematic | pass |
@@ -317,13 +365,22 @@ The table below lists every row of `signoff run signoff/jackdaw.toml` (verdict P
 | package_3pe | 1 | 1 |  | 1 met | 1 met | 1 met | 1 met | extracted | pass |
 | package_10pe | 1 | 1 |  | 1 met | 1 met | 1 met | 1 met | extracted | pass |
 | package_quiet |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
-| powerdown_hit |  | 0.1 | V | 3.306e-07 met | 1.704e-09 met | 1.085e-06 met | 5.439e-07 met | extracted | pass |
-| powerdown_current |  | 5 | uA | 0.9256 met | 0.5291 met | 1.416 met | 1.012 met | extracted | pass |
-| large_signal_in_peak |  | 1.8 | V | 1.266 met | 1.371 met | 1.288 met | 1.206 met | extracted | pass |
+| powerdown_hit |  | 0.1 | V | 3.305e-07 met | 1.32e-09 met | 1.085e-06 met | 5.439e-07 met | extracted | pass |
+| powerdown_current |  | 5 | uA | 0.2198 met | 0.2171 met | 0.7022 met | 0.1453 met | extracted | pass |
+| large_signal_in_peak |  | 1.8 | V | 1.268 met | 1.377 met | 1.287 met | 1.209 met | extracted | pass |
 | large_signal_single_edge |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
 | large_signal_neighbour |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
+| package_vss_bounce |  | 30 | mV | 6.122 met | 3.68 met | 2.897 met | 11.26 met | extracted | pass |
+| powerdown_crossing |  | 5 | uA |  |  |  | 0.7177 met | extracted | pass |
+| neighbours_timestamp |  | 5 | ps | 3.35 met | 2.09 met | 2.1 met | 4.554 met | extracted | pass |
+| neighbours_trig_0p8pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
+| neighbours_trig_0p25pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
+| neighbours_clamp_0p8pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
+| neighbours_clamp_0p25pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
+| neighbours_idle |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
+| supply_impedance |  | 1 |  | 0.4315 met | 0.4097 met | 0.4115 met | 0.4871 met | extracted | pass |
 | logic_bench_corners |  | 0 |  | 0 met | 0 met | 0 met | 0 met | logic | pass |
-| model_lsb | 0.04 | 0.06 | pe | 0.0541 met | 0.05207 met | 0.05832 met | 0.05138 met | model | pass |
+| model_lsb | 0.04 | 0.06 | pe | 0.05411 met | 0.05208 met | 0.05833 met | 0.05139 met | model | pass |
 <!-- end of results table -->
 
 ### 4.1 Curves
@@ -335,40 +392,40 @@ sign-off run and the model records. Each caption names the run and the netlist.
 ![1 pe pulse at PA](curves/pa_pulse.png)
 
 *Figure 1. PA minus its rest level for a 1 pe pulse. Extracted core, from the model bench of
-`signoff run signoff/jackdaw.toml` at commit 41ef91e.*
+`signoff run signoff/jackdaw.toml` at commit f005e8c.*
 
 ![Input impedance](curves/zin.png)
 
 *Figure 2. Input impedance at IN of the whole macro with the sensor attached, 10 points a
 decade. The dotted line marks 100 MHz, where the input_impedance row is judged. Extracted core,
-from the zin bench of `signoff run signoff/jackdaw.toml` at commit 41ef91e.*
+from the zin bench of `signoff run signoff/jackdaw.toml` at commit f005e8c.*
 
 ![Preamplifier loop gain](curves/loop_preamp.png)
 
 *Figure 3. Loop gain of the preamplifier with the sensor and the gain stage as loads, opened
 between the feedback resistor and the input gate. Schematic, from `signoff run
-signoff/jackdaw.toml` (stability bench) at commit 41ef91e.*
+signoff/jackdaw.toml` (stability bench) at commit f005e8c.*
 
 ![Trigger delay against pulse size](curves/delay.png)
 
 *Figure 4. Trigger delay against pulse size at the 0.5 pe code, transistors (solid) and model
 (dashed). Extracted core and the model fitted in the same run, from the model bench of
-`signoff run signoff/jackdaw.toml` at commit 41ef91e.*
+`signoff run signoff/jackdaw.toml` at commit f005e8c.*
 
 ![Recovery after large pulses](curves/recovery.png)
 
 *Figure 5. Recovery time and IN peak after pulses and events of 1 to 5000 pe. Extracted core,
-from the large_signal bench of `signoff run signoff/jackdaw.toml` at commit 41ef91e.*
+from the large_signal bench of `signoff run signoff/jackdaw.toml` at commit f005e8c.*
 
 ![S-curve and pulse-height sweep](curves/scurve.png)
 
 *Figure 6. Noisy S-curve at DC around the baseline code, and share of pulses that fire at the
-0.5 pe code against pulse size. Model, from `make model-records` at commit 41ef91e.*
+0.5 pe code against pulse size. Model, from `make model-records` at commit f005e8c.*
 
 ![Jitter histogram](curves/jitter_histogram.png)
 
 *Figure 7. Trigger delay of 1000 pulses of 1 pe at the 0.5 pe code in 10 ps bins, with the rms
-jitter of each corner. Model, from `make model-records` at commit 41ef91e.*
+jitter of each corner. Model, from `make model-records` at commit f005e8c.*
 
 ### 4.2 Block figures
 
@@ -555,26 +612,26 @@ at every corner (rows logic_bench and logic_bench_corners). `model/params/` hold
 of each corner as generated by `make model-params`, for quick runs of `make logic-test` while the
 logic is edited.
 
-The fitted parameters and the comparison of the sign-off run of commit 41ef91e are listed in
+The fitted parameters and the comparison of the sign-off run of commit f005e8c are listed in
 the following table (model bench, drawn core extracted).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 1 pe peak at PA, pe_mv | 65.81 mV | 73.43 mV | 67.24 mV | 61.77 mV |
+| 1 pe peak at PA, pe_mv | 65.80 mV | 73.42 mV | 67.23 mV | 61.77 mV |
 | Amplifier pole, tau_rise | 1.282 ns | 1.451 ns | 1.533 ns | 1.060 ns |
-| Input node decay, tau_decay | 4.652 ns | 4.401 ns | 5.199 ns | 4.326 ns |
+| Input node decay, tau_decay | 4.653 ns | 4.402 ns | 5.201 ns | 4.327 ns |
 | Swing of PA, swing_mv | 540.1 mV | 584.6 mV | 532.8 mV | 538.0 mV |
-| Clamp level, clamp_mv | 3681 mV | 5976 mV | 3368 mV | 3647 mV |
+| Clamp level, clamp_mv | 3682 mV | 5976 mV | 3368 mV | 3648 mV |
 | Time below 0.5 pe after 30 pe, core and model | 36.86, 36.46 ns | 37.11, 36.64 ns | 42.72, 42.12 ns | 32.19, 32.06 ns |
-| Time below 0.5 pe after 100 pe, core and model | 46.85, 46.85 ns | 59.23, 59.23 ns | 50.12, 50.12 ns | 43.10, 43.10 ns |
+| Time below 0.5 pe after 100 pe, core and model | 46.86, 46.86 ns | 59.24, 59.24 ns | 50.13, 50.13 ns | 43.12, 43.12 ns |
 | Noise at PA, noise_mv | 0.655 mV | 0.628 mV | 0.723 mV | 0.597 mV |
 | Threshold step, lsb_mv | 3.560 mV | 3.823 mV | 3.922 mV | 3.174 mV |
 | Threshold step in pe (model_lsb) | 0.0541 | 0.0521 | 0.0583 | 0.0514 |
-| Balance code, model and whole channel's baseline | 15.81, 16 | 16.34, 17 | 16.29, 17 | 15.09, 16 |
-| Delay at 0.8 pe, transistors and model | 2.287, 2.30 ns | 2.603, 2.63 ns | 3.105, 3.15 ns | 1.941, 1.96 ns |
-| Delay at 1 pe, transistors and model | 1.937, 1.95 ns | 2.184, 2.20 ns | 2.526, 2.54 ns | 1.639, 1.64 ns |
-| Delay at 3 pe, transistors and model | 1.126, 1.11 ns | 1.309, 1.30 ns | 1.468, 1.45 ns | 0.914, 0.89 ns |
-| Difference at 0.8, 1 and 3 pe | 12.8, 12.7, 15.9 ps | 27.0, 15.7, 9.4 ps | 44.5, 13.5, 17.9 ps | 18.6, 0.9, 23.7 ps |
+| Balance code, model and whole channel's baseline | 15.75, 16 | 16.28, 17 | 16.23, 17 | 15.03, 16 |
+| Delay at 0.8 pe, transistors and model | 2.426, 2.44 ns | 2.763, 2.79 ns | 3.305, 3.35 ns | 2.062, 2.07 ns |
+| Delay at 1 pe, transistors and model | 2.052, 2.06 ns | 2.315, 2.34 ns | 2.675, 2.69 ns | 1.739, 1.75 ns |
+| Delay at 3 pe, transistors and model | 1.209, 1.19 ns | 1.410, 1.41 ns | 1.568, 1.55 ns | 0.985, 0.97 ns |
+| Difference at 0.8, 1 and 3 pe | 14.2, 8.2, 18.8 ps | 26.8, 25.1, 0.4 ps | 44.6, 15.4, 18.1 ps | 7.6, 11.0, 15.0 ps |
 
 The slow time constant reached the end of its range, 100 tau_decay, at every corner, because the
 model cannot stay below 0.5 pe after 30 pe for as long as the core (design notes, 2.21), and the
@@ -586,50 +643,57 @@ pulse-height sweep, a jitter histogram of 1000 pulses of 1 pe and the recovery a
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| S-curve, last code with every sample high | 15 | 16 | 16 (99 %) | 14 (15: 79.5 %) |
-| S-curve, first code with no sample high | 17 (16: 1.8 %) | 17 | 17 | 16 |
-| Pulse size that fires every time at the 0.5 pe code | 0.65 pe | 0.65 pe | 0.75 pe | 0.65 pe |
-| Largest pulse size that never fires there | 0.55 pe | 0.55 pe | 0.60 pe | 0.55 pe |
-| Jitter of 1000 pulses of 1 pe | 17.03 ps | 15.48 ps | 21.68 ps | 15.07 ps |
-| Mean 1 pe delay | 1.949 ns | 2.202 ns | 2.544 ns | 1.641 ns |
+| S-curve, last code with every sample high | 15 | 15 (16: 99.8 %) | 15 (16: 98.0 %) | 14 (15: 63.5 %) |
+| S-curve, first code with no sample high | 17 (16: 0.3 %) | 17 | 17 | 16 |
+| Pulse size that fires every time at the 0.5 pe code | 0.65 pe | 0.70 pe | 0.75 pe | 0.65 pe |
+| Largest pulse size that never fires there | 0.55 pe | 0.60 pe | 0.65 pe | 0.55 pe |
+| Jitter of 1000 pulses of 1 pe | 16.95 ps | 15.02 ps | 21.94 ps | 15.31 ps |
+| Mean 1 pe delay | 2.064 ns | 2.337 ns | 2.691 ns | 1.746 ns |
 
-The records come from `make -j4 model-records` on the tree of commit 41ef91e, whose fits match
+The records come from `make -j4 model-records` on the tree of commit f005e8c, whose fits match
 those of its sign-off run. The S-curve takes 400 samples 20 ns apart at each code, and the
-pulse-height sweep 100 pulses of each size in steps of 0.05 pe. The model's jitter is 0.4 to 1.2 ps
-below the jitter row's estimate. That estimate divides the noise at the comparator's first stage
+pulse-height sweep 100 pulses of each size in steps of 0.05 pe. The model's jitter is 0.02 to
+0.9 ps below the jitter row's estimate. That estimate divides the noise at the comparator's first stage
 by the slope there, while the model adds the noise at PA with a correlation time of tau_rise.
 
 ## 6 Layout
 
-The core (jd_pa, jd_parep, jd_gs and jd_cmp) is drawn by `layout/jd_core.py` with klayout.db
+The core (jd_pa, jd_parep, jd_gs, jd_cmp and the two decoupling cells) is drawn by `layout/jd_core.py` with klayout.db
 from the PDK's layers, and `make layout` writes `build/gds/jd_core.gds`. Devices are drawn as
 fingers with a dummy at each end of every row, and every current mirror uses fingers of its
 reference's width. The gain stage's pair and followers, and the comparator's first-stage pair,
 diode loads and second-stage pair, are placed as mirrored ABBA rows. The input devices sit in an
 isolated p-well in deep n-well, tapped only to VSSIN, and every block has its own guard ring. The
 capacitors are MIM and sit over the devices. The IN clamp has a cell of its own below the routing
-band, and IN and VSS reach it on 2.7 um met3 straps with via arrays. The picture below is made from the GDS by
+band, and IN and VSSCL reach it on 2.7 um met3 straps with via arrays. The comparator's output
+buffers sit in an isolated p-well on VSSO with their PMOS devices in an n-well on VDDO, and VDDO
+and VSSO leave the comparator on 3.7 um met3 straps. The PMOS decoupling of VDD lies left of the
+clamp, and the MIM decoupling of VDDO right of the comparator, with no device or other metal
+under its plates. The picture below is made from the GDS by
 `make layout-picture` (`scripts/layout_png.py`).
 
 ![jd_core layout](jd_core_layout.png)
 
 The figures of the drawn core are listed in the following table. The area is from `signoff run
-signoff/jd_core.toml`, and the capacitances were summed from its extraction (`make pex`), each
+signoff/jd_core.toml` in the CI run of commit f005e8c, and the capacitances were summed from its extraction (`make pex`), each
 counting every capacitor on the net.
 
 | Figure | Value |
 |---|---|
-| Size | 213.4 um x 116.8 um |
-| Area | 24925 um2 |
+| Size | 287.9 um x 148.7 um |
+| Area | 42812 um2 |
 | DRC (KLayout deck and Magic), LVS | clean |
 | PA | 142.3 fF, 60.6 fF of it to the supplies |
-| IN, inside the core | 81.1 fF, 63.2 fF of it to the supplies |
-| c1p, c1n | 34.4 fF, 33.7 fF |
-| gp, gn | 38.7 fF, 35.8 fF |
+| IN, inside the core | 86.4 fF, 68.5 fF of it to the supplies |
+| c1p, c1n | 35.2 fF, 34.4 fF |
+| gp, gn | 45.9 fF, 41.0 fF |
+| VDDO to VSS, VSSO to VSS | 77.4 fF, 77.3 fF |
 
 PA carries most of its wiring inside the preamplifier, against the cascode node and VSSIN. The
-extracted comparator is slower than its schematic, so the 1 pe trigger delay at tt is 1.94 ns
-extracted against 1.14 ns schematic (trigger, tt), which moves no row beyond its limit.
+extracted comparator is slower than its schematic, so the 1 pe trigger delay at tt is 2.05 ns
+extracted against 1.17 ns schematic (trigger, tt), which moves no locked row beyond its limit.
+The output stage's own well and the header added 0.11 ns of it (design notes, 1.17). The
+decoupling cells take about a quarter of the area (5455 and 6089 um2).
 
 ## 7 Verification
 
@@ -642,14 +706,16 @@ The benches are listed in the following table. Each runs at the four corners unl
 | rise | 10-90 % rise of the gain-stage output for one pe |
 | jitter | .noise at c1p-c1n (10 kHz to 10 GHz) at the baseline code over the slope at the 0.5 pe crossing |
 | stability | loop gain of the preamplifier and the replica by the Tian probe, with the real loads |
-| startup | supply ramp with EN low, then EN, every bias and signal node settled 1.32 us after EN; HIT, TRIG and the supply current with EN low |
+| startup | supply ramp with EN low, then EN, every bias and signal node settled 1.32 us after EN; HIT, TRIG and the supply current with EN low, and in the ff_cold run the supply current with EN low at 1.62 V and 85 C |
 | power | mean supply current over a quiet transient (tt) |
 | walk | trigger time at 1 pe and 10 pe |
 | channel | the whole channel with the search logic in ngspice d_cosim, 10 pulses of 0.25 pe and 10 of 0.8 pe |
 | trim | DC search and trip points at offsets 0, 10, 20 and 31, 200 mismatch samples (ss_cold) |
 | op | margin above V_dsat of every current source, cascode, input device and pair, REF at codes 0 and 63 (block schematics) |
 | ground_step | VSS stepped by +-2, +-5 and +-10 mV against the sensor's ground at the 0.5 pe code, then 0.25 pe and 0.8 pe pulses 2 and 5 ns after each 10 mV step |
-| package | 1 nH and 0.2 ohm on VDD, VSS and VSSIN, pulses of 1, 3 and 10 pe and 1 us without a pulse |
+| package | 1 nH and 0.2 ohm on every supply and ground pin, pulses of 1, 3 and 10 pe and 1 us without a pulse; the macro's VSS bounce |
+| neighbours | two channels on shared VDD, VSS, VDDO, VSSO and VSSCL bonds: timestamp move for 3 pe at the neighbour from 3 ns before to 0.5 ns after a 1 pe pulse, 0.8 pe and 0.25 pe pulses under the neighbour's TRIG edges and its clamp onset at 5000 pe, an idle channel beside a 5000 pe event |
+| supply | impedance of VDD-VSS and VDDO-VSSO through their bonds, 1 MHz to 4 GHz, against the bonds alone (AC) |
 | core | the drawn core alone, PA against REP at rest (signoff/jd_core.toml, with the core's DRC and LVS) |
 | large_signal | 1, 10 and 100 pe pulses and 1000 and 5000 pe events on bonded supplies, with a quiet second channel: IN peak, TRIG edges and width, recovery for a following 1 pe pulse |
 | model | model fit from the preamplifier, comparator and DAC runs, and its delay against the whole channel at 0.8, 1 and 3 pe (section 5) |
@@ -664,23 +730,31 @@ rms noise that .noise gives there.
 ### 7.1 Crossings of the ranges
 
 Outside CI the shortest benches also ran at the crossings that the ranges allow, with
-`signoff sim tests/crossings/crossings.toml BENCH --corner C`, last on the tree of commit 41ef91e
-with the IN clamp in the drawn core. The trigger, zin, startup and large_signal benches simulate
-the extracted core, and the stability and op benches the block schematics. Their results are
-listed in the following table.
+`signoff sim tests/crossings/crossings.toml BENCH --corner C`, last on the tree of commit 4f72255,
+whose circuits are those of f005e8c (only the neighbours bench's time steps differ). The trigger,
+zin, startup, ground_step, package, supply, neighbours and large_signal benches simulate the
+extracted core, and the stability and op benches the block schematics. Their results are listed
+in the following table.
 
 | Crossing | TRIG edges, 1 pe | Zin at 100 MHz | Phase margin, preamplifier and replica | Smallest headroom | Start-up settled | Supply current, EN low | Large signals: IN peak, misses, neighbour edges |
 |---|---|---|---|---|---|---|---|
-| ss, 1.62 V, -10 C, low passives | 1 | 192.5 ohm | 83.3, 75.9 deg | 118.8 mV (vbpc sink) | yes | 0.53 uA | 1.373 V, 0, 0 |
-| ff, 1.62 V, 85 C, low passives | 1 | 226.5 ohm | 83.9, 75.5 deg | 160.5 mV (gain-stage tail) | yes | 6.81 uA | 1.157 V, 0, 0 |
-| ff, 1.98 V, -10 C, high passives | 1 | 211.1 ohm | 83.2, 77.5 deg | 192.4 mV (replica return source) | yes | 1.01 uA | 1.203 V, 0, 0 |
+| ss, 1.62 V, -10 C, low passives | 1 | 192.5 ohm | 83.3, 75.9 deg | 118.8 mV | yes | 0.22 uA | 1.379 V, 0, 0 |
+| ff, 1.62 V, 85 C, low passives | 1 | 226.6 ohm | 83.9, 75.5 deg | 160.5 mV | yes | 0.72 uA | 1.158 V, 0, 0 |
+| ff, 1.98 V, -10 C, high passives | 1 | 211.1 ohm | 83.2, 77.5 deg | 192.4 mV | yes | 0.15 uA | 1.207 V, 0, 0 |
 
-The block bench blk_pa ran there too and worked, and blk_gs, blk_cmp and blk_dac ran there
-before the clamp was added. The gain-stage block bench sets its inputs from a diode above the
-real PA level, so its follower-source margin reads 36 mV at the first crossing, where the whole
-channel (op) gives 121 mV. With EN low the macro's leakage at ff, 1.62 V and 85 C is 6.81 uA,
-with the clamp as without it, above the 5 uA of the powerdown_current row, which is listed as
-open. The jitter, channel, trim, ground-step and package benches were not run at the crossings.
+The supply and neighbour figures at the same crossings are listed in the following table.
+
+| Crossing | Timestamp move | Neighbour's edges and clamp onset | Peak impedance, VDD and VDDO | VSS bounce | Ground steps |
+|---|---|---|---|---|---|
+| ss, 1.62 V, -10 C, low passives | 2.14 ps | no miss, no false edge | 17.9, 24.6 ohm | 3.8 mV | no false edge, no miss |
+| ff, 1.62 V, 85 C, low passives | 2.20 ps | no miss, no false edge | 17.8, 24.3 ohm | 4.5 mV | no false edge, no miss |
+| ff, 1.98 V, -10 C, high passives | 4.84 ps | no miss, no false edge | 17.0, 20.6 ohm | 11.5 mV | no false edge, no miss |
+
+The block benches blk_pa, blk_gs, blk_cmp, blk_dac and blk_bias ran there too and worked. The
+gain-stage block bench sets its inputs from a diode above the real PA level, so its
+follower-source margin reads 36 mV at the first crossing, where the whole channel (op) gives
+121 mV. The leakage with EN low at ff, 1.62 V and 85 C, 6.81 uA before the comparator's header,
+is now 0.72 uA. The jitter, channel and trim benches were not run at the crossings.
 
 ## 8 Open items
 
