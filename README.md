@@ -30,7 +30,8 @@ majority at each step, then adds the offset pins. A clamp from IN into its own r
 holds IN within the input device's gate rating for events of up to 5000 pe, each of which gives
 exactly one TRIG edge. The HIT and TRIG buffers run from an output supply of their own, VDDO and
 VSSO, and both supplies carry on-chip decoupling damped by series resistors, so that a
-neighbouring channel on the same bonds leaves the timestamp nearly where it was. A real-number
+neighbouring channel on the same bonds moves a 1 pe timestamp by at most 4.6 ps (neighbours
+bench, extracted core, CI run of commit f005e8c). A real-number
 SystemVerilog model of the channel is fitted at every corner from runs of the preamplifier, the
 comparator and the DAC, and the search logic's self-checking bench runs around it. The datasheet
 in `doc/datasheet.md` gives the pins, the operation, the curves and the figures in full.
