@@ -145,7 +145,7 @@ let agg_fall = agg_fall - centre
 * bonds' ringing sets its own steps.
 * Each of the neighbour's two edges lands 0.5, 1.5 or 2.5 ns after the centre of the
 * victim's pulse, the span in which that pulse crosses the threshold and peaks. The victim
-* sits just late enough for the neighbour's pulse to start 4 ns into the run.
+* sits just late enough for the neighbour's pulse to be centred at least 4.5 ns into the run.
 foreach size 0.8 0.25
   alter vamount dc = $size
   foreach which 1 2

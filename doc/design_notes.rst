@@ -184,14 +184,15 @@ would lift the worst IN peak to about 1.45 V.
 At ff, 1.62 V and 85 C the macro drew 6.1 to 6.8 uA with EN low, most of it in the comparator's
 second-stage pfet_01v8_lvt pair. A first fix pulled c1p and c1n to vdd with EN low, so that the
 pair's gates sat at their sources. It still drew 6.37 uA (startup, ff_cold deck at 1.62 V and
-85 C, schematic), because an lvt pfet of 12 um leaks 1.4 to 2.0 uA at V_SG = 0 there (operating
-point of the same state, device currents).
+85 C, schematic, a run while designing), because an lvt pfet of 12 um leaks 1.4 to 2.0 uA at
+V_SG = 0 there (operating point of the same state, device currents).
 
 Fix: a standard-Vt pfet_01v8 header of 40 um, gated by enb, feeds the second stage's sources, and
 the pull-ups were removed so that c1p and c1n carry nothing new. The macro draws 0.68 uA at the
 crossing on the schematic and 0.72 uA on the extracted core (startup, ff_cold deck in the CI
-run of commit f005e8c, and the crossing ff_hot_low_supply outside CI). The header's drop of about 10 mV costs 9 ps of 1 pe delay at tt
-(trigger, schematic, header against a 400 um one).
+run of commit f005e8c, and the crossing ff_hot_low_supply outside CI). The header's drop of
+about 10 mV costs 9 ps of 1 pe delay at tt (trigger, schematic, the header against a 400 um
+one, runs while designing).
 
 1.14 Output decoupling on n-wells over the substrate
 ----------------------------------------------------
@@ -201,13 +202,15 @@ extraction their n-wells put 466 fF between vddo and vss, and a neighbour's TRIG
 shared output bonds moved a 1 pe timestamp by 26 ps (neighbours, tt, extracted core), against
 2 ps on the schematic, which has no well capacitance. With that capacitance removed from a copy
 of the extraction the move fell to 9.1 ps, and with the estimated HIT and TRIG wire loads also
-returned to vsso instead of vss (note 1.15) to 0.85 ps.
+returned to vsso instead of vss (note 1.15) to 0.85 ps. These were runs while designing on a
+layout that no commit holds.
 
 Fix: the output decoupling is six MIM capacitors of 1.37 pF, each behind 101 ohm of res_high_po
 (jd_decap_mim), with the bottom plates on vsso and nothing under them. vddo now sees 77 fF to
 vss and vsso 77 fF, and the largest move over the corners is 2.09 to 4.55 ps, the worst at
-ff_cold (neighbours, extracted core, CI run of commit f005e8c). Each of the two remaining couplings accounts for
-about 2 to 3 ps of it (copies of the extraction with one removed, ff_cold).
+ff_cold (neighbours, extracted core, CI run of commit f005e8c). Each of the two remaining
+couplings accounts for about 2 to 3 ps of it (copies of the extraction with one removed,
+ff_cold, runs while designing).
 
 1.15 HIT and TRIG wire loads on the analog ground
 -------------------------------------------------
@@ -228,10 +231,11 @@ resistors' body are now a third pin, sub, tied to vss in the core for every inst
 --------------------------------------------------
 
 With the buffers moved into their own isolated p-well on vddo and vsso, the 1 pe delay at tt
-rose from 1.937 ns to 2.052 ns (trigger, extracted core, before and after). The header of note
-1.13 accounts for 9 ps. The rest follows the redrawn comparator's wiring: out carries 18.8 fF
-against 14.5 fF, and gp and gn 45.9 and 41.0 fF against 38.7 and 35.8 fF (extracted netlists
-compared). The jitter is unchanged at 17.3 ps (jitter, tt), and the delay is not mended yet.
+rose from 1.937 ns to 2.052 ns (model bench, transistor delay, extracted core, CI runs of
+commits 123a704 and f005e8c). The header of note 1.13 accounts for 9 ps. The rest follows the
+redrawn comparator's wiring: out carries 18.8 fF against 14.5 fF, and gp and gn 45.9 and
+41.0 fF against 38.7 and 35.8 fF (extractions of commits 2d33559 and f005e8c compared). The
+jitter moved from 17.38 to 17.34 ps at tt (same CI runs), and the delay is not mended yet.
 
 2 Benches and tools
 ===================

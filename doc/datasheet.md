@@ -691,7 +691,8 @@ counting every capacitor on the net.
 
 PA carries most of its wiring inside the preamplifier, against the cascode node and VSSIN. The
 extracted comparator is slower than its schematic, so the 1 pe trigger delay at tt is 2.05 ns
-extracted against 1.17 ns schematic (trigger, tt), which moves no locked row beyond its limit.
+extracted (CI run of commit f005e8c) against 1.17 ns schematic (trigger, tt, a run while
+designing), which moves no locked row beyond its limit.
 The output stage's own well and the header added 0.11 ns of it (design notes, 1.17). The
 decoupling cells take about a quarter of the area (5455 and 6089 um2).
 
