@@ -7,7 +7,7 @@ IVERILOG := iverilog -g2012
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/jd_search.sv
 
-.PHONY: results all rtl layout pex layout-picture trigger sim curves block-tables test reset-test search-test logic-test model-params model-records model-test signoff clean
+.PHONY: results all rtl layout pex wires wires-check layout-picture trigger sim curves threshold-curve block-tables test reset-test search-test logic-test model-params model-records model-test signoff clean
 
 all: rtl
 
@@ -35,6 +35,14 @@ $(BUILD)/pex/jd_core.spice: $(BUILD)/gds/jd_core.gds spice/jd_core.spice spice/j
 	@mkdir -p $(@D)
 	signoff extract signoff/jd_core.toml jd_core --out $(BUILD)/signoff/extract --to $(BUILD)/extracted
 	python3 scripts/merge_fingers.py $(BUILD)/extracted/jd_core.spice $@
+
+# The block schematics' wire loads in spice/wires, committed with their generator, are
+# rewritten here from the extraction, and checked against it as part of make test.
+wires: $(BUILD)/pex/jd_core.spice
+	python3 scripts/core_wires.py $<
+
+wires-check: $(BUILD)/pex/jd_core.spice
+	python3 scripts/core_wires.py --check $<
 
 # The committed picture doc/jd_core_layout.png is generated here.
 layout-picture: $(BUILD)/gds/jd_core.gds
@@ -117,7 +125,7 @@ $(BUILD)/records/%.txt: $(MODEL) model/tb_records.sv model/fit.py $(wildcard ben
 model-test:
 	python3 -m unittest discover -s tests/scripts -t . -v
 
-test: rtl search-test reset-test model-test
+test: rtl search-test reset-test model-test wires-check
 	@grep -q '^unknown_outputs = 0$$' $(BUILD)/tests/reset.log
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
@@ -132,8 +140,17 @@ results:
 # ---- datasheet curves and block tables ------------------------------------------------------
 # The PNGs in doc/curves are generated here from the last sign-off run and the model records,
 # and need matplotlib.
+SIGNOFF_CURVES := pa_pulse zin loop_preamp delay recovery records
+
 curves:
-	python3 scripts/curves.py $(BUILD)/signoff/jackdaw --records $(BUILD)/records --out doc/curves
+	python3 scripts/curves.py $(BUILD)/signoff/jackdaw --records $(BUILD)/records --out doc/curves \
+	    $(foreach curve,$(SIGNOFF_CURVES),--only $(curve))
+	python3 scripts/curves.py $(BUILD)/threshold_curve --only threshold --out doc/curves
+
+# The threshold against OFS at offsets 2 to 30 for the datasheet, too long for CI
+threshold-curve: rtl layout pex
+	signoff sim signoff/jackdaw.toml threshold --corner $$(echo $(CORNERS) | tr ' ' ,) --at curve=1 -j 4 \
+	    --out $(BUILD)/threshold_curve
 
 BLOCK_BENCHES := blk_pa blk_gs blk_cmp blk_dac blk_zin blk_bias
 

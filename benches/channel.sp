@@ -97,7 +97,10 @@ let first_group = later lt t_split
 let edges_0p25pe = floor(mean(rising*after_cal*first_group)*(points-1) + 0.5)
 let edges_0p8pe = floor(mean(rising*after_cal*(1 - first_group))*(points-1) + 0.5)
 
-* ---- that corner's pe and the applied threshold ---------------------------------------
+* ---- that corner's pe and the programmed offset ----------------------------------------
+* offset_pe is the DC threshold's rise above the search's edge, ten DAC steps in that corner's
+* pe. The threshold a 1 ns pulse meets also holds what the search leaves and the comparator's
+* loss, and the threshold bench finds it.
 meas tran pa_quiet avg v(xafe.xcore.pa) from=4.2u to=4.37u
 let pa_deviation = v(xafe.xcore.pa) - pa_quiet
 meas tran pa_noise rms pa_deviation from=4.2u to=4.37u
@@ -105,7 +108,7 @@ meas tran pa_low min v(xafe.xcore.pa) from=4.88u to=5.4u
 let pe_mv = 1000*(pa_quiet - pa_low)/0.8
 let pa_noise_mv = 1000*pa_noise
 let lsb_mv = 1000*(ref_trial - ref_final)/(code_final - code_trial)
-let threshold_pe = 10*lsb_mv/pe_mv
+let offset_pe = 10*lsb_mv/pe_mv
 
 echo "cal_done = $&cal_done"
 echo "edges_0p25pe = $&edges_0p25pe"
@@ -114,7 +117,7 @@ echo "baseline_code = $&baseline_code"
 echo "final_code = $&code_final"
 echo "pe_mv = $&pe_mv"
 echo "lsb_mv = $&lsb_mv"
-echo "threshold_pe = $&threshold_pe"
+echo "offset_pe = $&offset_pe"
 echo "pa_noise_mv = $&pa_noise_mv"
 .endc
 .end

@@ -15,7 +15,7 @@ Xbias   vdd   0  iref  en  vbp  vbpc  vbn  jd_bias
 
 * ---- DAC at code 16, ARM low --------------------------------------------------------------
 Vd4     d4    0  {vdd}
-Xdac    vdd   0  0  rep  ref  0  0  0  0  d4  0  vbn  vbp  jd_dac
+Xdac    vdd   0  0  rep  ref  0  0  0  0  d4  0  0  vbn  vbp  jd_dac
 
 * ---- core with the sensor at rest ---------------------------------------------------------
 Xs      in    jd_sipm  npe=0

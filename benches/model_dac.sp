@@ -50,5 +50,19 @@ while code <= 40
   echo "ref_mv_$&code = $&difference"
   let code = code + 2
 end
+
+* ---- REF while searching --------------------------------------------------------------
+* ARM low puts the DAC's half unit on REF
+alter varm dc = 0
+let code = 16
+let bit = 0
+foreach source vd0 vd1 vd2 vd3 vd4 vd5
+  let level = supply*(floor(code/2^bit) - 2*floor(code/2^(bit+1)))
+  alter $source = $&level
+  let bit = bit + 1
+end
+op
+let difference = 1000*(v(xafe.ref) - v(xafe.xcore.pa))
+echo "ref_mv_search_16 = $&difference"
 .endc
 .end

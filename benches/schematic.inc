@@ -3,8 +3,9 @@
 * ------------------------------------------------------------------------------------------
 *
 * The drawn core's extraction renumbers its devices and slows long DC searches, so the DC
-* benches (op, trim) build the macro from the core's block schematics under other names, with
-* the blocks' estimated wire loads. Node names match afe.inc (xafe.xcore.pa and so on).
+* benches (op, trim) build the macro from the core's block schematics under other names. The
+* core's nets carry the wire loads of its extraction, the routes outside it their estimates.
+* Node names match afe.inc (xafe.xcore.pa and so on).
 
 .include spice/jd_pa.spice
 .include spice/jd_parep.spice
@@ -12,8 +13,10 @@
 .include spice/jd_cmp.spice
 .include spice/jd_decap.spice
 .include spice/jd_decap_mim.spice
+.include spice/wires/jd_pa_wires.spice
 .include spice/wires/jd_parep_wires.spice
 .include spice/wires/jd_gs_wires.spice
+.include spice/wires/jd_cmp_core_wires.spice
 .include spice/wires/jd_pad_wires.spice
 .include spice/wires/jd_cmp_wires.spice
 .include spice/wires/jd_dac_wires.spice
@@ -27,13 +30,15 @@ Xgs     vdd vss pa ref gp gn vbp                             jd_gs
 Xcmp    vdd vss vddo vsso gp gn en arm hit trig vbp c1p c1n  jd_cmp
 Xdeca   vdd vss vss                                          jd_decap
 Xdeco   vddo vsso vss                                        jd_decap_mim
+Xwpa    in pa vss                                            jd_pa_wires
 Xwrep   rep vss                                              jd_parep_wires
-Xwgs    vss pa ref gp gn                                     jd_gs_wires
+Xwgs    vss ref gp gn                                        jd_gs_wires
+Xwcmp   vss c1p c1n                                          jd_cmp_core_wires
 .ends sch_core
 
 .subckt sch_afe vdd vss vddo vsso vssin vsscl in iref en d0 d1 d2 d3 d4 d5 arm hit trig
 Xcore   vdd vss vddo vsso vssin vsscl in en rep ref arm hit trig vbp vbpc  sch_core
-Xdac    vdd vss vssin rep ref d0 d1 d2 d3 d4 d5 vbn vbp       jd_dac
+Xdac    vdd vss vssin rep ref d0 d1 d2 d3 d4 d5 arm vbn vbp   jd_dac
 Xbias   vdd vss iref en vbp vbpc vbn                          jd_bias
 Xwin    in vss                                                jd_pad_wires
 Xwcmp   vss vsso arm hit trig                                 jd_cmp_wires

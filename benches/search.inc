@@ -2,7 +2,8 @@
 * search.inc  DC baseline search, as the search logic runs it
 * ------------------------------------------------------------------------------------------
 *
-* Leaves the vector baseline (the first quiet code, b) and the code sources at that code.
+* Leaves the vector baseline (the first quiet code, b), the code sources at that code and ARM
+* high, as the logic leaves them.
 * Decks that include it run their own .control afterwards, after code.inc.
 
 .control
@@ -18,6 +19,9 @@ let level = 0
 let baseline = 0
 op
 let supply = v(vdd)
+
+* ARM is low while the logic searches and rises once it applies the code
+alter varm = 0
 while step < 5
   let trial = result + weight
   let bit = 0
@@ -35,4 +39,5 @@ while step < 5
 end
 let baseline = result + 1
 echo "baseline_code = $&baseline"
+alter varm = $&supply
 .endc

@@ -10,6 +10,7 @@ jackdaw-edge stability: loop gain of the preamplifier and the replica by the Tia
 .include spice/wires/jd_pa_wires.spice
 .include spice/wires/jd_parep_wires.spice
 .include spice/wires/jd_gs_wires.spice
+.include spice/wires/jd_cmp_core_wires.spice
 .include spice/wires/jd_dac_wires.spice
 
 * ---- supplies and bias ------------------------------------------------------------------
@@ -30,15 +31,18 @@ Ipa    0      fb  dc 0 ac 0
 
 * ---- loads: gain stage, comparator and DAC at code 16 ------------------------------------
 Xgs    vdd    0  pa  ref  gp  gn  vbp  jd_gs
-Xwgs   0      pa  ref  gp  gn  jd_gs_wires
+Xwgs   0      ref  gp  gn  jd_gs_wires
 Xcmp   vdd    0  vdd  0  gp  gn  vdd  0  hit  trig  vbp  c1p  c1n  jd_cmp
+Xwcmp  0      c1p  c1n  jd_cmp_core_wires
 Vd     dhigh  0  {vdd}
-Xdac   vdd    0  0  rep  ref  0  0  0  0  dhigh  0  vbn  vbp  jd_dac
+Xdac   vdd    0  0  rep  ref  0  0  0  0  dhigh  0  dhigh  vbn  vbp  jd_dac
 Xwdac  0      rep  ref  0  0  0  0  dhigh  0  jd_dac_wires
 
 * ---- replica loop -----------------------------------------------------------------------
+* The gate's wiring stays on the gate side (gr), as at the preamplifier.
 Xrep   vdd    0  0  gr  fr  rep  vbp  vbpc  jd_parep_amp
 Xwrep  rep    0  jd_parep_wires
+Xwrg   gr     0  jd_parep_gate_wires
 Vrep   gr     fr  dc 0 ac 1
 Irep   0      fr  dc 0 ac 0
 

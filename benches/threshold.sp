@@ -30,15 +30,41 @@ Vstart  start  0  dc 3n
 Vprobe  probe  0  dc 1
 Xsipm   in   amount shape start probe  jd_sipm_event
 
+* curve = 1 adds offsets 2, 5, 15, 25 and 30 and writes every offset's thresholds to
+* threshold_curve.txt, for the datasheet
+.param curve = 0
+Vcurve  curve_on 0 dc {curve}
+
 .include benches/search.inc
 
-* ---- DC thresholds at offsets 0, 10 and 20 ---------------------------------------------
+* ---- offsets and their DC thresholds ------------------------------------------------------
 .control
 setplot const
-let trip_codes = vector(3)
+let curve_mode = 0
+op
+let curve_mode = v(curve_on) gt 0.5
+setplot const
+let offset_count = 2
+let at_10 = 0
+let at_20 = 1
+if curve_mode
+  let offset_count = 7
+  let at_10 = 2
+  let at_20 = 4
+end
+let offsets = vector(offset_count)
+let trip_codes = vector(offset_count + 1)
 let trip_codes[0] = baseline
-let trip_codes[1] = baseline + 10
-let trip_codes[2] = baseline + 20
+let index = 0
+while index < offset_count
+  if curve_mode
+    let offsets[index] = 5*index + 2*(index eq 0)
+  else
+    let offsets[index] = 10 + 10*index
+  end
+  let trip_codes[index + 1] = baseline + offsets[index]
+  let index = index + 1
+end
 .endc
 
 .include benches/trip.inc
@@ -47,10 +73,7 @@ let trip_codes[2] = baseline + 20
 setplot const
 let half = 0.5*supply
 let pe_mv = 0
-let offsets = vector(2)
-let offsets[0] = 10
-let offsets[1] = 20
-let pulse_pe = vector(2)
+let pulse_pe = 0*vector(offset_count)
 let run_index = 0
 let code_run = 0
 let low = 0
@@ -60,10 +83,12 @@ let fired = 0
 let step = 0
 let bracket = 1
 let offset_now = 0
+let dc_now = 0
+let pulse_now = 0
 
 * ---- that corner's pe ---------------------------------------------------------------------
-* The 1 pe peak at PA from a transient, at the code of offset 10
-let code_run = baseline + 10
+* The 1 pe peak at PA from a transient, at the code of the first offset
+let code_run = trip_codes[1]
 let bit = 0
 foreach source vc0 vc1 vc2 vc3 vc4 vc5
   let level = supply*(floor(code_run/2^bit) - 2*floor(code_run/2^(bit+1)))
@@ -82,8 +107,11 @@ setplot const
 * below 0.002 pe at offset 20). A pulse fires when TRIG crosses half the supply anywhere in
 * the 15 ns after its onset. Should the lower end fire or the upper end stay quiet, the
 * threshold was not bracketed: the bench says so and prints 1e6, which fails its rows.
-while run_index < 2
-  let code_run = baseline + offsets[run_index]
+while run_index < offset_count
+  let code_run = trip_codes[run_index + 1]
+  if code_run > 63
+    let code_run = 63
+  end
   let bit = 0
   foreach source vc0 vc1 vc2 vc3 vc4 vc5
     let level = supply*(floor(code_run/2^bit) - 2*floor(code_run/2^(bit+1)))
@@ -141,19 +169,30 @@ end
 * ---- thresholds and their parts -----------------------------------------------------------
 let dc_pe = trip_mv/pe_mv
 let search_pe = dc_pe[0]
-let dc_10_pe = dc_pe[1]
-let dc_20_pe = dc_pe[2]
-let step_pe = (dc_pe[2] - dc_pe[0])/20
-let pulse_10_pe = pulse_pe[0]
-let pulse_20_pe = pulse_pe[1]
+echo "baseline_code = $&baseline"
+echo "pe_mv = $&pe_mv"
+echo "search_pe = $&search_pe"
+if curve_mode
+  echo "offset dc_pe pulse_pe" > threshold_curve.txt
+  let index = 0
+  while index < offset_count
+    let offset_now = offsets[index]
+    let dc_now = dc_pe[index + 1]
+    let pulse_now = pulse_pe[index]
+    echo "$&offset_now $&dc_now $&pulse_now" >> threshold_curve.txt
+    let index = index + 1
+  end
+end
+let dc_10_pe = dc_pe[at_10 + 1]
+let dc_20_pe = dc_pe[at_20 + 1]
+let step_pe = (dc_20_pe - search_pe)/20
+let pulse_10_pe = pulse_pe[at_10]
+let pulse_20_pe = pulse_pe[at_20]
 let step_part_10_pe = dc_10_pe - search_pe - 0.5
 let step_part_20_pe = dc_20_pe - search_pe - 1.0
 let comparator_part_10_pe = pulse_10_pe - dc_10_pe
 let comparator_part_20_pe = pulse_20_pe - dc_20_pe
-echo "baseline_code = $&baseline"
-echo "pe_mv = $&pe_mv"
 echo "step_pe = $&step_pe"
-echo "search_pe = $&search_pe"
 echo "dc_10_pe = $&dc_10_pe"
 echo "dc_20_pe = $&dc_20_pe"
 echo "pulse_10_pe = $&pulse_10_pe"

@@ -3,8 +3,9 @@ jackdaw-edge trim: threshold after the search against the programmed offset
 * trim.sp  trimmed threshold at offsets 0 to 31, in that corner's pe
 * ------------------------------------------------------------------------------------------
 
-* The trim row is judged on the schematic at DC, so the macro comes from block schematics.
-.include benches/schematic.inc
+* The macro holds the drawn core's extraction, so the trip points and that corner's pe come
+* from the same devices with the same mismatch draws.
+.include benches/afe.inc
 .include benches/code.inc
 
 * Almost every operating point of the trip search fails plain Newton iteration within its 100
@@ -59,7 +60,11 @@ let error_0 = trip_pe[1] - 0.05*offsets[0]
 let error_10 = trip_pe[2] - 0.05*offsets[1]
 let error_20 = trip_pe[3] - 0.05*offsets[2]
 let error_31 = trip_pe[4] - 0.05*offsets[3]
-let within = (abs(error_0) le 0.1) * (abs(error_10) le 0.1) * (abs(error_20) le 0.1) * (abs(error_31) le 0.1)
+let within_0 = abs(error_0) le 0.1
+let within_10 = abs(error_10) le 0.1
+let within_20 = abs(error_20) le 0.1
+let within_31 = abs(error_31) le 0.1
+let within = within_0 * within_10 * within_20 * within_31
 let lsb_pe = (trip_pe[4] - trip_pe[1])/31
 
 echo "offset_pe = $&offset_pe"
@@ -68,6 +73,10 @@ echo "error_0_pe = $&error_0"
 echo "error_10_pe = $&error_10"
 echo "error_20_pe = $&error_20"
 echo "error_31_pe = $&error_31"
+echo "within_0 = $&within_0"
+echo "within_10 = $&within_10"
+echo "within_20 = $&within_20"
+echo "within_31 = $&within_31"
 echo "within = $&within"
 .endc
 

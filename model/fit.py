@@ -25,6 +25,7 @@ SLOW_PE = 30.0
 CLAMPED_PE = 100.0
 THRESHOLD_PE = 0.5
 OFFSET_CODES = 10
+SEARCH_CODE = 16
 PULSE_TIME_NS = 20.0
 SIGMA_NS = 0.4247
 STEP_NS = 0.01
@@ -225,6 +226,18 @@ def balance_and_step(codes, ref_mv, trip_mv, span=(-6, 16)):
     return balance, -slope
 
 
+def search_step(armed_mv, searching_mv, lsb_mv):
+    """The threshold's rise while ARM is low, in codes, from REF minus PA at one code armed
+    and searching. The DAC's half unit sinks from REF only while ARM is low, so REF is lower
+    then and the step lies between 0 and 1 code."""
+    if lsb_mv <= 0:
+        raise FitError(f"threshold step of {lsb_mv:.3f} mV a code")
+    step = (armed_mv - searching_mv) / lsb_mv
+    if not 0.0 < step < 1.0:
+        raise FitError(f"REF moves by {step:.2f} codes when ARM rises, not by 0 to 1")
+    return step
+
+
 def bisect(function, low, high, steps=30):
     """Root of an increasing function between low and high."""
     if function(low) > 0 or function(high) < 0:
@@ -377,14 +390,16 @@ def fit(directory, corner):
 
     # threshold DAC at DC
     codes = list(range(0, 41, 2))
-    dac = parse_figures(run_deck("model_dac", directory), [f"ref_mv_{code}" for code in codes])
+    dac = parse_figures(run_deck("model_dac", directory),
+                        [f"ref_mv_{code}" for code in codes] + [f"ref_mv_search_{SEARCH_CODE}"])
     balance_code, lsb_mv = balance_and_step(codes, [dac[f"ref_mv_{code}"] for code in codes], trip_mv)
+    half_step = search_step(dac[f"ref_mv_{SEARCH_CODE}"], dac[f"ref_mv_search_{SEARCH_CODE}"], lsb_mv)
 
     noise_mv = 1000.0 * preamp["pa_noise"]
     values = [("pe_mv", pe_mv), ("tau_rise_ns", tau_rise), ("tau_decay_ns", tau_decay),
               ("swing_mv", swing_mv), ("tau_slow_ns", tau_slow), ("clamp_mv", clamp_mv),
-              ("lsb_mv", lsb_mv), ("balance_code", balance_code), ("noise_mv", noise_mv),
-              ("noise_tau_ns", tau_rise), ("od_mv", overdrive), ("delay_ns", delay_table),
+              ("lsb_mv", lsb_mv), ("balance_code", balance_code), ("half_step", half_step),
+              ("noise_mv", noise_mv), ("noise_tau_ns", tau_rise), ("od_mv", overdrive), ("delay_ns", delay_table),
               ("fall_delay_ns", fall_delay)]
     (directory / "params.svh").write_text(params_text(corner, values))
 
@@ -394,7 +409,7 @@ def fit(directory, corner):
         "below_30pe_ns": below[SLOW_PE], "model_below_30pe_ns": model_slow,
         "below_100pe_ns": below[CLAMPED_PE], "model_below_100pe_ns": model_clamped,
         "tau_slow_ns": tau_slow, "clamp_mv": clamp_mv,
-        "lsb_mv": lsb_mv, "lsb_pe": lsb_mv / pe_mv, "balance_code": balance_code,
+        "lsb_mv": lsb_mv, "lsb_pe": lsb_mv / pe_mv, "balance_code": balance_code, "half_step": half_step,
         "noise_mv": noise_mv, "chain_noise_mv": 1000.0 * comparator["c1_noise"] / comparator["stage_gain"],
         "delay_od_low_ns": delay_table[0], "delay_od_high_ns": delay_table[-1],
     }
@@ -421,7 +436,7 @@ def compare(directory, report):
     report["transistor_misses"] = len(SIZES_PE) - len(fired)
     report["model_misses"] = sum(1 for value in modelled.values() if value is None)
     report["baseline_code"] = channel["baseline_code"]
-    report["model_baseline_code"] = math.ceil(report["balance_code"])
+    report["model_baseline_code"] = math.ceil(report["balance_code"] - report["half_step"])
     for size, transistor, model in rows:
         if size == 1.0:
             suffix = ""

@@ -20,6 +20,7 @@ module jd_channel_model (
     real clamp_mv     = 1.0e6;  // input node held by the IN clamp, as a drop at PA
     real lsb_mv       = 3.37;   // threshold step at PA
     real balance_code = 16.0;   // code where the comparator balances at rest
+    real half_step    = 0.5;    // threshold rise while ARM is low, in codes
     real noise_mv     = 0.0;    // rms at PA, comparator input referred
     real noise_tau_ns = 0.5;    // noise correlation time
     real od_mv[0:5];            // overdrive at PA
@@ -161,7 +162,7 @@ module jd_channel_model (
                   + noise_mv * $sqrt(2.0 * STEP_NS / noise_tau_ns) * $dist_normal(seed, 0, 1000) / 1000.0;
 
         pa_dev       = -(level < swing_mv ? level : swing_mv) + noise;
-        threshold_mv = (real'(dac) - balance_code) * lsb_mv;
+        threshold_mv = (real'(dac) + (arm ? 0.0 : half_step) - balance_code) * lsb_mv;
 
         // HIT follows PA below the threshold, each edge after the comparator delay. A new
         // crossing replaces the pending edge, so a flicker shorter than the delay is lost as

@@ -56,7 +56,7 @@ module tb_records;
         channel.seed = 11;
         `include "params.svh"
         channel.calibrate();
-        baseline = $rtoi($floor(channel.balance_code)) + 1;
+        baseline = $rtoi($floor(channel.balance_code - channel.half_step)) + 1;
 
         // ---- noisy S-curve at DC: share of 400 samples, 20 ns apart, with HIT high -----------
         $display("# s-curve: code, share of samples with HIT high");

@@ -92,13 +92,14 @@ def read_records(path):
 
 
 # ---- curves ------------------------------------------------------------------------------------
-# name: (bench folder, file, columns)
+# name: (bench folder, file, columns), or with a fourth entry, the run folder of each corner
 RUN_FILES = {
     "pa_pulse":    ("model",        "pa_pulse.txt",    ("time_ns", "pa_mv")),
     "zin":         ("zin",          "zin_curve.txt",   ("frequency_hz", "zin_ohm")),
     "loop_preamp": ("stability",    "loop_preamp.txt", ("frequency_hz", "gain_db", "phase_deg")),
     "delay":       ("model",        "delay_curve.txt", ("npe", "transistor_delay_ns", "model_delay_ns")),
     "recovery":    ("large_signal", "recovery.txt",    ("event_pe", "recovery_ns", "in_peak_v", "trig_width_ns")),
+    "threshold":   ("threshold",    "threshold_curve.txt", ("offset", "dc_pe", "pulse_pe"), "{corner}_curve_1.0"),
 }
 CURVES = [*RUN_FILES, "records"]
 
@@ -110,8 +111,10 @@ def read_inputs(root, records_dir, names):
         if name == "records":
             data[name] = {corner: read_records(Path(records_dir) / f"{corner}.txt") for corner in CORNERS}
         else:
-            bench, file, columns = RUN_FILES[name]
-            data[name] = {corner: read_columns(Path(root) / "spec" / bench / corner / file, columns)
+            bench, file, columns, *folder = RUN_FILES[name]
+            folder = folder[0] if folder else "{corner}"
+            data[name] = {corner: read_columns(Path(root) / "spec" / bench / folder.format(corner=corner) / file,
+                                               columns)
                           for corner in CORNERS}
     return data
 
@@ -204,6 +207,20 @@ def draw(data, out):
             axis.grid(alpha=0.3, which="both")
         save(shape, "recovery")
         written.append("recovery")
+
+    if "threshold" in data:
+        shape, (axis,) = figure()
+        for corner, rows in data["threshold"].items():
+            axis.plot(column(rows, 0), column(rows, 2), color=COLOURS[corner], marker="o", markersize=3, label=corner)
+            axis.plot(column(rows, 0), column(rows, 1), color=COLOURS[corner], linestyle="--")
+        offsets = column(next(iter(data["threshold"].values())), 0)
+        axis.plot(offsets, [0.05 * offset for offset in offsets], color="grey", linewidth=0.8, linestyle=":")
+        axis.set(xlabel="OFS code", ylabel="threshold (pe)",
+                 title="Smallest firing 1 ns pulse (solid) and DC threshold (dashed)")
+        axis.legend()
+        axis.grid(alpha=0.3)
+        save(shape, "threshold")
+        written.append("threshold")
 
     if "records" in data:
         shape, axes = pyplot.subplots(1, 2, figsize=(6, 4), dpi=100)

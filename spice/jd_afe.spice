@@ -11,7 +11,7 @@
 .subckt jd_afe vdd vss vddo vsso vssin vsscl in iref en d0 d1 d2 d3 d4 d5 arm hit trig
 
 Xcore   vdd vss vddo vsso vssin vsscl in en rep ref arm hit trig vbp vbpc  jd_core
-Xdac    vdd vss vssin rep ref d0 d1 d2 d3 d4 d5 vbn vbp       jd_dac
+Xdac    vdd vss vssin rep ref d0 d1 d2 d3 d4 d5 arm vbn vbp   jd_dac
 Xbias   vdd vss iref en vbp vbpc vbn                          jd_bias
 
 * ---- routes outside the core -------------------------------------------------------------

@@ -2,17 +2,18 @@
 * jd_dac.spice  6-bit current-steering threshold DAC
 * ------------------------------------------------------------------------------------------
 
-.subckt jd_dac vdd vss vssin rep ref d0 d1 d2 d3 d4 d5 vbn vbp
+.subckt jd_dac vdd vss vssin rep ref d0 d1 d2 d3 d4 d5 arm vbn vbp
 
 * vbp is left unused. A source on vbp would drift about 5 % against the vbn units over the
 * corners (0.8 code at the baseline), so REF is fed from a mirror of the units themselves.
 
 * ---- threshold resistor and filter --------------------------------------------------------
-* LSB = I_u R_th, sized to 0.05 of the noise-free 1 pe peak at PA at tt (70 mV, so 3.53 mV).
-* I_u is fixed by IREF while the peak follows the input device's gm, so the LSB in pe still
-* falls about 3 % to ss_cold and rises about 8 % to ss_hot. Trim it by the length of XRth
-* alone (about 230 ohm per um at w=1.41, plus 0.22 kohm of heads).
-XRth    rep   ref   vss   sky130_fd_pr__res_high_po    w=1.41 l=37.2
+* LSB = I_u R_th, sized on the drawn core's extraction to 0.0506 of its 1 pe peak at PA at tt
+* (65.8 mV, so 3.33 mV). I_u is fixed by IREF while the peak follows the input device's gm,
+* which falls with temperature, so the LSB in pe is 3.8 % lower at ss_cold and 7.9 % higher at
+* ss_hot. The 1.2 % above 0.05 keeps the trim at ss_cold and offset 31 inside its 0.1 pe.
+* Trim it by the length of XRth alone (about 230 ohm per um at w=1.41, plus 0.22 kohm of heads).
+XRth    rep   ref   vss   sky130_fd_pr__res_high_po    w=1.41 l=34.71
 * R_th C_ref near 19 ns; C_ref returns to vssin, so REF follows the sensor's ground as PA does
 XCref   ref   vssin       sky130_fd_pr__cap_mim_m3_1   w=32   l=32
 
@@ -118,7 +119,7 @@ XU5_30  s5    vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=2    l=8     ad=0.58 
 XU5_31  s5    vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=2    l=8     ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ---- steering switches --------------------------------------------------------------------
-* d_k high steers group k to REF, low to REP, so the replica carries 47 units at any code.
+* d_k high steers group k to REF, low to REP, so the replica carries 47.5 units at any code.
 * The wider pair on bits 4 and 5 keeps the drop small at 13 uA.
 XSr0    ref   d0    s0    vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 XSp0    rep   db0   s0    vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
@@ -132,6 +133,17 @@ XSr4    ref   d4    s4    vss   sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29 
 XSp4    rep   db4   s4    vss   sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XSr5    ref   d5    s5    vss   sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XSp5    rep   db5   s5    vss   sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ---- half step on ARM ---------------------------------------------------------------------
+* While ARM is low, as during the search, a half unit sinks from REF. ARM moves it to REP, so
+* the armed threshold sits half a step below the codes the search tried, and the search's edge
+* then lies within half a step either side of the baseline, not between 0 and 1 step above it.
+* W=2 L=16 carries half a unit to within a few per cent, which is all a half step needs.
+XUh     sh    vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=2    l=16    ad=0.58  as=0.58  pd=4.58  ps=4.58
+XShr    ref   armb  sh    vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XShp    rep   arm   sh    vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XIna    armb  arm   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XIpa    armb  arm   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * ---- local inverters ----------------------------------------------------------------------
 XIn0    db0   d0    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42

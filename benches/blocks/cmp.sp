@@ -5,7 +5,9 @@ jackdaw-edge blk_cmp: gain stage and comparator, delay and TRIG gating
 .include benches/sipm.inc
 .include spice/jd_gs.spice
 .include spice/jd_cmp.spice
+.include spice/wires/jd_pa_wires.spice
 .include spice/wires/jd_gs_wires.spice
+.include spice/wires/jd_cmp_core_wires.spice
 .include spice/wires/jd_cmp_wires.spice
 
 * ---- supply and bias --------------------------------------------------------------------
@@ -39,9 +41,14 @@ Xarm    armb 0 0 vdd vdd arm sky130_fd_sc_hd__inv_1
 
 * ---- chain ------------------------------------------------------------------------------
 Xgs     vdd 0 pa ref gp gn vbp jd_gs
-Xgsw    0 pa ref gp gn jd_gs_wires
+Xgsw    0 ref gp gn jd_gs_wires
+
+* PA's wire load is in the preamplifier's subckt. IN is not in this bench, so that port is
+* grounded.
+Xpaw    0 pa 0 jd_pa_wires
 Vsup    vdd     vdd_cmp 0
 Xcmp    vdd_cmp 0 vdd_cmp 0 gp gn vdd arm hit trig vbp c1p c1n jd_cmp
+Xcmpcw  0 c1p c1n jd_cmp_core_wires
 Xcmpw   0 0 arm hit trig jd_cmp_wires
 
 * ---- TRIG load --------------------------------------------------------------------------

@@ -39,9 +39,10 @@ Xbuf2   a2    0  0  vdd  vdd  d2  sky130_fd_sc_hd__buf_2
 Xbuf3   a3    0  0  vdd  vdd  d3  sky130_fd_sc_hd__buf_2
 Xbuf4   a4    0  0  vdd  vdd  d4  sky130_fd_sc_hd__buf_2
 Xbuf5   a5    0  0  vdd  vdd  d5  sky130_fd_sc_hd__buf_2
+Varm    arm   0     {vdd}
 
 * ---- device under test ------------------------------------------------------------------
-Xd      vdd   0     0     rep   ref  d0 d1 d2 d3 d4 d5  vbn  vbp  jd_dac
+Xd      vdd   0     0     rep   ref  d0 d1 d2 d3 d4 d5  arm  vbn  vbp  jd_dac
 Xw      0     rep   ref   d0 d1 d2 d3 d4 d5  jd_dac_wires
 * gain-stage input gate
 Cgs     ref   0     50f

@@ -5,7 +5,9 @@ jackdaw-edge blk_gs: gain stage gain, speed, headroom and input load
 .include benches/sipm.inc
 .include spice/jd_gs.spice
 .include spice/jd_cmp.spice
+.include spice/wires/jd_pa_wires.spice
 .include spice/wires/jd_gs_wires.spice
+.include spice/wires/jd_cmp_core_wires.spice
 .include spice/wires/jd_cmp_wires.spice
 
 * ---- supply and bias --------------------------------------------------------------------
@@ -35,10 +37,15 @@ Vipa    pa      pa_in   0
 Viref   ref     ref_in  0
 Vsup    vdd     vdd_gs  0
 Xgs     vdd_gs 0 pa_in ref_in gp gn vbp jd_gs
-Xgsw    0 pa ref gp gn jd_gs_wires
+Xgsw    0 ref gp gn jd_gs_wires
+
+* PA's wire load is in the preamplifier's subckt. IN is not in this bench, so that port is
+* grounded.
+Xpaw    0 pa 0 jd_pa_wires
 
 * ---- load: the comparator ---------------------------------------------------------------
 Xcmp    vdd 0 vdd 0 gp gn vdd vdd hit trig vbp c1p c1n jd_cmp
+Xcmpcw  0 c1p c1n jd_cmp_core_wires
 Xcmpw   0 0 vdd hit trig jd_cmp_wires
 
 .control

@@ -26,8 +26,9 @@ Xpa    vdd    0  0  0  in  pa  vbp  vbpc  jd_pa
 Xwpa   in     pa  0  jd_pa_wires
 
 * gain-stage load, both inputs on PA to hold its operating point
+* REF's route is not in this bench, so that port of the wire load is grounded.
 Xgs    vdd    0  pa  pa  gp  gn  vbp  jd_gs
-Xwgs   0      pa  pa  gp  gn  jd_gs_wires
+Xwgs   0      0   gp  gn  jd_gs_wires
 
 * ---- sensitivity probes -----------------------------------------------------------------
 * Small extra conductances, zero in the main run. They add to the input transconductance,

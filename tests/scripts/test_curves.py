@@ -103,6 +103,20 @@ class Curves(unittest.TestCase):
         self.assertEqual(result, 1)
         self.assertFalse(out.exists())
 
+    def test_threshold_curve_reads_its_corner_folders(self):
+        curve = "offset dc_pe pulse_pe\n2 0.11 0.14\n6 0.31 0.35\n"
+        for corner in curves.CORNERS:
+            self.write(f"run/spec/threshold/{corner}_curve_1.0/threshold_curve.txt", curve)
+        data = curves.read_inputs(self.folder / "run", self.folder, ["threshold"])
+        self.assertEqual(data["threshold"]["ss_hot"], [(2.0, 0.11, 0.14), (6.0, 0.31, 0.35)])
+
+    def test_threshold_curve_in_a_plain_corner_folder_fails(self):
+        curve = "offset dc_pe pulse_pe\n2 0.11 0.14\n6 0.31 0.35\n"
+        for corner in curves.CORNERS:
+            self.write(f"run/spec/threshold/{corner}/threshold_curve.txt", curve)
+        with self.assertRaises(curves.CurveError):
+            curves.read_inputs(self.folder / "run", self.folder, ["threshold"])
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -248,6 +248,24 @@ class BalanceAndStep(unittest.TestCase):
             fit.balance_and_step(self.codes, [1.0, 0.0], 0.5)
 
 
+class SearchStep(unittest.TestCase):
+
+    def test_known_answer(self):
+        self.assertAlmostEqual(fit.search_step(12.0, 10.25, 3.5), 0.5)
+
+    def test_swapped_runs_fail(self):
+        with self.assertRaises(fit.FitError):
+            fit.search_step(10.25, 12.0, 3.5)
+
+    def test_a_whole_step_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.search_step(12.0, 5.0, 3.5)
+
+    def test_no_step_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.search_step(12.0, 10.25, 0.0)
+
+
 class Replay(unittest.TestCase):
 
     def test_unit_peak_at_the_pulse(self):
