@@ -310,16 +310,18 @@ def draw_jd_cmp(layout, labelled=False):
     baab = ["inn", "inp", "inp", "inn"]
     loads_a = ["c1n", "c1p", "c1p", "c1n"]
     loads_b = ["c1p", "c1n", "c1n", "c1p"]
+    second_a = ["c1n"] + ["c1p"] * 6 + ["c1n"]
+    second_b = ["c1p"] * 3 + ["c1n"] * 2 + ["c1p"] * 3
     parts = [
         # HIT buffer, TRIG gate and driver on the output supplies
         output_stage(
-            mos("nfet_01v8", [(0.15, 0.65, ["out"], ["hb", "vsso"]),
+            mos("nfet_01v8", [(0.15, 2, ["out"], ["hb", "vsso"]),
                               (0.15, 2, ["hb", "arm", "hit", "hit", "arm"] + ["tb"] * 4,
                                ["hit", "vsso", "gm", "tb", "gm", "vsso", "trig", "vsso", "trig",
                                 "vsso"])],
                 dummy="vsso", south=("out", "hb", "hit", "tb", "arm"),
                 order=["hit", "trig", "tb", "gm", "hb", "vsso"]),
-            mos("pfet_01v8", [(0.15, 1.3, ["out"], ["hb", "vddo"]),
+            mos("pfet_01v8", [(0.15, 2, ["out", "out"], ["vddo", "hb", "vddo"]),
                               (0.15, 2, ["hb", "hb", "hit", "arm", "arm", "hit"] + ["tb"] * 8,
                                ["vddo", "hit", "vddo", "tb", "vddo", "tb"] + ["vddo", "trig"] * 4
                                + ["vddo"])],
@@ -327,23 +329,26 @@ def draw_jd_cmp(layout, labelled=False):
 
         # mirror and power-down
         mos("nfet_01v8", [(0.15, 1, ["enb"], ["out", "vss"]),
-                          (0.15, 2, ["na"] * 4, ["na", "vss", "out", "vss", "na"]),
+                          (0.15, 2, ["na"] * 8, ["na"] + ["vss", "out"] * 3 + ["vss", "na"]),
                           (0.15, 0.42, ["en"], ["enb", "vss"])],
             south=("na",), tap="vss", order=["out", "na", "enb"]),
 
-        mos("nfet_01v8", [(0.3, 2, ["nb"] * 17, ["nb"] + ["vss", "cs"] * 8 + ["vss"])], tap="vss"),
+        # second-stage pair beside the diode loads, then the first-stage pair and its tail, so
+        # that out and na stay within the lower rows. XMpb has three times XMpa's fingers.
+        mos("pfet_01v8_lvt", [(0.35, 3, second_a, ["na"] + ["ps2", "out"] * 3 + ["ps2", "na"]),
+                              (0.35, 3, loads_a, ["c1n", "vdd", "c1p", "vdd", "c1n"])],
+            south=("c1p",), tap="vdd", order=["out", "na", "ps2", "c1n", "vdd", "c1p"]),
+        mos("pfet_01v8_lvt", [(0.35, 3, second_b, ["out", "ps2"] * 2 + ["na"] + ["ps2", "out"] * 2),
+                              (0.35, 3, loads_b, ["c1p", "vdd", "c1n", "vdd", "c1p"])],
+            south=("c1n",), tap="vdd", order=["out", "na", "ps2", "c1p", "vdd", "c1n"]),
 
-        # first-stage pair, then diode loads beside the second-stage pair, each in ABBA rows
+        # first-stage pair in ABBA rows
         mos("nfet_01v8_lvt", [(0.15, 2, abba, ["c1n", "cs", "c1p", "cs", "c1n"])],
             south=("inn",), tap="vss", order=["c1n", "cs", "c1p"]),
         mos("nfet_01v8_lvt", [(0.15, 2, baab, ["c1p", "cs", "c1n", "cs", "c1p"])],
             south=("inp",), tap="vss", order=["c1p", "cs", "c1n"]),
-        mos("pfet_01v8_lvt", [(0.35, 3, loads_a, ["na", "ps2", "out", "ps2", "na"]),
-                              (0.35, 3, loads_a, ["c1n", "vdd", "c1p", "vdd", "c1n"])],
-            south=("c1p",), tap="vdd", order=["na", "c1n", "ps2", "vdd", "c1p", "out"]),
-        mos("pfet_01v8_lvt", [(0.35, 3, loads_b, ["out", "ps2", "na", "ps2", "out"]),
-                              (0.35, 3, loads_b, ["c1p", "vdd", "c1n", "vdd", "c1p"])],
-            south=("c1n",), tap="vdd", order=["out", "c1p", "ps2", "vdd", "c1n", "na"]),
+
+        mos("nfet_01v8", [(0.3, 2, ["nb"] * 17, ["nb"] + ["vss", "cs"] * 8 + ["vss"])], tap="vss"),
 
         # bias device, second-stage header and the EN inverter's pfet. The 8 um finger sets
         # the height of every gate strap in the row, which only the static gates share.

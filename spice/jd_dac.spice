@@ -138,8 +138,9 @@ XSp5    rep   db5   s5    vss   sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29 
 * While ARM is low, as during the search, a half unit sinks from REF. ARM moves it to REP, so
 * the armed threshold sits half a step below the codes the search tried, and the search's edge
 * then lies within half a step either side of the baseline, not between 0 and 1 step above it.
-* W=2 L=16 carries half a unit to within a few per cent, which is all a half step needs.
-XUh     sh    vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=2    l=16    ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Two units in series carry about half a unit and can sit in the units' array.
+XUh0    sh    vbn   shm   vss   sky130_fd_pr__nfet_01v8  w=2    l=8     ad=0.58  as=0.58  pd=4.58  ps=4.58
+XUh1    shm   vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=2    l=8     ad=0.58  as=0.58  pd=4.58  ps=4.58
 XShr    ref   armb  sh    vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 XShp    rep   arm   sh    vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 XIna    armb  arm   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
