@@ -236,6 +236,70 @@ commits 123a704 and f005e8c). The header of note 1.13 accounts for 9 ps. The res
 redrawn comparator's wiring: out carries 18.8 fF against 14.5 fF, and gp and gn 45.9 and
 41.0 fF against 38.7 and 35.8 fF (extractions of commits 2d33559 and f005e8c compared). The
 jitter moved from 17.38 to 17.34 ps at tt (same CI runs), and the delay is not mended yet.
+Note 1.20 mends it.
+
+1.18 Threshold step sized on the schematic's peak
+-------------------------------------------------
+
+R_th was sized so that one code was 0.05 of the 1 pe peak at PA on the block schematics, whose
+estimated wire load on PA was 20 fF against 142 fF drawn. On the drawn core the 1 pe peak is
+3.7 % lower, and the DC step from offset 0 to 20 read 0.0540, 0.0520, 0.0582 and 0.0513 pe at
+tt, ss_cold, ss_hot and ff_cold (threshold, extracted core, a run while designing at commit
+c1d94d9). R_th is now sized on the extraction, 34.71 um long against 37.2 um. The step is
+0.0506 pe at tt rather than 0.0500 because the trim row at ss_cold, where the step is 3.9 %
+lower, reaches offset 31: there the error is -0.044 pe on average, and 199 of 200 samples land
+within 0.1 pe (trim, ss_cold, extracted core, a run while designing). At 0.0500 pe the same
+samples put 2 of the first 40 outside, with an average of -0.060 pe at offset 31. The trim bench
+now takes its trip points and that corner's pe from the extraction, with the same mismatch
+draws for both.
+
+1.19 The search's edge left up to one step
+------------------------------------------
+
+The search keeps the first quiet code, so the DC threshold at b + OFS lay 0 to 1 step above the
+programmed value (0.015 to 0.051 pe at the four corners, threshold, extracted core, a run while
+designing at commit c1d94d9). A half unit in the DAC now sinks from REF while ARM is low and
+from REP once ARM is high. The search runs with ARM low, so the armed threshold lies within half
+a step either side of the programmed value (-0.011 to +0.010 pe at the corners, a run while
+designing at commit 1321b8f). The replica carries 47.5 units at every code. The half unit is
+two units in series, so that it can sit in the drawn DAC's array, and the model takes its size
+from the DAC run (half_step, 0.51 of a code at tt). ARM moves REF by half a step as CAL_DONE
+rises, and REF settles on it with R_th C_ref (about 16 ns), which the 16-cycle wait before
+CAL_DONE does not cover.
+
+1.20 Comparator loss at small overdrive
+---------------------------------------
+
+A 1 ns pulse that only just crosses the DC threshold does not fire: the comparator's output node
+must reach the HIT inverter's threshold while PA stays near its peak. The smallest firing pulse
+lay 0.034 to 0.067 pe above the DC threshold at offset 10 and 0.051 to 0.086 pe at offset 20
+(threshold, extracted core, a run while designing at commit c1d94d9), which grows with the
+cube root of the threshold as a fixed charge into out would. Trials on copies of the extraction
+showed that the wiring of out and of the first inverter's output hb, not the gain stage, set
+most of it. The second stage now drives out with three times the current (XMpb and XMnb three
+times XMpa and XMna), the first HIT inverter is three times wider, and the rows are reordered
+so that out runs 38 um instead of 60. The loss fell by about a third at every corner, to 0.020
+to 0.039 pe at offset 10 and 0.034 to 0.056 pe at offset 20 (a run while designing at commit
+1321b8f), and the 1 pe delay at tt from about 2.05 ns to 1.85 ns (trigger, tt).
+
+1.21 Step against temperature
+-----------------------------
+
+The LSB follows IREF and R_th, and the 1 pe peak follows Rf and the input device's gm at a fixed
+IREF-derived current. R_th and Rf are both res_high_po, so the resistor corner drops out, but gm
+falls with temperature and the step in pe rises with it: 3.9 % below tt at ss_cold and 7.7 %
+above at ss_hot, with only 1.4 % between ss_cold and ff_cold (threshold, a run while designing
+at commit 1321b8f). At ss_hot and offset 20 the DC threshold is therefore 1.08 pe, and with the
+comparator's loss the smallest firing pulse is 1.13 pe against the row's 1.1 pe. R_th cannot
+take the difference, because the trim row at ss_cold needs the step there within about 3 % of
+0.05 pe. Three attempts are recorded with the row in `signoff/jackdaw.toml`: the step sized on
+the extraction with the half step, the faster comparator, and a shorter hb route. A trial that
+fed the units from a diode with source degeneration (a copy of jd_dac, lsb runs at the four
+corners) cut the step's rise from ss_cold to ss_hot from 12 % to 5 % but opened a 10 % spread
+between ss_cold and ff_cold, and left ss_hot 8 % above tt. A second resistor type of another
+temperature coefficient in R_th would track the drift, but the kit's res_xhigh_po loses its
+temperature coefficient in ngspice. Tracking gm needs a reference voltage that the macro does
+not have, so the row stays unmet and pending with its best figure.
 
 2 Benches and tools
 ===================
@@ -511,3 +575,43 @@ the target. There the error is +0.028 pe on average with a standard deviation of
 The mean pe of the samples is 76.01 mV against 76.10 mV before, so the step itself did not move.
 The error at offset 31 is the one that R24 of the design review concerns, and it stays open there.
 
+
+2.32 Wire loads below the drawing
+---------------------------------
+
+The block schematics that the stability, op and block benches simulate carried estimated wire
+loads, 20 to 26 fF on PA against 142 fF drawn, and the DC benches' macro loaded PA not at all.
+`scripts/core_wires.py` now writes the loads of spice/wires from the merged extraction, each
+net's total parasitic capacitance lumped to VSS, and `make test` fails when the committed files
+differ from the current extraction by more than 1 fF or 2 %. On those loads the preamplifier's
+margin is 80.0 to 81.5 degrees and the replica's 75.1 to 76.9 degrees, against 82.6 to 83.7 and
+75.8 to 77.5 degrees on the estimates (stability, schematic with extracted loads, runs while
+designing at commit c1d94d9). Nets inside a block's subcircuit cannot be loaded from outside it
+and stay without a load, among them the cascode source of the preamplifier (133 fF drawn).
+
+2.33 Vectors made in an operating point's plot
+----------------------------------------------
+
+The threshold bench's first version built its offsets after an `op` and before `setplot
+const`, so they lived in that analysis's plot and were gone when trip.inc ran, which failed on
+`length(trip_codes)`. The bench now returns to the const plot before making them.
+
+2.34 Half step in the channel bench's LSB
+-----------------------------------------
+
+The channel bench takes the LSB from REF at the last trial code and at the final code. The trial
+code is read while ARM is low, with the half unit still on REF, so the difference held half a
+step too few and the LSB read 3.51 mV at ss_hot against 3.66 mV (channel and threshold, a run
+while designing). The bench now divides by the code difference less half a code.
+
+2.35 Comparator tail at half its width
+--------------------------------------
+
+The planted fault cmp_tail_halved draws the comparator's first-stage tail with 8 of its 16
+fingers. It raises the comparator's loss from 0.025 to 0.036 pe at offset 10 at tt and from
+0.030 to 0.041 pe at ss_hot, where the smallest firing pulse reaches 0.595 pe against the row's
+0.6 pe, and it lowers the jitter at ss_hot from 22.3 to 20.4 ps (threshold and jitter, extracted
+core, a copy with the fault, runs while designing). No row that holds catches it, and it stands
+as a listed miss in `signoff/pending`. The fault half_step_swapped, which swaps the half step's
+switches, lifts the smallest firing pulse at ss_hot and offset 10 to 0.650 pe and fails that
+row.

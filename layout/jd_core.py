@@ -76,13 +76,15 @@ def resistors(pairs, w, l):
     return draw
 
 
-def output_stage(nmos, pmos):
+def output_stage(nmos, pmos, local=None):
     """The nfet row in an isolated p-well on vsso, the pfet row above the hole in the deep
     n-well's own n-well on vddo.
 
     Each supply gets a met1 and met2 plate from its bar down to its tap ring, and a met3
     strap from the plate to the bottom of the part, listed in exits as (x1, x2). Neither
-    supply is in pins, so the block's channel never carries them.
+    supply is in pins, so the block's channel never carries them. The net local, a drain
+    in both rows that is also a south gate in both, is joined inside the part and is not
+    in pins either.
     """
     def draw(layout, cell, x, y):
         group = Group()
@@ -122,12 +124,43 @@ def output_stage(nmos, pmos):
             dv.cuts(layout, cell, dv.VIA2, left, plate[1], right, plate[3], 0.2, 0.2, 0.09)
             group.exits[net] = (left, right)
 
+        if local:
+            local_strap(layout, cell, local, lower, upper, pmos_x)
+
         for row in (lower, upper):
             for net, shapes in row.pins.items():
                 group.pins.setdefault(net, []).extend(shapes)
         group.bbox = (x, y, outer[2] + ps.NW_OUT, outer[3] + ps.NW_OUT)
         return group
     return draw
+
+
+def local_strap(layout, cell, net, lower, upper, left):
+    """Join a net's drain and gate in each row, and the two rows by a met3 strap at left.
+
+    In each row the drain's met1 stripe crosses the li of the net's own south gate strap,
+    and one mcon there joins them, so neither row needs a track in the channel.
+    """
+    bars, gates = [], []
+    for row in (lower, upper):
+        shapes = sorted((shape for _, shape in row.pins.pop(net)), key=lambda box: box.bottom)
+        bar, gate = shapes[0], shapes[-1]
+        drain = bar.right / 1000 - dv.STRIPE / 2
+        level = (gate.bottom + gate.top) / 2000
+        dv.rect(layout, cell, dv.MCON, drain - 0.085, level - 0.085, drain + 0.085,
+                level + 0.085)
+        bars.append(bar)
+        gates.append(gate)
+
+    # lower row's gate stub up to the upper row's bar
+    ends = []
+    for shape in (gates[0], bars[1]):
+        low, high = shape.bottom / 1000, shape.top / 1000
+        dv.rect(layout, cell, dv.MET2, left, low, shape.left / 1000 + 0.1, high)
+        centre = (low + high) / 2
+        dv.rect(layout, cell, dv.VIA2, left + 0.1, centre - 0.1, left + 0.3, centre + 0.1)
+        ends.append(centre)
+    dv.rect(layout, cell, dv.MET3, left, ends[0] - 0.2, left + 0.4, ends[1] + 0.2)
 
 
 def block(layout, name, parts, ports, labelled, pairs=(), near=(), east=()):
@@ -313,19 +346,23 @@ def draw_jd_cmp(layout, labelled=False):
     second_a = ["c1n"] + ["c1p"] * 6 + ["c1n"]
     second_b = ["c1p"] * 3 + ["c1n"] * 2 + ["c1p"] * 3
     parts = [
-        # HIT buffer, TRIG gate and driver on the output supplies
+        # HIT buffer, TRIG gate and driver on the output supplies. hb is joined inside the
+        # part and the gates of out sit north, away from hb's straps, because coupling from
+        # out to hb is multiplied by the first inverter's gain near its threshold. tb, which
+        # moves with hb, takes the bar next to hb's.
         output_stage(
             mos("nfet_01v8", [(0.15, 2, ["out"], ["hb", "vsso"]),
                               (0.15, 2, ["hb", "arm", "hit", "hit", "arm"] + ["tb"] * 4,
                                ["hit", "vsso", "gm", "tb", "gm", "vsso", "trig", "vsso", "trig",
                                 "vsso"])],
-                dummy="vsso", south=("out", "hb", "hit", "tb", "arm"),
-                order=["hit", "trig", "tb", "gm", "hb", "vsso"]),
+                dummy="vsso", south=("hb", "hit", "tb", "arm"),
+                order=["hb", "tb", "hit", "trig", "gm", "vsso"]),
             mos("pfet_01v8", [(0.15, 2, ["out", "out"], ["vddo", "hb", "vddo"]),
                               (0.15, 2, ["hb", "hb", "hit", "arm", "arm", "hit"] + ["tb"] * 8,
                                ["vddo", "hit", "vddo", "tb", "vddo", "tb"] + ["vddo", "trig"] * 4
                                + ["vddo"])],
-                dummy="vddo", south=("out",), order=["hb", "hit", "trig", "tb", "vddo"])),
+                dummy="vddo", south=("hb",), order=["hb", "tb", "hit", "trig", "vddo"]),
+            local="hb"),
 
         # mirror and power-down
         mos("nfet_01v8", [(0.15, 1, ["enb"], ["out", "vss"]),
@@ -359,7 +396,7 @@ def draw_jd_cmp(layout, labelled=False):
     ]
     ports = ["vdd", "vss", "inp", "inn", "en", "arm", "hit", "trig", "vbp", "c1p", "c1n"]
     return block(layout, "jd_cmp", parts, ports, labelled, [("c1p", "c1n"), ("inp", "inn")],
-                 near=["tb", "hb", "na", "trig", "hit", "out"], east=["hit", "trig"])
+                 near=["tb", "na", "trig", "hit", "out"], east=["hit", "trig"])
 
 
 # ---- top ---------------------------------------------------------------------------------

@@ -101,8 +101,9 @@ jd_dac, the threshold DAC, has the following pins.
 | vss | ground | unit sinks and source mirror |
 | vssin | ground | return of C_ref |
 | rep | analog in | replica output, the top of R_th |
-| ref | analog out | threshold, REP - (code - 16) LSB |
+| ref | analog out | threshold, REP - (code - 16) LSB once armed, half an LSB lower while ARM is low |
 | d0 to d5 | in | code, d0 the least significant bit |
+| arm | in | ARM; low puts the half unit on REF |
 | vbn | bias in | gate of the unit sinks |
 | vbp | bias in | not connected inside the block |
 
@@ -168,7 +169,7 @@ jd_afe, the analog macro (jd_core, jd_dac and jd_bias with their routes), has th
 | iref | analog in | 10 uA reference current into the pin |
 | en | in | enable of the bias and the comparator |
 | d0 to d5 | in | DAC code from jd_search, d0 the least significant bit |
-| arm | in | TRIG gate from jd_search |
+| arm | in | TRIG gate and the DAC's half step, from jd_search |
 | hit | out | comparator output to jd_search |
 | trig | out | trigger output |
 
