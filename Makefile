@@ -147,10 +147,16 @@ curves:
 	    $(foreach curve,$(SIGNOFF_CURVES),--only $(curve))
 	python3 scripts/curves.py $(BUILD)/threshold_curve --only threshold --out doc/curves
 
-# The threshold against OFS at offsets 2 to 30 for the datasheet, too long for CI
+# The threshold against OFS at offsets 2 to 30 for the datasheet, too long for CI. signoff sim
+# exits non-zero here when a row misses (step_typical, a tt row, is held at every corner, and
+# pulse_threshold_20 misses at ss_hot), so each corner must have written its curve instead.
 threshold-curve: rtl layout pex
-	signoff sim signoff/jackdaw.toml threshold --corner $$(echo $(CORNERS) | tr ' ' ,) --at curve=1 -j 4 \
+	-signoff sim signoff/jackdaw.toml threshold --corner $$(echo $(CORNERS) | tr ' ' ,) --at curve=1 -j 4 \
 	    --out $(BUILD)/threshold_curve
+	@for corner in $(CORNERS); do \
+	    test -s $(BUILD)/threshold_curve/spec/threshold/$${corner}_curve_1.0/threshold_curve.txt || \
+	        { echo "threshold-curve: no curve at $$corner" >&2; exit 1; }; \
+	done
 
 BLOCK_BENCHES := blk_pa blk_gs blk_cmp blk_dac blk_zin blk_bias
 

@@ -247,11 +247,11 @@ estimated wire load on PA was 20 fF against 142 fF drawn. On the drawn core the 
 tt, ss_cold, ss_hot and ff_cold (threshold, extracted core, a run while designing at commit
 c1d94d9). R_th is now sized on the extraction, 34.71 um long against 37.2 um. The step is
 0.0506 pe at tt rather than 0.0500 because the trim row at ss_cold, where the step is 3.9 %
-lower, reaches offset 31: there the error is -0.044 pe on average, and 199 of 200 samples land
-within 0.1 pe (trim, ss_cold, extracted core, a run while designing). At 0.0500 pe the same
-samples put 2 of the first 40 outside, with an average of -0.060 pe at offset 31. The trim bench
-now takes its trip points and that corner's pe from the extraction, with the same mismatch
-draws for both.
+lower, reaches offset 31: there the error is -0.041 pe on average, and 198 of 200 samples land
+within 0.1 pe, both misses at offset 31 (trim, ss_cold, extracted core, CI run of commit
+f9c1aa6). At 0.0500 pe the first 40 samples put 2 outside, with an average of -0.060 pe at
+offset 31 (a run while designing). The trim bench now takes its trip points and that corner's
+pe from the extraction, with the same mismatch draws for both.
 
 1.19 The search's edge left up to one step
 ------------------------------------------
@@ -260,10 +260,10 @@ The search keeps the first quiet code, so the DC threshold at b + OFS lay 0 to 1
 programmed value (0.015 to 0.051 pe at the four corners, threshold, extracted core, a run while
 designing at commit c1d94d9). A half unit in the DAC now sinks from REF while ARM is low and
 from REP once ARM is high. The search runs with ARM low, so the armed threshold lies within half
-a step either side of the programmed value (-0.011 to +0.010 pe at the corners, a run while
-designing at commit 1321b8f). The replica carries 47.5 units at every code. The half unit is
-two units in series, so that it can sit in the drawn DAC's array, and the model takes its size
-from the DAC run (half_step, 0.51 of a code at tt). ARM moves REF by half a step as CAL_DONE
+a step either side of the programmed value (-0.011 to +0.010 pe at the corners, threshold, CI
+run of commit f9c1aa6). The replica carries 47.5 units at every code. The half unit is two units
+in series, so that it can sit in the drawn DAC's array, and the model takes its size from the
+DAC run (half_step, 0.474 to 0.482 of a code, model, same CI run). ARM moves REF by half a step as CAL_DONE
 rises, and REF settles on it with R_th C_ref (about 16 ns), which the 16-cycle wait before
 CAL_DONE does not cover.
 
@@ -280,7 +280,13 @@ most of it. The second stage now drives out with three times the current (XMpb a
 times XMpa and XMna), the first HIT inverter is three times wider, and the rows are reordered
 so that out runs 38 um instead of 60. The loss fell by about a third at every corner, to 0.020
 to 0.039 pe at offset 10 and 0.034 to 0.056 pe at offset 20 (a run while designing at commit
-1321b8f), and the 1 pe delay at tt from about 2.05 ns to 1.85 ns (trigger, tt).
+1321b8f), and the 1 pe delay at tt from about 2.05 ns to 1.85 ns (trigger, tt). The first
+inverter's output hb then set the largest part: it is now joined inside the output stage, with
+7.2 fF of wiring against 12.6 fF, and out's gates face away from it. The loss is 0.019 to
+0.035 pe at offset 10 and 0.031 to 0.050 pe at offset 20, and the 1 pe delay at tt 1.75 ns
+(threshold and model, extracted core, CI run of commit f9c1aa6). The jitter fell from 17.3 to
+16.8 ps at tt and from 22.8 to 20.4 ps at ss_hot, and the walk from 1.18 to 1.62 ns to 1.00 to
+1.32 ns over the corners (same CI run against that of commit f005e8c).
 
 1.21 Step against temperature
 -----------------------------
@@ -288,12 +294,13 @@ to 0.039 pe at offset 10 and 0.034 to 0.056 pe at offset 20 (a run while designi
 The LSB follows IREF and R_th, and the 1 pe peak follows Rf and the input device's gm at a fixed
 IREF-derived current. R_th and Rf are both res_high_po, so the resistor corner drops out, but gm
 falls with temperature and the step in pe rises with it: 3.9 % below tt at ss_cold and 7.7 %
-above at ss_hot, with only 1.4 % between ss_cold and ff_cold (threshold, a run while designing
-at commit 1321b8f). At ss_hot and offset 20 the DC threshold is therefore 1.08 pe, and with the
-comparator's loss the smallest firing pulse is 1.13 pe against the row's 1.1 pe. R_th cannot
+above at ss_hot, with only 1.2 % between ss_cold and ff_cold (threshold, extracted core, CI run
+of commit f9c1aa6). At ss_hot and offset 20 the DC threshold is therefore 1.080 pe, and with the
+comparator's loss the smallest firing pulse is 1.124 pe against the row's 1.1 pe. R_th cannot
 take the difference, because the trim row at ss_cold needs the step there within about 3 % of
-0.05 pe. Three attempts are recorded with the row in `signoff/jackdaw.toml`: the step sized on
-the extraction with the half step, the faster comparator, and a shorter hb route. A trial that
+0.05 pe. Three attempts are recorded in `doc/attempts/` and named by the row in
+`signoff/jackdaw.toml`: the step sized on the extraction with the half step (1.147 pe), the
+faster comparator (1.128 pe) and the shorter hb route (1.124 pe). A trial that
 fed the units from a diode with source degeneration (a copy of jd_dac, lsb runs at the four
 corners) cut the step's rise from ss_cold to ss_hot from 12 % to 5 % but opened a 10 % spread
 between ss_cold and ff_cold, and left ss_hot 8 % above tt. A second resistor type of another
@@ -573,7 +580,7 @@ that the trim bench simulates, so the fixed seeds now fall on other draws. The t
 the target. There the error is +0.028 pe on average with a standard deviation of 0.026 pe, and
 -0.040 to +0.116 pe over all 200 samples (trim, ss_cold, schematic, CI run of commit f005e8c).
 The mean pe of the samples is 76.01 mV against 76.10 mV before, so the step itself did not move.
-The error at offset 31 is the one that R24 of the design review concerns, and it stays open there.
+The error at offset 31 is the one that R24 of the design review concerns, which note 1.18 closes.
 
 
 2.32 Wire loads below the drawing
@@ -609,9 +616,10 @@ while designing). The bench now divides by the code difference less half a code.
 
 The planted fault cmp_tail_halved draws the comparator's first-stage tail with 8 of its 16
 fingers. It raises the comparator's loss from 0.025 to 0.036 pe at offset 10 at tt and from
-0.030 to 0.041 pe at ss_hot, where the smallest firing pulse reaches 0.595 pe against the row's
-0.6 pe, and it lowers the jitter at ss_hot from 22.3 to 20.4 ps (threshold and jitter, extracted
-core, a copy with the fault, runs while designing). No row that holds catches it, and it stands
-as a listed miss in `signoff/pending`. The fault half_step_swapped, which swaps the half step's
-switches, lifts the smallest firing pulse at ss_hot and offset 10 to 0.650 pe and fails that
-row.
+0.030 to 0.041 pe at ss_hot, and it lowers the jitter at ss_hot from 22.3 to 20.4 ps
+(threshold and jitter, extracted core, a copy with the fault, runs while designing on the
+comparator of commit 1321b8f). On the final comparator its smallest firing pulse at offset 10 is
+0.591 pe at ss_hot against the row's 0.6 pe (fault run, CI of commit f9c1aa6). No row that holds
+catches it, and it stands as a listed miss in `signoff/pending`. The fault half_step_swapped,
+which swaps the half step's switches, lifts the smallest firing pulse at ss_hot and offset 10 to
+0.648 pe and fails that row (same CI run).

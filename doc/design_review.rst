@@ -239,7 +239,8 @@ drawn core.
 The drawn core was reviewed again with single runs in a scratch copy, and the plan's sections on
 energy, neighbours and the whole macro were reviewed by hand calculation. Figures marked CI come
 from the sign-off run of commit f005e8c in CI on a clean clone, on the drawn core's extraction.
-R24, R27, R28, R31 and R32 have no covering run yet and stand in the pending list.
+R28, R31 and R32 have no covering run yet and stand in the pending list. The entries of R24 and
+R27 give their figures from the CI run of commit f9c1aa6.
 
 .. list-table::
    :header-rows: 1
@@ -254,8 +255,14 @@ R24, R27, R28, R31 and R32 have no covering run yet and stand in the pending lis
      - The trimmed threshold is judged in the schematic's pe, and the step was sized from the
        schematic's 1 pe peak, 3.7 % above the drawn core's.
      - high
-     - Not covered yet. The step (model_lsb) reads 0.0514 to 0.0583 pe on the drawn core (CI).
-     - pending (review_r24)
+     - R_th is sized on the extraction, to a DC step of 0.0506 pe at tt (0.0481 to 0.0545 pe
+       over the corners), and a half unit in the DAC, on REF only while ARM is low, centres the
+       search's edge (design notes, 1.18 and 1.19). The trim bench takes its trip points and each
+       sample's pe from the drawn core's extraction: 198 of 200 samples within 0.1 pe, both
+       misses at offset 31 (trim, ss_cold, CI of commit f9c1aa6). The smallest firing pulse at
+       OFS 20 stays above 1.1 pe at ss_hot, out of reach (design notes, 1.21).
+     - trim row trim_yield and its offsets, threshold rows step_typical, pulse_threshold_10 and
+       pulse_threshold_20 (open, out of reach), model_lsb, fault half_step_swapped
    * - R25
      - A neighbour's own TRIG edge on shared VDD and VSS bonds moved a 1 pe timestamp by 22 to
        47 ps.
@@ -280,8 +287,12 @@ R24, R27, R28, R31 and R32 have no covering run yet and stand in the pending lis
    * - R27
      - The stability rows run on wire loads below the drawn core's.
      - low
-     - Not covered yet. The margins stay 75.8 to 83.7 degrees on the schematics (CI).
-     - pending (review_r27)
+     - The block schematics' wire loads are written from the extraction by
+       `scripts/core_wires.py`, and `make test` fails when they drift from it (design notes,
+       2.32). The margins are 80.1 to 81.5 degrees for the preamplifier and 74.4 to 76.3 degrees
+       for the replica (stability, CI of commit f9c1aa6).
+     - stability rows stability_preamp and stability_replica, every corner; make test
+       (wires-check)
    * - R28
      - A run-down current that flows during the integration swallows events below about
        800 pe.
@@ -318,3 +329,75 @@ R24, R27, R28, R31 and R32 have no covering run yet and stand in the pending lis
      - medium
      - Not covered yet; the energy path is not built.
      - pending (review_r32)
+
+4 Review of the threshold change
+================================
+
+The change to the threshold (the step sized on the extraction, the half step on ARM, the trim
+bench on the extraction and the threshold rows) was read by one reviewer who had no part in it,
+given only the specification, the plan and a description of the change with its design-time
+figures, and worked through by hand. Its findings T1 to T7 are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At ss_hot and OFS 20 the smallest firing pulse is 19.5 to 20.5 steps of 0.0545 pe plus
+       the comparator's loss, above 1.1 pe even with no loss, while the trim row at ss_cold
+       keeps R_th from shortening the step.
+     - high
+     - None in the circuit. The unit current would have to track the input device's gm, which
+       needs a reference voltage that the macro lacks (design notes, 1.21). The row stays open
+       with three recorded attempts, best 1.124 pe (threshold, CI of commit f9c1aa6).
+     - pending (jackdaw:spec:pulse_threshold_20), threshold bench every corner
+   * - T2
+     - A model without the half step places its threshold half a step off the transistors.
+     - medium
+     - The model raises its threshold by half_step while ARM is low, fitted from a DAC run with
+       ARM low (0.474 to 0.482 code), and its baseline code equals the whole channel's at every
+       corner (model, CI of commit f9c1aa6). The step gap the reviewer estimated came from the
+       plan's older LSB. The model's step, 0.0507 pe at tt, agrees with the threshold bench's
+       0.0506 pe.
+     - model_agreement, model_lsb, logic_bench_corners
+   * - T3
+     - The trim bench judges each sample against its own 1 pe peak on the extraction, where the
+       specification's row names DC benches on the schematic, and it costs more CPU time.
+     - medium
+     - Kept. Each sample's own pe was the bench's reading before, and the extraction makes the
+       step that of the drawn core (R24). The DC trip search is still DC. The trim bench takes
+       5.2 minutes of the CI run on 8 cores (CI of commit f9c1aa6).
+     - trim row trim_yield
+   * - T4
+     - At OFS 0 the armed threshold lies within half a step of the baseline, and at OFS 1 within
+       about 2.7 times the noise.
+     - low
+     - The datasheet (section 3.2) states that OFS 0 is a trim point and that OFS 1 fires on
+       noise.
+     - datasheet
+   * - T5
+     - ARM moves the half step as CAL_DONE rises, so REF settles on it for about 50 ns after the
+       channel is armed.
+     - low
+     - Not changed: the search logic has no output apart from ARM to move it earlier. The
+       datasheet (section 3.2) states the settling.
+     - datasheet
+   * - T6
+     - A half unit of W 2 and L 16 does not fit the DAC's array of units.
+     - low
+     - The half unit is two units in series.
+     - jd_dac schematic, model half_step
+   * - T7
+     - The plan's text and some records still give the earlier figures, and every bench that
+       includes the DAC must drive ARM.
+     - low
+     - Every deck that instantiates jd_dac drives ARM, and the jitter bench's .noise runs armed
+       at the baseline code. The datasheet and these notes give the new figures; the plan is not
+       this project's file.
+     - channel, jitter and model benches
+

@@ -183,7 +183,8 @@ def build_tables(runs, commit=None):
     lines = [
         f"The block figures below come from {made}, which runs "
         f"`signoff sim signoff/jackdaw.toml BENCH --corner {','.join(CORNERS)}` for each block bench. "
-        "Every figure comes from block schematics with estimated wire loads.",
+        "Every figure comes from block schematics, with the wire loads that `make wires` takes "
+        "from the extraction inside the core and estimated ones outside it.",
     ]
     for block, figures in BLOCKS.items():
         benches = list(dict.fromkeys(bench for bench, _, _, _ in figures))

@@ -6,7 +6,7 @@ jackdaw-edge turns a single-photoelectron current pulse from a silicon photomult
 1.8 V CMOS edge, fired on the pulse's leading edge. It is one channel of a time-of-flight PET
 detector chip in SKY130 (sky130A, 1.8 V devices only) and works from 1.62 V to 1.98 V and from
 -10 C to 85 C. A 6-bit threshold DAC of its own and a baseline search after reset remove the
-channel's offset, so the threshold can be set in steps of 0.05 pe from the channel's own
+channel's offset, so the threshold can be set in steps of about 0.05 pe from the channel's own
 baseline.
 
 Every figure in this datasheet is marked with the netlist it comes from. The core (preamplifier,
@@ -192,7 +192,7 @@ jd_search, the search logic, has the following ports.
 
 The preamplifier (jd_pa) is a shunt-feedback common-source stage with an nfet_01v8_lvt input at
 0.38 mA (blk_pa, tt, schematic), a cascoded pfet_01v8 load and a 3.3 kohm res_high_po feedback resistor. Its input
-impedance follows 1/gm of the input device, and its output PA falls by about 66 mV for one pe at
+impedance follows 1/gm of the input device, and its output PA falls by about 64 mV for one pe at
 tt (blk_pa, tt, schematic). The replica (jd_parep) is the same circuit at a quarter of the size with a 4 pF MIM capacitor
 on its input and no sensor, and its output REP tracks the DC level of PA.
 
@@ -209,9 +209,10 @@ the length of a pulse, so PA, REP and REF must follow that ground, and a step of
 then reaches the gain stage only as common mode.
 
 The DAC (jd_dac) steers 63 unit sinks of 0.4 uA between REP and REF, and a 16-unit source feeds
-REF, so REF = REP - (code - 16) LSB through R_th of about 8.8 kohm, with an LSB of 3.56 mV at tt
-(model bench, tt, lsb_mv, extracted core). The replica always carries
-47 units. REF is filtered by a 2 pF MIM capacitor.
+REF, so REF = REP - (code - 16) LSB through R_th of about 8.3 kohm, with an LSB of 3.33 mV at tt
+(threshold bench, tt, extracted core, CI run of commit f9c1aa6). A half unit, two units in
+series, sinks from REF while ARM is low and from REP once ARM is high. The replica always carries
+47.5 units. REF is filtered by a 2 pF MIM capacitor.
 
 The gain stage (jd_gs) lifts PA and REF through PMOS source followers into an NMOS pair with poly
 loads and a gain of about 4 (blk_gs, tt, schematic). The comparator (jd_cmp) has a low-gain NMOS first stage with PMOS
@@ -221,18 +222,50 @@ runs from the output supply VDDO and VSSO. The bias block (jd_bias) derives ever
 IREF and cuts its outputs while EN is low, with the IREF diode still conducting, so the bench's
 10 uA keeps flowing into IREF. While EN is low a standard-Vt header cuts the comparator's second
 stage from VDD and its output is pulled to VSS, so HIT and TRIG rest low. The macro then draws
-0.15 to 0.70 uA over the corners and 0.72 uA at ff, 1.62 V, 85 C (startup, extracted core, CI
-run of commit f005e8c), IREF's current aside.
+0.14 to 0.69 uA over the corners and 0.71 uA at ff, 1.62 V, 85 C (startup, extracted core, CI
+run of commit f9c1aa6), IREF's current aside.
 
 ### 3.2 Threshold and trim
 
-After EN rises the search logic (jd_search) finds the first code at which HIT stays low, the
-baseline code b, and applies b + OFS. The LSB is 0.05 of the noise-free 1 pe peak at PA at tt.
-Because the LSB follows IREF and R_th while the pe follows Rf and the input device's gm, one step
-in the corner's own pe falls slightly in the cold and rises in the heat. At ss_cold it is 0.048 to
-0.052 pe over 200 mismatch samples, and offsets 0, 10, 20 and 31 land within -0.040 to +0.116 pe
-of their targets, within 0.1 pe in 198 of the 200 samples (trim, ss_cold, schematic, sign-off run
-of commit f005e8c). Both misses are at offset 31.
+After EN rises the search logic (jd_search) finds, with ARM low, the first code at which HIT stays
+low, the baseline code b, and applies b + OFS before it raises ARM. While ARM is low the DAC's
+half unit sits on REF, so every trial code lies half a step above the same code armed, and the
+armed threshold at b + OFS lies within half a step either side of OFS steps above the channel's
+baseline. ARM moves REF by that half step as CAL_DONE rises, and REF settles on it within about
+50 ns (three times R_th C_ref).
+
+One step is 0.0506 of the noise-free 1 pe peak at PA at tt on the drawn core. The LSB follows
+IREF and R_th while the pe follows Rf and the input device's gm, which falls with temperature, so
+one step in the corner's own pe is 3.9 % lower at ss_cold and 7.7 % higher at ss_hot (design
+notes, 1.21). The step is sized slightly above 0.05 pe so that the trim at ss_cold holds at
+offset 31.
+
+Two thresholds are given for each offset. The DC threshold is the fall of PA at which HIT rises
+under a steady current into IN, in that corner's pe. The pulse threshold is the smallest 1 ns
+pulse that gives a TRIG edge, in pe of 160 fC, and lies above the DC threshold by what the
+comparator loses on a short pulse at small overdrive. Both follow the channel's own DC search and
+are listed in the following table (threshold bench, extracted core, CI run of commit f9c1aa6).
+
+| Corner | 1 pe at PA (mV) | Step (pe) | Search's edge (pe) | DC, OFS 10 (pe) | Pulse, OFS 10 (pe) | DC, OFS 20 (pe) | Pulse, OFS 20 (pe) |
+|---|---|---|---|---|---|---|---|
+| tt | 65.74 | 0.0506 | +0.010 | 0.518 | 0.540 | 1.023 | 1.058 |
+| ss_cold | 73.34 | 0.0487 | -0.011 | 0.477 | 0.512 | 0.962 | 1.013 |
+| ss_hot | 67.18 | 0.0545 | -0.010 | 0.538 | 0.564 | 1.080 | 1.124 |
+| ff_cold | 61.71 | 0.0481 | -0.008 | 0.475 | 0.494 | 0.954 | 0.985 |
+
+The pulse threshold at OFS 20 is above the project's row of 0.9 to 1.1 pe at ss_hot, where the
+step alone puts the DC threshold at 1.08 pe, and that row stays open (section 8). Figure 8 in
+section 4.1 gives both thresholds against OFS at every corner.
+
+OFS 0 places the armed threshold within half a step of the baseline, where HIT follows the noise,
+so it is a trim point and not an operating code. At OFS 1 the margin can be as small as half a
+step, about 2.7 times the rms noise at PA, and the channel then fires on noise.
+
+At 1.62 V, ss and -10 C, over 200 mismatch samples on the drawn core's extraction, each with its
+own pe, offsets 0, 10, 20 and 31 land within 0.1 pe of their targets in 200, 200, 200 and 198
+samples, 198 in all (trim, ss_cold, extracted core, CI run of commit f9c1aa6). The step there is
+0.0465 to 0.0506 pe, and the error at offset 31 is -0.041 pe on average with a standard
+deviation of 0.023 pe, from -0.131 to +0.024 pe. Both misses are at offset 31.
 
 ### 3.3 Search timing
 
@@ -244,7 +277,7 @@ The search runs on CLK after EN rises. Its steps are listed in the following tab
 | Settle | 64 | bias, replica and REF settle at code 16 |
 | Bit k, for k = 4 down to 0 | 8 + 16 | trial code, wait 8 cycles, count the synchronised HIT over 16 cycles, keep bit k on 8 or more |
 | Apply | 1 | code = min(result + 1 + OFS, 63) |
-| Arm | 16 | REF settles on the final code, then CAL_DONE rises |
+| Arm | 16 | REF settles on the final code, then CAL_DONE and ARM rise and take the DAC's half unit off REF |
 
 The search takes 205 cycles (4.1 us) from EN.
 
@@ -270,19 +303,19 @@ own. It is listed against the event size in the following table, from the large_
 
 | Event | tt, core and model | ss_cold, core and model | ss_hot, core and model | ff_cold, core and model | IN peak over the corners | TRIG width over the corners |
 |---|---|---|---|---|---|---|
-| 1 pe | 9.8, 8.8 ns | 9.9, 9.8 ns | 11.5, 9.8 ns | 7.0, 7.8 ns | 0.548 to 0.596 V | 5.1 to 6.4 ns |
-| 10 pe | 22.4, 20.5 ns | 22.2, 20.5 ns | 26.2, 22.5 ns | 18.3, 17.6 ns | 0.589 to 0.637 V | 17.6 to 22.5 ns |
-| 100 pe | 48.8, 47.9 ns | 61.3, 60.5 ns | 52.9, 50.8 ns | 42.9, 43.9 ns | 1.024 to 1.086 V | 42.7 to 59.7 ns |
-| 1000 pe, 40 ns decay | 269.6, 244.1 ns | 270.9, 244.1 ns | 277.7, 246.1 ns | 262.7, 238.3 ns | 0.966 to 1.118 V | 235.4 to 243.0 ns |
-| 5000 pe, 40 ns decay | 334.0, 308.6 ns | 335.3, 308.6 ns | 342.1, 310.5 ns | 327.1, 302.7 ns | 1.209 to 1.377 V | 299.9 to 307.6 ns |
+| 1 pe | 9.8, 8.8 ns | 9.7, 9.8 ns | 11.4, 9.8 ns | 7.4, 8.8 ns | 0.548 to 0.597 V | 6.0 to 7.1 ns |
+| 10 pe | 22.5, 20.5 ns | 22.1, 20.5 ns | 26.2, 22.5 ns | 18.7, 18.6 ns | 0.590 to 0.638 V | 18.3 to 23.1 ns |
+| 100 pe | 48.9, 47.9 ns | 61.1, 61.5 ns | 52.9, 51.8 ns | 43.3, 44.9 ns | 1.024 to 1.086 V | 43.3 to 60.1 ns |
+| 1000 pe, 40 ns decay | 269.7, 247.1 ns | 271.0, 250.0 ns | 277.3, 252.0 ns | 263.2, 245.1 ns | 0.966 to 1.118 V | 242.0 to 248.3 ns |
+| 5000 pe, 40 ns decay | 334.1, 311.5 ns | 335.4, 314.5 ns | 341.6, 316.4 ns | 327.5, 309.6 ns | 1.209 to 1.376 V | 306.6 to 312.9 ns |
 
-The core's figures come from the large_signal bench of the sign-off run of commit f005e8c, and
+The core's figures come from the large_signal bench of the sign-off run of commit f9c1aa6, and
 the model's from `make -j4 model-records` on the same tree. The recovery search moves its trial
 pulse 10 % later after each miss, so a recovery can step by about a tenth between runs, as at
 1000 pe at ff_cold (236.9 ns at commit 41ef91e).
 
 The model follows the core within 3.7 ns up to 100 pe. After events of 1000 and 5000 pe it
-recovers 24 to 32 ns early at every corner, because the core's input node still holds
+recovers 18 to 26 ns early at every corner, because the core's input node still holds
 charge at the clamp when the sensor's tail falls below the threshold current, and the model's
 does not.
 
@@ -304,16 +337,16 @@ and TRIG leave the core over a VSSO shield, which the drawing of the macro must 
 
 The figures with two extracted channels on shared VDD, VSS, VDDO, VSSO and VSSCL bonds (1 nH
 and 0.2 ohm each), each with its own VSSIN bond and sensor, are listed in the following table
-(neighbours, supply and package benches, CI run of commit f005e8c).
+(neighbours, supply and package benches, CI run of commit f9c1aa6).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Largest move of a 1 pe timestamp, neighbour's 3 pe from 3 ns before to 0.5 ns after | 3.35 ps | 2.09 ps | 2.10 ps | 4.55 ps |
+| Largest move of a 1 pe timestamp, neighbour's 3 pe from 3 ns before to 0.5 ns after | 3.78 ps | 2.70 ps | 2.79 ps | 4.53 ps |
 | 0.8 pe and 0.25 pe pulses under the neighbour's TRIG edges and 5000 pe clamp onset | one edge each, none | one edge each, none | one edge each, none | one edge each, none |
 | Idle channel beside a neighbour's 3 pe pulse and 5000 pe event | no edge | no edge | no edge | no edge |
-| Peak impedance, VDD-VSS, 1 MHz to 4 GHz | 17.1 ohm | 17.3 ohm | 17.4 ohm | 17.5 ohm |
-| Peak impedance, VDDO-VSSO | 21.7 ohm | 20.6 ohm | 20.7 ohm | 24.5 ohm |
-| The macro's own VSS bounce, pulses of 1 to 10 pe | 6.1 mV | 3.7 mV | 2.9 mV | 11.3 mV |
+| Peak impedance, VDD-VSS, 1 MHz to 4 GHz | 17.1 ohm | 17.3 ohm | 17.4 ohm | 17.4 ohm |
+| Peak impedance, VDDO-VSSO | 21.6 ohm | 20.6 ohm | 20.6 ohm | 24.3 ohm |
+| The macro's own VSS bounce, pulses of 1 to 10 pe | 6.5 mV | 4.0 mV | 3.3 mV | 12.2 mV |
 
 The two bonds alone reach 50.3 ohm at 4 GHz. The largest timestamp move comes with the
 neighbour's pulse 1.5 ns ahead, so that its TRIG edge lands while the channel's own pulse rises.
@@ -322,43 +355,43 @@ each, mostly the output wells and the MIM bottom plates (design notes, 1.14).
 
 ## 4 Characteristics
 
-The figures below are those of the sign-off run in CI of commit f005e8c on a clean clone, one
+The figures below are those of the sign-off run in CI of commit f9c1aa6 on a clean clone, one
 column for each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, high
 resistors and capacitors), ss_hot (ss, 1.62 V, 85 C, high) and ff_cold (ff, 1.98 V, -10 C, low).
 The bench of each figure is named in section 7.
 
 signoff itself marks every figure as schematic, because the DAC and the bias block are not drawn.
 The Source column is read from the decks instead: extracted where a bench includes the drawn
-core, schematic where it builds the blocks from their schematics (headroom, trim and the
-stability loops), model for the model bench's figures, and logic for the search logic's benches.
+core, schematic where it builds the blocks from their schematics (headroom and the
+stability loops, with the extraction's wire loads), model for the model bench's figures, and logic for the search logic's benches.
 
 <!-- results table: generated by scripts/results_table.py, do not edit -->
-The table below lists every row of `signoff run signoff/jackdaw.toml` (verdict PASS) in the order of the specification's figures, then the main function, stability and start-up, the search logic and the project's own rows. Each corner gives the value and whether it meets the limits. Source names the netlist: extracted where the bench includes the drawn core and simulates its extraction, schematic, model, or logic for the search logic's own benches.
+The table below lists every row of `signoff run signoff/jackdaw.toml` (verdict OPEN) in the order of the specification's figures, then the main function, stability and start-up, the search logic and the project's own rows. Each corner gives the value and whether it meets the limits. Source names the netlist: extracted where the bench includes the drawn core and simulates its extraction, schematic, model, or logic for the search logic's own benches.
 
 | Row | Min | Max | Unit | tt | ss_cold | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| jitter |  | 25 | ps | 17.34 met | 15.38 met | 22.81 met | 15.33 met | extracted | pass |
-| jitter_stretch |  | 15 | ps | 17.34 missed | 15.38 missed | 22.81 missed | 15.33 missed | extracted | stretch |
-| rise_time | 0.8 | 2 | ns | 1.594 met | 1.656 met | 1.769 met | 1.453 met | extracted | pass |
-| input_impedance | 150 | 300 | ohm | 215.2 met | 217.4 met | 257.2 met | 187.9 met | extracted | pass |
-| trim_yield | 0.975 |  |  |  | 0.99 (mean of 200 samples) met |  |  | schematic | pass |
-| offset_before_trim |  |  | pe |  | -0.3082 to 0.2972 (3sigma of 200 samples) |  |  | schematic | stretch |
+| jitter |  | 25 | ps | 16.76 met | 14.34 met | 20.44 met | 14.89 met | extracted | pass |
+| jitter_stretch |  | 15 | ps | 16.76 missed | 14.34 met | 20.44 missed | 14.89 met | extracted | stretch |
+| rise_time | 0.8 | 2 | ns | 1.595 met | 1.657 met | 1.77 met | 1.455 met | extracted | pass |
+| input_impedance | 150 | 300 | ohm | 215.3 met | 217.5 met | 257.2 met | 188.1 met | extracted | pass |
+| trim_yield | 0.975 |  |  |  | 0.99 (mean of 200 samples) met |  |  | extracted | pass |
+| offset_before_trim |  |  | pe |  | -0.3197 to 0.3268 (3sigma of 200 samples) |  |  | extracted | stretch |
 | search_completes | 1 |  |  | 1 met | 1 met | 1 met | 1 met | extracted | pass |
 | fires_0p8pe | 10 | 10 |  | 10 met | 10 met | 10 met | 10 met | extracted | pass |
 | quiet_0p25pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
-| power |  | 9 | mW | 2.561 met |  |  |  | extracted | pass |
-| model_agreement |  | 100 | ps | 8.22 met | 25.06 met | 15.36 met | 10.98 met | model | pass |
-| walk_stretch |  | 1.5 | ns | 1.294 met | 1.364 met | 1.619 missed | 1.176 met | extracted | stretch |
+| power |  | 9 | mW | 2.692 met |  |  |  | extracted | pass |
+| model_agreement |  | 100 | ps | 3.96 met | 8.95 met | 2.39 met | 5.39 met | model | pass |
+| walk_stretch |  | 1.5 | ns | 1.15 met | 1.154 met | 1.319 met | 1 met | extracted | stretch |
 | trigger_typical | 1 | 1 |  | 1 met |  |  |  | extracted | pass |
-| stability_preamp | 45 |  | deg | 83.17 met | 82.59 met | 82.84 met | 83.71 met | schematic | pass |
-| stability_replica | 45 |  | deg | 76.28 met | 77.5 met | 76.86 met | 75.84 met | schematic | pass |
+| stability_preamp | 45 |  | deg | 80.84 met | 80.06 met | 80.49 met | 81.47 met | schematic | pass |
+| stability_replica | 45 |  | deg | 74.96 met | 76.28 met | 75.62 met | 74.36 met | schematic | pass |
 | startup | 1 |  |  | 1 met | 1 met | 1 met | 1 met | extracted | pass |
 | logic_bench |  | 0 |  | 0 met |  |  |  | logic | pass |
 | logic_reset |  | 0 |  | 0 met |  |  |  | logic | pass |
 | flow_setup_slack | 0 |  | ns | 13.01 met |  |  |  | logic | pass |
 | flow_hold_slack | 0 |  | ns | 0.0709 met |  |  |  | logic | pass |
 | flow_violations |  | 0 |  | 0 met |  |  |  | logic | pass |
-| headroom | 100 |  | mV | 185.3 met | 118.8 met | 182.7 met | 192.4 met | schematic | pass |
+| headroom | 100 |  | mV | 185.3 met | 118.8 met | 186.5 met | 192.4 met | schematic | pass |
 | ground_step_quiet |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
 | ground_step_0p25pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
 | ground_step_0p8pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
@@ -366,67 +399,80 @@ The table below lists every row of `signoff run signoff/jackdaw.toml` (verdict P
 | package_3pe | 1 | 1 |  | 1 met | 1 met | 1 met | 1 met | extracted | pass |
 | package_10pe | 1 | 1 |  | 1 met | 1 met | 1 met | 1 met | extracted | pass |
 | package_quiet |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
-| powerdown_hit |  | 0.1 | V | 3.305e-07 met | 1.32e-09 met | 1.085e-06 met | 5.439e-07 met | extracted | pass |
-| powerdown_current |  | 5 | uA | 0.2198 met | 0.2171 met | 0.7022 met | 0.1453 met | extracted | pass |
-| large_signal_in_peak |  | 1.8 | V | 1.268 met | 1.377 met | 1.287 met | 1.209 met | extracted | pass |
+| powerdown_hit |  | 0.1 | V | 3.305e-07 met | 1.768e-09 met | 1.085e-06 met | 5.437e-07 met | extracted | pass |
+| powerdown_current |  | 5 | uA | 0.2108 met | 0.2093 met | 0.6945 met | 0.1363 met | extracted | pass |
+| large_signal_in_peak |  | 1.8 | V | 1.268 met | 1.376 met | 1.287 met | 1.209 met | extracted | pass |
 | large_signal_single_edge |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
 | large_signal_neighbour |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
-| package_vss_bounce |  | 30 | mV | 6.122 met | 3.68 met | 2.897 met | 11.26 met | extracted | pass |
-| powerdown_crossing |  | 5 | uA |  |  |  | 0.7177 met | extracted | pass |
-| neighbours_timestamp |  | 5 | ps | 3.35 met | 2.09 met | 2.1 met | 4.554 met | extracted | pass |
+| package_vss_bounce |  | 30 | mV | 6.526 met | 4.048 met | 3.284 met | 12.18 met | extracted | pass |
+| powerdown_crossing |  | 5 | uA |  |  |  | 0.7127 met | extracted | pass |
+| neighbours_timestamp |  | 5 | ps | 3.777 met | 2.704 met | 2.79 met | 4.53 met | extracted | pass |
 | neighbours_trig_0p8pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
 | neighbours_trig_0p25pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
 | neighbours_clamp_0p8pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
 | neighbours_clamp_0p25pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
 | neighbours_idle |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
-| supply_impedance |  | 1 |  | 0.4315 met | 0.4097 met | 0.4115 met | 0.4871 met | extracted | pass |
+| supply_impedance |  | 1 |  | 0.4299 met | 0.4094 met | 0.4107 met | 0.4843 met | extracted | pass |
 | logic_bench_corners |  | 0 |  | 0 met | 0 met | 0 met | 0 met | logic | pass |
-| model_lsb | 0.04 | 0.06 | pe | 0.05411 met | 0.05208 met | 0.05833 met | 0.05139 met | model | pass |
+| model_lsb | 0.04 | 0.06 | pe | 0.05065 met | 0.04876 met | 0.0546 met | 0.04811 met | model | pass |
+| trim_yield_offset_0 |  |  |  |  | 1 (mean of 200 samples) |  |  | extracted | stretch |
+| trim_yield_offset_10 |  |  |  |  | 1 (mean of 200 samples) |  |  | extracted | stretch |
+| trim_yield_offset_20 |  |  |  |  | 1 (mean of 200 samples) |  |  | extracted | stretch |
+| trim_yield_offset_31 |  |  |  |  | 0.99 (mean of 200 samples) |  |  | extracted | stretch |
+| step_typical | 0.049 | 0.051 | pe | 0.05064 met |  |  |  | extracted | pass |
+| pulse_threshold_10 | 0.4 | 0.6 | pe | 0.5403 met | 0.5118 met | 0.5644 met | 0.4935 met | extracted | pass |
+| pulse_threshold_20 | 0.9 | 1.1 | pe | 1.058 met | 1.013 met | 1.124 missed | 0.9849 met | extracted | open |
 <!-- end of results table -->
 
 ### 4.1 Curves
 
 The curves below are drawn by `scripts/curves.py` from the files that the benches write into
 their run folders, with one line for each corner, and `make curves` draws them all from the last
-sign-off run and the model records. Each caption names the run and the netlist.
+sign-off run, the model records and the threshold curve runs. Each caption names the run and the netlist.
 
 ![1 pe pulse at PA](curves/pa_pulse.png)
 
 *Figure 1. PA minus its rest level for a 1 pe pulse. Extracted core, from the model bench of
-`signoff run signoff/jackdaw.toml` at commit f005e8c.*
+`signoff run signoff/jackdaw.toml` at commit f9c1aa6.*
 
 ![Input impedance](curves/zin.png)
 
 *Figure 2. Input impedance at IN of the whole macro with the sensor attached, 10 points a
 decade. The dotted line marks 100 MHz, where the input_impedance row is judged. Extracted core,
-from the zin bench of `signoff run signoff/jackdaw.toml` at commit f005e8c.*
+from the zin bench of `signoff run signoff/jackdaw.toml` at commit f9c1aa6.*
 
 ![Preamplifier loop gain](curves/loop_preamp.png)
 
 *Figure 3. Loop gain of the preamplifier with the sensor and the gain stage as loads, opened
-between the feedback resistor and the input gate. Schematic, from `signoff run
-signoff/jackdaw.toml` (stability bench) at commit f005e8c.*
+between the feedback resistor and the input gate. Schematic with the extraction's wire loads, from `signoff run
+signoff/jackdaw.toml` (stability bench) at commit f9c1aa6.*
 
 ![Trigger delay against pulse size](curves/delay.png)
 
 *Figure 4. Trigger delay against pulse size at the 0.5 pe code, transistors (solid) and model
 (dashed). Extracted core and the model fitted in the same run, from the model bench of
-`signoff run signoff/jackdaw.toml` at commit f005e8c.*
+`signoff run signoff/jackdaw.toml` at commit f9c1aa6.*
 
 ![Recovery after large pulses](curves/recovery.png)
 
 *Figure 5. Recovery time and IN peak after pulses and events of 1 to 5000 pe. Extracted core,
-from the large_signal bench of `signoff run signoff/jackdaw.toml` at commit f005e8c.*
+from the large_signal bench of `signoff run signoff/jackdaw.toml` at commit f9c1aa6.*
 
 ![S-curve and pulse-height sweep](curves/scurve.png)
 
 *Figure 6. Noisy S-curve at DC around the baseline code, and share of pulses that fire at the
-0.5 pe code against pulse size. Model, from `make model-records` at commit f005e8c.*
+0.5 pe code against pulse size. Model, from `make model-records` at commit f9c1aa6.*
 
 ![Jitter histogram](curves/jitter_histogram.png)
 
 *Figure 7. Trigger delay of 1000 pulses of 1 pe at the 0.5 pe code in 10 ps bins, with the rms
-jitter of each corner. Model, from `make model-records` at commit f005e8c.*
+jitter of each corner. Model, from `make model-records` at commit f9c1aa6.*
+
+![Threshold against OFS](curves/threshold.png)
+
+*Figure 8. Smallest 1 ns pulse that fires TRIG (solid) and DC threshold (dashed) against OFS
+after the channel's own search, with 0.05 pe a code dotted. Extracted core, from `make
+threshold-curve` (threshold bench with curve = 1) at commit f9c1aa6.*
 
 ### 4.2 Block figures
 
@@ -436,7 +482,7 @@ rows of the results table above. `make block-tables` runs the benches and writes
 below.
 
 <!-- block tables: generated by scripts/block_tables.py from `make block-tables`, do not edit -->
-The block figures below come from `make block-tables` at commit 82c9071, which runs `signoff sim signoff/jackdaw.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold` for each block bench. Every figure comes from block schematics with estimated wire loads.
+The block figures below come from `make block-tables` at commit f9c1aa6, which runs `signoff sim signoff/jackdaw.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold` for each block bench. Every figure comes from block schematics, with the wire loads that `make wires` takes from the extraction inside the core and estimated ones outside it.
 
 #### jd_pa
 
@@ -449,19 +495,19 @@ The figures of jd_pa from blk_pa and blk_zin are listed in the following table.
 | Transconductance of the input device | blk_pa.gm_ms | mS | 7.225 | 7.584 | 6.483 | 7.778 |
 | Output resistance at PA | blk_pa.ro_kohm | kohm | 9.531 | 9.488 | 10.46 | 8.751 |
 | Feedback resistor | blk_zin.rf_kohm | kohm | 3.308 | 3.721 | 3.721 | 2.857 |
-| Input impedance at 100 MHz | blk_zin.zin_pa_ohm | ohm | 206.6 | 208 | 244.6 | 181.9 |
-| Phase of the input impedance at 100 MHz | blk_zin.zin_pa_phase_deg | deg | 9.911 | 11.8 | 12.23 | 7.577 |
-| Sensitivity of Zin to the input device's gm | blk_zin.zin_sens_gm |  | -1.006 | -1.01 | -1.013 | -0.9996 |
-| Sensitivity of Zin to the output resistance | blk_zin.zin_sens_ro |  | -0.189 | -0.1953 | -0.1779 | -0.1916 |
-| Sensitivity of Zin to the feedback resistor | blk_zin.zin_sens_rf |  | 0.3874 | 0.4238 | 0.4571 | 0.3318 |
-| Peak at PA for 1 pe | blk_pa.pa_peak_mv | mV | 66.35 | 74.09 | 67.81 | 62.25 |
-| Rise time at PA for 1 pe, 10-90 % | blk_pa.pa_rise_ns | ns | 1.458 | 1.516 | 1.609 | 1.339 |
-| Slope at PA at half height for 1 pe | blk_pa.pa_slope_mvns | mV/ns | 46.41 | 49.91 | 43.26 | 47.09 |
-| Noise at PA, rms, 10 kHz to 10 GHz | blk_pa.pa_noise_mv | mV | 0.6814 | 0.6518 | 0.7501 | 0.6225 |
-| Part of it from the input device | blk_pa.noise_input_mv | mV | 0.5574 | 0.5299 | 0.6193 | 0.5033 |
-| Part of it from the load source | blk_pa.noise_load_mv | mV | 0.3251 | 0.3205 | 0.3538 | 0.3018 |
-| Part of it from the load cascode | blk_pa.noise_cascode_mv | mV | 0.1249 | 0.119 | 0.1349 | 0.1153 |
-| Part of it from the feedback resistor | blk_pa.noise_rf_mv | mV | 0.09865 | 0.09109 | 0.1054 | 0.09436 |
+| Input impedance at 100 MHz | blk_zin.zin_pa_ohm | ohm | 225 | 229 | 272.2 | 194.4 |
+| Phase of the input impedance at 100 MHz | blk_zin.zin_pa_phase_deg | deg | 15.97 | 17.97 | 18.3 | 13.33 |
+| Sensitivity of Zin to the input device's gm | blk_zin.zin_sens_gm |  | -1.019 | -1.025 | -1.031 | -1.011 |
+| Sensitivity of Zin to the output resistance | blk_zin.zin_sens_ro |  | -0.1607 | -0.1626 | -0.1444 | -0.1691 |
+| Sensitivity of Zin to the feedback resistor | blk_zin.zin_sens_rf |  | 0.4806 | 0.5198 | 0.5662 | 0.4094 |
+| Peak at PA for 1 pe | blk_pa.pa_peak_mv | mV | 63.86 | 71.22 | 65.24 | 60.01 |
+| Rise time at PA for 1 pe, 10-90 % | blk_pa.pa_rise_ns | ns | 1.66 | 1.73 | 1.85 | 1.507 |
+| Slope at PA at half height for 1 pe | blk_pa.pa_slope_mvns | mV/ns | 39.4 | 42.14 | 36.2 | 40.59 |
+| Noise at PA, rms, 10 kHz to 10 GHz | blk_pa.pa_noise_mv | mV | 0.5899 | 0.5664 | 0.6526 | 0.5363 |
+| Part of it from the input device | blk_pa.noise_input_mv | mV | 0.4802 | 0.4585 | 0.5367 | 0.431 |
+| Part of it from the load source | blk_pa.noise_load_mv | mV | 0.2835 | 0.2802 | 0.3099 | 0.262 |
+| Part of it from the load cascode | blk_pa.noise_cascode_mv | mV | 0.0936 | 0.08977 | 0.1022 | 0.08534 |
+| Part of it from the feedback resistor | blk_pa.noise_rf_mv | mV | 0.08761 | 0.08162 | 0.0943 | 0.08308 |
 | Input device above V_dsat | blk_pa.margin_pa_input_mv | mV | 469.9 | 523 | 449.2 | 476.5 |
 | Load source above V_dsat | blk_pa.margin_pa_load_mv | mV | 187.7 | 163.2 | 188.8 | 195 |
 | Load cascode above V_dsat | blk_pa.margin_pa_cascode_mv | mV | 831.3 | 646.2 | 622.2 | 1033 |
@@ -492,12 +538,12 @@ The figures of jd_gs from blk_gs are listed in the following table.
 | Small-signal gain at 1 MHz | blk_gs.gs_gain_small |  | 3.69 | 4.096 | 3.777 | 3.344 |
 | Gain at 1.4 pe over gain at 1 pe | blk_gs.gs_gain_1p4pe_over_1pe |  | 0.9563 | 0.9602 | 0.9678 | 0.9471 |
 | Differential output for 1 pe | blk_gs.gs_swing_1pe_mv | mV | 253.1 | 286.9 | 263.1 | 226.8 |
-| Bandwidth, -3 dB | blk_gs.gs_f3db_ghz | GHz | 1.04 | 0.9899 | 0.9146 | 1.191 |
-| Output rise, 10-90 %, for a 1 ns input edge | blk_gs.gs_rise_1ns_input_ns | ns | 0.866 | 0.866 | 0.8839 | 0.853 |
-| Output rise, 10-90 %, for a 20 ps input edge | blk_gs.gs_rise_own_ns | ns | 0.3464 | 0.3565 | 0.3912 | 0.3069 |
-| Input capacitance at PA, 100 MHz | blk_gs.gs_cin_pa_ff | fF | 1.11 | 2.341 | 1.652 | 0.9526 |
-| Input capacitance at REF, 100 MHz | blk_gs.gs_cin_ref_ff | fF | 1.11 | 2.341 | 1.652 | 0.9522 |
-| Noise referred to PA, rms, 10 kHz to 10 GHz | blk_gs.gs_noise_at_pa_mv | mV | 0.5278 | 0.4566 | 0.5822 | 0.5049 |
+| Bandwidth, -3 dB | blk_gs.gs_f3db_ghz | GHz | 0.6995 | 0.6591 | 0.6188 | 0.799 |
+| Output rise, 10-90 %, for a 1 ns input edge | blk_gs.gs_rise_1ns_input_ns | ns | 0.9486 | 0.9673 | 0.9882 | 0.9162 |
+| Output rise, 10-90 %, for a 20 ps input edge | blk_gs.gs_rise_own_ns | ns | 0.5153 | 0.5488 | 0.5815 | 0.4547 |
+| Input capacitance at PA, 100 MHz | blk_gs.gs_cin_pa_ff | fF | 1.115 | 2.353 | 1.67 | 0.9482 |
+| Input capacitance at REF, 100 MHz | blk_gs.gs_cin_ref_ff | fF | 1.124 | 2.355 | 1.67 | 0.9627 |
+| Noise referred to PA, rms, 10 kHz to 10 GHz | blk_gs.gs_noise_at_pa_mv | mV | 0.4205 | 0.3618 | 0.4589 | 0.4065 |
 | Pair above V_dsat | blk_gs.gs_margin_pair_mv | mV | 950.1 | 636.6 | 674.2 | 1245 |
 | Tail above V_dsat | blk_gs.gs_margin_tail_mv | mV | 374.3 | 488.5 | 370.9 | 341.7 |
 | PA follower source above V_dsat | blk_gs.gs_margin_follower_src_p_mv | mV | 365.8 | 36.37 | 132.7 | 634.2 |
@@ -514,19 +560,19 @@ The figures of jd_cmp from blk_cmp are listed in the following table.
 
 | Figure | Printed as | Unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Supply current at rest | blk_cmp.cmp_current_idle_ma | mA | 0.3516 | 0.3042 | 0.3304 | 0.3814 |
+| Supply current at rest | blk_cmp.cmp_current_idle_ma | mA | 0.4153 | 0.3361 | 0.3909 | 0.4629 |
 | Input common mode from the gain stage | blk_cmp.cmp_in_cm_v | V | 1.511 | 1.296 | 1.276 | 1.742 |
-| Input overdrive for 0.1 pe above the threshold | blk_cmp.cmp_overdrive_0p1pe_mv | mV | 26.3 | 29.95 | 27.08 | 23.8 |
-| Input overdrive for 0.5 pe above the threshold | blk_cmp.cmp_overdrive_0p5pe_mv | mV | 129.6 | 148.3 | 133.9 | 116.9 |
-| Input overdrive for 1 pe above the threshold | blk_cmp.cmp_overdrive_1pe_mv | mV | 249.3 | 286.5 | 260.1 | 223.2 |
-| Delay from the gain-stage output crossing zero to HIT, 0.1 pe overdrive | blk_cmp.delay_gs_to_hit_od0p1_ns | ns | 0.5587 | 0.5867 | 0.6636 | 0.5277 |
-| Delay from the gain-stage output crossing zero to HIT, 0.5 pe overdrive | blk_cmp.delay_gs_to_hit_od0p5_ns | ns | 0.417 | 0.4428 | 0.4898 | 0.3753 |
-| Delay from the gain-stage output crossing zero to HIT, 1 pe overdrive | blk_cmp.delay_gs_to_hit_od1_ns | ns | 0.386 | 0.4125 | 0.456 | 0.3429 |
-| Delay from PA through jd_gs to TRIG, 0.1 pe overdrive | blk_cmp.delay_pa_to_trig_od0p1_ns | ns | 0.8224 | 0.9011 | 0.992 | 0.7484 |
-| Delay from PA through jd_gs to TRIG, 0.5 pe overdrive | blk_cmp.delay_pa_to_trig_od0p5_ns | ns | 0.6733 | 0.7526 | 0.8098 | 0.5872 |
-| Delay from PA through jd_gs to TRIG, 1 pe overdrive | blk_cmp.delay_pa_to_trig_od1_ns | ns | 0.6372 | 0.7168 | 0.7691 | 0.5509 |
-| TRIG rise, 10-90 %, into 50 fF and a flip-flop | blk_cmp.trig_rise_ps | ps | 67.77 | 91.02 | 89.24 | 55.67 |
-| TRIG fall, 90-10 %, into the same load | blk_cmp.trig_fall_ps | ps | 53.66 | 64.73 | 71.96 | 43.62 |
+| Input overdrive for 0.1 pe above the threshold | blk_cmp.cmp_overdrive_0p1pe_mv | mV | 26.26 | 29.91 | 27.03 | 23.76 |
+| Input overdrive for 0.5 pe above the threshold | blk_cmp.cmp_overdrive_0p5pe_mv | mV | 129.3 | 148.1 | 133.6 | 116.7 |
+| Input overdrive for 1 pe above the threshold | blk_cmp.cmp_overdrive_1pe_mv | mV | 248.6 | 285.8 | 259.3 | 222.6 |
+| Delay from the gain-stage output crossing zero to HIT, 0.1 pe overdrive | blk_cmp.delay_gs_to_hit_od0p1_ns | ns | 0.658 | 0.6725 | 0.7783 | 0.6145 |
+| Delay from the gain-stage output crossing zero to HIT, 0.5 pe overdrive | blk_cmp.delay_gs_to_hit_od0p5_ns | ns | 0.4825 | 0.5103 | 0.5639 | 0.4343 |
+| Delay from the gain-stage output crossing zero to HIT, 1 pe overdrive | blk_cmp.delay_gs_to_hit_od1_ns | ns | 0.4557 | 0.4848 | 0.5303 | 0.4075 |
+| Delay from PA through jd_gs to TRIG, 0.1 pe overdrive | blk_cmp.delay_pa_to_trig_od0p1_ns | ns | 1.002 | 1.079 | 1.206 | 0.8996 |
+| Delay from PA through jd_gs to TRIG, 0.5 pe overdrive | blk_cmp.delay_pa_to_trig_od0p5_ns | ns | 0.8071 | 0.8937 | 0.9605 | 0.7053 |
+| Delay from PA through jd_gs to TRIG, 1 pe overdrive | blk_cmp.delay_pa_to_trig_od1_ns | ns | 0.7708 | 0.8575 | 0.9148 | 0.6715 |
+| TRIG rise, 10-90 %, into 50 fF and a flip-flop | blk_cmp.trig_rise_ps | ps | 67.68 | 90.63 | 88.65 | 55.42 |
+| TRIG fall, 90-10 %, into the same load | blk_cmp.trig_fall_ps | ps | 53.54 | 64.41 | 71.94 | 43.4 |
 | HIT edges for six pulses | blk_cmp.edges_hit |  | 6 | 6 | 6 | 6 |
 | TRIG edges for three pulses with ARM high | blk_cmp.edges_trig_arm_high |  | 3 | 3 | 3 | 3 |
 | TRIG edges for three pulses with ARM low | blk_cmp.edges_trig_arm_low |  | 0 | 0 | 0 | 0 |
@@ -540,30 +586,30 @@ The figures of jd_dac from blk_dac are listed in the following table.
 
 | Figure | Printed as | Unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| LSB, from the end points | blk_dac.lsb_mv | mV | 3.549 | 3.822 | 3.926 | 3.149 |
-| Largest DNL | blk_dac.dnl_max_lsb | LSB | 0.01072 | 0.02203 | 0.02072 | 0.01147 |
-| Largest INL | blk_dac.inl_max_lsb | LSB | 0.1463 | 0.1437 | 0.1271 | 0.1647 |
-| REF minus REP at code 0 | blk_dac.ref_rep_c0_mv | mV | 57.52 | 61.06 | 63.13 | 51.62 |
-| REF minus REP at code 16 | blk_dac.ref_rep_c16_mv | mV | 0.3646 | -0.4818 | -0.05528 | 0.869 |
-| REF minus REP at code 31 | blk_dac.ref_rep_c31_mv | mV | -53.01 | -57.96 | -59.09 | -46.51 |
-| REF minus REP at code 63 | blk_dac.ref_rep_c63_mv | mV | -166 | -179.7 | -184.2 | -146.8 |
-| REF minus REP at code 16, in LSB | blk_dac.code16_shift_lsb | LSB | 0.1027 | -0.1261 | -0.01408 | 0.276 |
-| REF source against 16 sink units | blk_dac.source_err_pct | % | 0.6421 | -0.7879 | -0.08799 | 1.725 |
-| REF at code 0, REP from a stand-in | blk_dac.ref_c0_v | V | 0.6066 | 0.7102 | 0.7123 | 0.5006 |
-| REF at code 63, REP from a stand-in | blk_dac.ref_c63_v | V | 0.383 | 0.4695 | 0.4649 | 0.3022 |
+| LSB, from the end points | blk_dac.lsb_mv | mV | 3.32 | 3.576 | 3.673 | 2.947 |
+| Largest DNL | blk_dac.dnl_max_lsb | LSB | 0.01082 | 0.02233 | 0.02098 | 0.01024 |
+| Largest INL | blk_dac.inl_max_lsb | LSB | 0.1357 | 0.1333 | 0.118 | 0.1512 |
+| REF minus REP at code 0 | blk_dac.ref_rep_c0_mv | mV | 53.79 | 57.1 | 59.03 | 48.28 |
+| REF minus REP at code 16 | blk_dac.ref_rep_c16_mv | mV | 0.341 | -0.4506 | -0.05169 | 0.8129 |
+| REF minus REP at code 31 | blk_dac.ref_rep_c31_mv | mV | -49.58 | -54.21 | -55.27 | -43.51 |
+| REF minus REP at code 63 | blk_dac.ref_rep_c63_mv | mV | -155.4 | -168.2 | -172.4 | -137.4 |
+| REF minus REP at code 16, in LSB | blk_dac.code16_shift_lsb | LSB | 0.1027 | -0.126 | -0.01407 | 0.2759 |
+| REF source against 16 sink units | blk_dac.source_err_pct | % | 0.6419 | -0.7876 | -0.08795 | 1.724 |
+| REF at code 0, REP from a stand-in | blk_dac.ref_c0_v | V | 0.6028 | 0.7063 | 0.7082 | 0.4972 |
+| REF at code 63, REP from a stand-in | blk_dac.ref_c63_v | V | 0.3937 | 0.481 | 0.4768 | 0.3116 |
 | Sink unit current | blk_dac.unit_ua | uA | 0.4041 | 0.3922 | 0.3833 | 0.4245 |
-| Source unit current | blk_dac.source_unit_ua | uA | 0.4064 | 0.3885 | 0.3825 | 0.4316 |
-| Current drawn from REP at code 0 | blk_dac.irep_c0_ua | uA | 18.94 | 18.45 | 18 | 19.83 |
-| Current drawn from REP at code 63 | blk_dac.irep_c63_ua | uA | 18.77 | 18.29 | 17.86 | 19.63 |
-| Current drawn from REP, in sink units | blk_dac.irep_units |  | 46.88 | 47.04 | 46.95 | 46.71 |
-| Settling to half an LSB, code 15 to 16 | blk_dac.settle_ns | ns | 12.12 | 16.91 | 17.53 | 7.59 |
-| Excursion outside the step, code 15 to 16 | blk_dac.glitch_mv | mV | 0.07637 | 0.1189 | 0.108 | 0.09283 |
-| REF within half an LSB after EN rises, code 31 | blk_dac.startup_us | us | 0.9648 | 0.9808 | 1.058 | 0.8941 |
-| REF error at the end of the start-up run | blk_dac.startup_end_mv | mV | -2.648e-06 | -5.735e-05 | -1.045e-05 | 2.826e-06 |
+| Source unit current | blk_dac.source_unit_ua | uA | 0.4065 | 0.3885 | 0.3825 | 0.4316 |
+| Current drawn from REP at code 0 | blk_dac.irep_c0_ua | uA | 19.14 | 18.63 | 18.18 | 20.03 |
+| Current drawn from REP at code 63 | blk_dac.irep_c63_ua | uA | 18.98 | 18.49 | 18.05 | 19.85 |
+| Current drawn from REP, in sink units | blk_dac.irep_units |  | 47.35 | 47.52 | 47.42 | 47.19 |
+| Settling to half an LSB, code 15 to 16 | blk_dac.settle_ns | ns | 11.32 | 15.81 | 16.43 | 6.99 |
+| Excursion outside the step, code 15 to 16 | blk_dac.glitch_mv | mV | 0.07637 | 0.1193 | 0.1085 | 0.09282 |
+| REF within half an LSB after EN rises, code 31 | blk_dac.startup_us | us | 0.9697 | 0.9857 | 1.063 | 0.8991 |
+| REF error at the end of the start-up run | blk_dac.startup_end_mv | mV | -2.356e-06 | -5.395e-05 | -9.823e-06 | 2.603e-06 |
 | Sink units above V_dsat, code 0 | blk_dac.sink_margin_c0_mv | mV | 412.9 | 467.7 | 448.5 | 334.4 |
-| Sink units above V_dsat, code 63 | blk_dac.sink_margin_c63_mv | mV | 252.2 | 339.2 | 298.5 | 189.1 |
-| REF source above V_dsat, code 0 | blk_dac.source_margin_c0_mv | mV | 1084 | 809.7 | 788.5 | 1377 |
-| REF source above V_dsat, code 63 | blk_dac.source_margin_c63_mv | mV | 1308 | 1050 | 1036 | 1575 |
+| Sink units above V_dsat, code 63 | blk_dac.sink_margin_c63_mv | mV | 262.6 | 349.5 | 309.2 | 198.4 |
+| REF source above V_dsat, code 0 | blk_dac.source_margin_c0_mv | mV | 1088 | 813.7 | 792.6 | 1380 |
+| REF source above V_dsat, code 63 | blk_dac.source_margin_c63_mv | mV | 1297 | 1039 | 1024 | 1566 |
 | Source mirror sink above V_dsat | blk_dac.mirror_margin_mv | mV | 577.6 | 346.2 | 462 | 720.6 |
 
 #### jd_bias
@@ -590,7 +636,8 @@ current pulses of 1 ns FWHM, and scintillation events with a rise and a decay ti
 amplifier pole (tau_rise) into the input node, which decays with tau_decay and is scaled to the
 1 pe peak at PA. PA's drop stops at its swing, beyond which the input node decays with the slower
 tau_slow, and the node itself stops at the clamp level. First-order Gaussian noise of the rms at
-PA is added, and HIT rises when PA falls below the threshold (code - balance code) LSB, after a
+PA is added, and HIT rises when PA falls below the threshold (code - balance code) LSB, raised
+by the half step (half_step, in codes) while ARM is low, after a
 comparator delay interpolated against the overdrive, and falls a fixed delay after PA recovers.
 
 The model bench (`python3 model/fit.py` under signoff) fits every parameter at each corner from
@@ -601,7 +648,7 @@ fit nothing. Its decks are listed in the following table.
 |---|---|---|
 | `benches/model_pa.sp` | drawn core, bias, sensor at IN, REF held 0.5 pe below PA through R_th and C_ref | 1 pe pulse at PA (peak, half-peak time and decay, so pe_mv, tau_rise and tau_decay), noise at PA (noise_mv), swing and time below 0.5 pe after 30 and 100 pe (swing_mv, tau_slow and clamp_mv) |
 | `benches/model_cmp.sp` | drawn core, bias, quiet sensor, REF driven with the 1 pe shape of the first run | REF at which HIT trips with PA at rest, then the delay from that crossing to TRIG and back for overdrives of 5 to 300 mV (od_mv, delay_ns, fall_delay_ns) |
-| `benches/model_dac.sp` | whole macro at DC, quiet sensor, every second code from 0 to 40 | REF - PA at each code, so the step per code (lsb_mv) and the code at which REF meets the trip (balance_code) |
+| `benches/model_dac.sp` | whole macro at DC, quiet sensor, every second code from 0 to 40 armed, and code 16 with ARM low | REF - PA at each code, so the step per code (lsb_mv), the code at which REF meets the trip (balance_code) and the half step (half_step) |
 | `benches/model_channel.sp` | whole macro with the search at DC, 0.5 pe code | transistor trigger delay for 0.8, 1, 2, 3, 5 and 10 pe, compared with the model at the same code |
 
 The model's 1 pe delay against the transistors is the model_agreement row. The model bench also
@@ -613,26 +660,30 @@ at every corner (rows logic_bench and logic_bench_corners). `model/params/` hold
 of each corner as generated by `make model-params`, for quick runs of `make logic-test` while the
 logic is edited.
 
-The fitted parameters and the comparison of the sign-off run of commit f005e8c are listed in
+The fitted parameters and the comparison of the sign-off run of commit f9c1aa6 are listed in
 the following table (model bench, drawn core extracted).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 1 pe peak at PA, pe_mv | 65.80 mV | 73.42 mV | 67.23 mV | 61.77 mV |
-| Amplifier pole, tau_rise | 1.282 ns | 1.451 ns | 1.533 ns | 1.060 ns |
-| Input node decay, tau_decay | 4.653 ns | 4.402 ns | 5.201 ns | 4.327 ns |
+| 1 pe peak at PA, pe_mv | 65.75 mV | 73.36 mV | 67.18 mV | 61.72 mV |
+| Amplifier pole, tau_rise | 1.278 ns | 1.447 ns | 1.529 ns | 1.056 ns |
+| Input node decay, tau_decay | 4.666 ns | 4.412 ns | 5.212 ns | 4.339 ns |
 | Swing of PA, swing_mv | 540.1 mV | 584.6 mV | 532.8 mV | 538.0 mV |
-| Clamp level, clamp_mv | 3682 mV | 5976 mV | 3368 mV | 3648 mV |
-| Time below 0.5 pe after 30 pe, core and model | 36.86, 36.46 ns | 37.11, 36.64 ns | 42.72, 42.12 ns | 32.19, 32.06 ns |
-| Time below 0.5 pe after 100 pe, core and model | 46.86, 46.86 ns | 59.24, 59.24 ns | 50.13, 50.13 ns | 43.12, 43.12 ns |
+| Clamp level, clamp_mv | 3673 mV | 5964 mV | 3363 mV | 3639 mV |
+| Time below 0.5 pe after 30 pe, core and model | 36.89, 36.50 ns | 37.13, 36.66 ns | 42.75, 42.14 ns | 32.21, 32.10 ns |
+| Time below 0.5 pe after 100 pe, core and model | 46.89, 46.89 ns | 59.26, 59.26 ns | 50.16, 50.16 ns | 43.14, 43.14 ns |
 | Noise at PA, noise_mv | 0.655 mV | 0.628 mV | 0.723 mV | 0.597 mV |
-| Threshold step, lsb_mv | 3.560 mV | 3.823 mV | 3.922 mV | 3.174 mV |
-| Threshold step in pe (model_lsb) | 0.0541 | 0.0521 | 0.0583 | 0.0514 |
-| Balance code, model and whole channel's baseline | 15.75, 16 | 16.28, 17 | 16.23, 17 | 15.03, 16 |
-| Delay at 0.8 pe, transistors and model | 2.426, 2.44 ns | 2.763, 2.79 ns | 3.305, 3.35 ns | 2.062, 2.07 ns |
-| Delay at 1 pe, transistors and model | 2.052, 2.06 ns | 2.315, 2.34 ns | 2.675, 2.69 ns | 1.739, 1.75 ns |
-| Delay at 3 pe, transistors and model | 1.209, 1.19 ns | 1.410, 1.41 ns | 1.568, 1.55 ns | 0.985, 0.97 ns |
-| Difference at 0.8, 1 and 3 pe | 14.2, 8.2, 18.8 ps | 26.8, 25.1, 0.4 ps | 44.6, 15.4, 18.1 ps | 7.6, 11.0, 15.0 ps |
+| Threshold step, lsb_mv | 3.330 mV | 3.577 mV | 3.668 mV | 2.969 mV |
+| Threshold step in pe (model_lsb) | 0.0507 | 0.0488 | 0.0546 | 0.0481 |
+| Half step while ARM is low, half_step | 0.477 code | 0.482 code | 0.474 code | 0.481 code |
+| Balance code, model and whole channel's baseline | 15.79, 16 | 16.23, 16 | 16.16, 16 | 15.15, 15 |
+| Delay at 0.8 pe, transistors and model | 2.029, 2.04 ns | 2.172, 2.18 ns | 2.503, 2.52 ns | 1.622, 1.63 ns |
+| Delay at 1 pe, transistors and model | 1.746, 1.75 ns | 1.891, 1.90 ns | 2.148, 2.15 ns | 1.405, 1.40 ns |
+| Delay at 3 pe, transistors and model | 1.021, 1.01 ns | 1.163, 1.16 ns | 1.297, 1.28 ns | 0.793, 0.78 ns |
+| Difference at 0.8, 1 and 3 pe | 11.3, 4.0, 11.5 ps | 7.9, 9.0, 2.8 ps | 16.9, 2.4, 17.2 ps | 7.6, 5.4, 12.8 ps |
+
+The model's baseline code, the first code above the balance less the half step, equals the
+whole channel's at every corner.
 
 The slow time constant reached the end of its range, 100 tau_decay, at every corner, because the
 model cannot stay below 0.5 pe after 30 pe for as long as the core (design notes, 2.21), and the
@@ -644,17 +695,17 @@ pulse-height sweep, a jitter histogram of 1000 pulses of 1 pe and the recovery a
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| S-curve, last code with every sample high | 15 | 15 (16: 99.8 %) | 15 (16: 98.0 %) | 14 (15: 63.5 %) |
-| S-curve, first code with no sample high | 17 (16: 0.3 %) | 17 | 17 | 16 |
-| Pulse size that fires every time at the 0.5 pe code | 0.65 pe | 0.70 pe | 0.75 pe | 0.65 pe |
-| Largest pulse size that never fires there | 0.55 pe | 0.60 pe | 0.65 pe | 0.55 pe |
-| Jitter of 1000 pulses of 1 pe | 16.95 ps | 15.02 ps | 21.94 ps | 15.31 ps |
-| Mean 1 pe delay | 2.064 ns | 2.337 ns | 2.691 ns | 1.746 ns |
+| S-curve, last code with every sample high | 15 | 15 (16: 97.5 %) | 15 (16: 91.0 %) | 14 (15: 88.7 %) |
+| S-curve, first code with no sample high | 17 (16: 3.3 %) | 17 | 17 | 16 |
+| Pulse size that fires every time at the 0.5 pe code | 0.60 pe | 0.55 pe | 0.60 pe | 0.55 pe |
+| Largest pulse size that never fires there | 0.50 pe | 0.45 pe | 0.50 pe | 0.45 pe |
+| Jitter of 1000 pulses of 1 pe | 16.54 ps | 14.65 ps | 19.96 ps | 14.31 ps |
+| Mean 1 pe delay | 1.753 ns | 1.901 ns | 2.148 ns | 1.404 ns |
 
-The records come from `make -j4 model-records` on the tree of commit f005e8c, whose fits match
+The records come from `make -j4 model-records` on the tree of commit f9c1aa6, whose fits match
 those of its sign-off run. The S-curve takes 400 samples 20 ns apart at each code, and the
-pulse-height sweep 100 pulses of each size in steps of 0.05 pe. The model's jitter is 0.02 to
-0.9 ps below the jitter row's estimate. That estimate divides the noise at the comparator's first stage
+pulse-height sweep 100 pulses of each size in steps of 0.05 pe. The model's jitter is within
+0.6 ps of the jitter row's estimate, 0.2 to 0.6 ps below it except at ss_cold, 0.3 ps above. That estimate divides the noise at the comparator's first stage
 by the slope there, while the model adds the noise at PA with a correlation time of tau_rise.
 
 ## 6 Layout
@@ -676,26 +727,26 @@ under its plates. The picture below is made from the GDS by
 ![jd_core layout](jd_core_layout.png)
 
 The figures of the drawn core are listed in the following table. The area is from `signoff run
-signoff/jd_core.toml` in the CI run of commit f005e8c, and the capacitances were summed from its extraction (`make pex`), each
-counting every capacitor on the net.
+signoff/jd_core.toml` in the CI run of commit f9c1aa6, and the capacitances were summed from its
+extraction (`make pex`), each counting every capacitor on the net.
 
 | Figure | Value |
 |---|---|
-| Size | 287.9 um x 148.7 um |
-| Area | 42812 um2 |
+| Size | 287.0 um x 148.7 um |
+| Area | 42678 um2 |
 | DRC (KLayout deck and Magic), LVS | clean |
 | PA | 142.3 fF, 60.6 fF of it to the supplies |
 | IN, inside the core | 86.4 fF, 68.5 fF of it to the supplies |
-| c1p, c1n | 35.2 fF, 34.4 fF |
-| gp, gn | 45.9 fF, 41.0 fF |
-| VDDO to VSS, VSSO to VSS | 77.4 fF, 77.3 fF |
+| c1p, c1n | 38.2 fF, 35.4 fF |
+| gp, gn | 47.1 fF, 42.2 fF |
+| Comparator out, first HIT inverter's output hb | 22.9 fF, 7.2 fF |
+| VDDO to VSS, VSSO to VSS | 77.3 fF, 77.2 fF |
 
 PA carries most of its wiring inside the preamplifier, against the cascode node and VSSIN. The
-extracted comparator is slower than its schematic, so the 1 pe trigger delay at tt is 2.05 ns
-extracted (CI run of commit f005e8c) against 1.17 ns schematic (trigger, tt, a run while
-designing), which moves no locked row beyond its limit.
-The output stage's own well and the header added 0.11 ns of it (design notes, 1.17). The
-decoupling cells take about a quarter of the area (5455 and 6089 um2).
+comparator's second stage drives out with three times the current of its first version, and hb is
+joined inside the output stage, so the 1 pe trigger delay at tt is 1.75 ns extracted (model
+bench, CI run of commit f9c1aa6) against 2.05 ns before (design notes, 1.20). The decoupling
+cells take about a quarter of the area (5455 and 6089 um2).
 
 ## 7 Verification
 
@@ -707,13 +758,14 @@ The benches are listed in the following table. Each runs at the four corners unl
 | zin | input impedance at 100 MHz at IN of the whole macro, with the sensor attached |
 | rise | 10-90 % rise of the gain-stage output for one pe |
 | jitter | .noise at c1p-c1n (10 kHz to 10 GHz) at the baseline code over the slope at the 0.5 pe crossing |
-| stability | loop gain of the preamplifier and the replica by the Tian probe, with the real loads |
+| stability | loop gain of the preamplifier and the replica by the Tian probe, with the real loads and the extraction's wire loads |
 | startup | supply ramp with EN low, then EN, every bias and signal node settled 1.32 us after EN; HIT, TRIG and the supply current with EN low, and in the ff_cold run the supply current with EN low at 1.62 V and 85 C |
 | power | mean supply current over a quiet transient (tt) |
 | walk | trigger time at 1 pe and 10 pe |
 | channel | the whole channel with the search logic in ngspice d_cosim, 10 pulses of 0.25 pe and 10 of 0.8 pe |
-| trim | DC search and trip points at offsets 0, 10, 20 and 31, 200 mismatch samples (ss_cold) |
-| op | margin above V_dsat of every current source, cascode, input device and pair, REF at codes 0 and 63 (block schematics) |
+| trim | DC search and trip points at offsets 0, 10, 20 and 31 and each sample's 1 pe peak, 200 mismatch samples on the drawn core's extraction (ss_cold) |
+| threshold | after the DC search, the DC threshold and, by bisection on the charge, the smallest firing 1 ns pulse at offsets 10 and 20, each difference from 0.05 pe a code split into the step, the search's edge and the comparator's loss |
+| op | margin above V_dsat of every current source, cascode, input device and pair, REF at codes 0 and 63 (block schematics with the extraction's wire loads) |
 | ground_step | VSS stepped by +-2, +-5 and +-10 mV against the sensor's ground at the 0.5 pe code, then 0.25 pe and 0.8 pe pulses 2 and 5 ns after each 10 mV step |
 | package | 1 nH and 0.2 ohm on every supply and ground pin, pulses of 1, 3 and 10 pe and 1 us without a pulse; the macro's VSS bounce |
 | neighbours | two channels on shared VDD, VSS, VDDO, VSSO and VSSCL bonds: timestamp move for 3 pe at the neighbour from 3 ns before to 0.5 ns after a 1 pe pulse, 0.8 pe and 0.25 pe pulses under the neighbour's TRIG edges and its clamp onset at 5000 pe, an idle channel beside a 5000 pe event |
@@ -724,6 +776,24 @@ The benches are listed in the following table. Each runs at the four corners unl
 | logic | the same fit, then the search logic's self-checking bench around it |
 | reset | reset test of the search logic in Icarus (once) |
 | flow | stock OpenROAD flow of the search logic, slack at slow and fast with 5 % derate (once) |
+
+The benches that simulate block schematics (op, stability and the block benches) take the core's
+wire loads from `spice/wires`, which `make wires` writes from the extraction and `make test`
+checks against it within 1 fF or 2 %. Nets inside a block's subcircuit carry no load there.
+
+The planted faults are patches that the sign-off applies to a copy, as listed in the following
+table.
+
+| Fault | Change | Row that must fail |
+|---|---|---|
+| bias_mirror_slip | the vbp mirror's sink a tenth as wide | input_impedance |
+| rth_length_slip | R_th ten times too long | trigger_typical |
+| rth_width_slip | R_th in the narrow width | step_typical |
+| half_step_swapped | the half step's switches swapped | pulse_threshold_10 |
+| cmp_tail_halved | the comparator's tail with half its fingers, layout and netlist | pulse_threshold_10, a listed miss (design notes, 2.35) |
+| decap_resistor_shorted | the analog decoupling's resistors shorted, layout and netlist | supply_impedance |
+| dac_reset_missing | the DAC code register left out of the reset | logic_reset |
+| deep_nwell_dropped | the input devices' deep n-well dropped (jd_core configuration) | lvs |
 
 Jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent
 in transient. The channel bench injects seeded Gaussian noise at IN, sized so that PA carries the
@@ -756,9 +826,17 @@ The block benches blk_pa, blk_gs, blk_cmp, blk_dac and blk_bias ran there too an
 gain-stage block bench sets its inputs from a diode above the real PA level, so its
 follower-source margin reads 36 mV at the first crossing, where the whole channel (op) gives
 121 mV. The leakage with EN low at ff, 1.62 V and 85 C, 6.81 uA before the comparator's header,
-is now 0.72 uA. The jitter, channel and trim benches were not run at the crossings.
+is now 0.72 uA. The jitter, channel and trim benches were not run at the crossings, and none
+was rerun there after the threshold change of commit f9c1aa6 (threshold step, half step and
+comparator), nor the threshold bench.
 
 ## 8 Open items
 
 Every row not yet met, and every part not yet built, is listed with its reason in
 `signoff/pending`, which CI prints.
+
+Two items of the sign-off stand open, so its verdict for the channel is SIGNOFF OPEN and not
+SIGNOFF PASS. The smallest firing pulse at OFS 20 is 1.124 pe at ss_hot against the project's
+row of at most 1.1 pe, out of reach after three recorded attempts (`doc/attempts/`), because the
+step in pe rises with temperature (design notes, 1.21). The planted fault cmp_tail_halved is not
+caught by any row that holds (design notes, 2.35).
