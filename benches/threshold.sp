@@ -12,7 +12,7 @@ jackdaw-edge threshold: the smallest 1 ns pulse that fires the channel after its
 * The pulse threshold's distance from the programmed 0.05 pe a code splits into three parts,
 * which add up to it exactly:
 * - step: the DC threshold's rise from offset 0 to this offset, less 0.05 pe a code;
-* - search: the DC threshold at offset 0, which the search leaves between 0 and one step;
+* - search: the DC threshold at offset 0, which the search leaves within half a step of zero;
 * - comparator: the pulse threshold less the DC threshold, what a 1 ns pulse loses at small
 *   overdrive.
 

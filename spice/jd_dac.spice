@@ -10,11 +10,11 @@
 * ---- threshold resistor and filter --------------------------------------------------------
 * LSB = I_u R_th, sized on the drawn core's extraction to 0.0506 of its 1 pe peak at PA at tt
 * (65.8 mV, so 3.33 mV). I_u is fixed by IREF while the peak follows the input device's gm,
-* which falls with temperature, so the LSB in pe is 3.8 % lower at ss_cold and 7.9 % higher at
+* which falls with temperature, so the LSB in pe is 3.9 % lower at ss_cold and 7.7 % higher at
 * ss_hot. The 1.2 % above 0.05 keeps the trim at ss_cold and offset 31 inside its 0.1 pe.
 * Trim it by the length of XRth alone (about 230 ohm per um at w=1.41, plus 0.22 kohm of heads).
 XRth    rep   ref   vss   sky130_fd_pr__res_high_po    w=1.41 l=34.71
-* R_th C_ref near 19 ns; C_ref returns to vssin, so REF follows the sensor's ground as PA does
+* R_th C_ref near 17 ns; C_ref returns to vssin, so REF follows the sensor's ground as PA does
 XCref   ref   vssin       sky130_fd_pr__cap_mim_m3_1   w=32   l=32
 
 * ---- REF source ---------------------------------------------------------------------------

@@ -13,7 +13,7 @@ XMin   rep   gate  vssin vssin sky130_fd_pr__nfet_01v8_lvt  w=72  l=0.5  nf=6  a
 XMld   src   vbpf  vdd   vdd  sky130_fd_pr__pfet_01v8      w=84  l=0.5  nf=7  ad=13.92 as=13.92 pd=98.32 ps=98.32
 
 * DAC draw return
-* The threshold DAC always sinks 47 units (about 19 uA) from REP. This 20 uA source returns
+* The threshold DAC always sinks 47.5 units (about 19 uA) from REP. This 20 uA source returns
 * that current, so the input device runs at the main device's density and REP sits at PA.
 XMdac  src   vbpf  vdd   vdd  sky130_fd_pr__pfet_01v8      w=16  l=0.5  nf=2  ad=2.32  as=4.64  pd=16.58 ps=33.16
 
