@@ -150,7 +150,9 @@ comes from PyPI with `python3 -m pip install matplotlib`.
 
 `.ci/run` builds the search logic, draws the core (`make layout`), merges its extraction
 (`make pex`), runs `make test` and then `signoff run` on every configuration in `signoff/`. On a
-clean clone with 8 cores it took 22.4 minutes and 134 minutes of CPU time (commit f9c1aa6). The
+clean clone with 8 cores it took 22.4 minutes and 134 minutes of CPU time (commit f9c1aa6), and
+21.6 minutes and 129 minutes of CPU time at commit ad9c562, whose figures were the same to every
+printed digit. The
 longest benches are the neighbours bench, two extracted channels, at about 6 to 7 minutes a
 corner, the channel bench at about 5, the trim bench's 200 samples at about 5 and the
 large-signal bench at about 4, with the corners in parallel, and the planted faults took 6
