@@ -138,8 +138,8 @@ results:
 	python3 scripts/results_table.py build/signoff/jackdaw --into README.md --into doc/datasheet.md
 
 # ---- datasheet curves and block tables ------------------------------------------------------
-# The PNGs in doc/curves are generated here from the last sign-off run and the model records,
-# and need matplotlib.
+# The PNGs in doc/curves are generated here from the last sign-off run, the model records and
+# the threshold curve runs, and need matplotlib.
 SIGNOFF_CURVES := pa_pulse zin loop_preamp delay recovery records
 
 curves:

@@ -107,7 +107,8 @@ meas tran pa_noise rms pa_deviation from=4.2u to=4.37u
 meas tran pa_low min v(xafe.xcore.pa) from=4.88u to=5.4u
 let pe_mv = 1000*(pa_quiet - pa_low)/0.8
 let pa_noise_mv = 1000*pa_noise
-* REF at the last trial code still holds the DAC's half unit, which ARM takes off
+* REF at the last trial code still holds the DAC's half unit, which ARM takes off. Two units
+* in series make it 0.47 to 0.48 of a step, so taking 0.5 reads the LSB about 0.2 % high.
 let lsb_mv = 1000*(ref_trial - ref_final)/(code_final - code_trial - 0.5)
 let offset_pe = 10*lsb_mv/pe_mv
 

@@ -623,3 +623,22 @@ comparator of commit 1321b8f). On the final comparator its smallest firing pulse
 catches it, and it stands as a listed miss in `signoff/pending`. The fault half_step_swapped,
 which swaps the half step's switches, lifts the smallest firing pulse at ss_hot and offset 10 to
 0.648 pe and fails that row (same CI run).
+
+2.36 Attempt records and the curve runs
+---------------------------------------
+
+The first CI run with the threshold rows gave pulse_threshold_20 as an error rather than an open
+item, because its out_of_reach entries were written as sentences where signoff takes the paths of
+record files. The three attempts are now files in `doc/attempts/`, each with the threshold
+bench's printed figures and the run that printed them. `make threshold-curve` first stopped on
+signoff sim's exit status, which is non-zero whenever a row misses at a corner it runs, though
+every corner had written its curve. The target now ignores that status and fails only when a
+corner's curve file is missing or empty.
+
+2.37 Number reader written twice
+--------------------------------
+
+`scripts/core_wires.py` began with its own copy of the SPICE number and continuation-line readers
+of `scripts/merge_fingers.py`. Both now take them from `scripts/spice_text.py`, and the merged
+extraction and the wire files came out the same.
+

@@ -18,6 +18,10 @@ import os
 import re
 import sys
 from collections import OrderedDict
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice_text  # noqa: E402
 
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\w*)\s+(.*)$", re.I)
 PARAMETER = re.compile(r"(\w+)=(\S+)")
@@ -28,17 +32,9 @@ class MergeError(Exception):
     pass
 
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-         "p": 1e-12, "f": 1e-15, "a": 1e-18}
-SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.I)
-
-
 def number(text, line):
     """Reads a SPICE number with its scale suffix (1.19684k)."""
-    match = SPICE_NUMBER.match(text)
-    if not match:
-        raise MergeError(f"not a number ({text}) in: {line.strip()}")
-    return float(match.group(1)) * SCALE[(match.group(2) or "").lower()]
+    return spice_text.number(text, line, MergeError)
 
 
 def parse_device(line):
@@ -111,15 +107,8 @@ TOLERANCE = 1e-6
 
 def widths(lines, side):
     """Total MOS width by subcircuit, model, length and nets; raises MergeError on a garbled device."""
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] = joined[-1].rstrip("\n") + " " + line[1:]
-        else:
-            joined.append(line)
-
     totals, cell = {}, None
-    for line in joined:
+    for line in spice_text.joined(lines):
         fields = line.split()
         if not fields:
             continue
