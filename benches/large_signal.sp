@@ -34,7 +34,7 @@ Xbvsscl 0     vsscl  jd_bond
 Xbvssin 0     vssin  jd_bond
 
 * ---- channel ----------------------------------------------------------------------------
-Xafe    vdd vss vddo vsso vssin vsscl in iref en d0 d1 d2 d3 d4 d5 arm hit trig  jd_afe
+Xafe    vdd vss vddo vsso vssin vsscl in iref en d0 d1 d2 d3 d4 d5 arm hit trig etot  jd_afe
 Ctrig   trig  0  50f
 Xtff    trig  vdig 0 0 vdig vdig tq  sky130_fd_sc_hd__dfxtp_1
 Xhitld  hit   0 0 vdig vdig hitb    sky130_fd_sc_hd__inv_1
@@ -45,7 +45,7 @@ Xhitld  hit   0 0 vdig vdig hitb    sky130_fd_sc_hd__inv_1
 Xiref2  vdig  iref2  jd_iref
 Xbvssi2 0     vssin2 jd_bond
 Xsipm2  in2   jd_sipm  npe=0
-Xafe2   vdd vss vddo vsso vssin2 vsscl in2 iref2 en d0 d1 d2 d3 d4 d5 arm hit2 trig2  jd_afe
+Xafe2   vdd vss vddo vsso vssin2 vsscl in2 iref2 en d0 d1 d2 d3 d4 d5 arm hit2 trig2 etot2  jd_afe
 Ctrig2  trig2 0  50f
 Xtff2   trig2 vdig 0 0 vdig vdig tq2  sky130_fd_sc_hd__dfxtp_1
 Xhitld2 hit2  0 0 vdig vdig hitb2   sky130_fd_sc_hd__inv_1

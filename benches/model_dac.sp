@@ -24,7 +24,7 @@ Vd4     d4   0  0
 Vd5     d5   0  0
 Varm    arm  0  {vdd}
 
-Xafe    vdd 0 vdd 0 0 0 in iref en d0 d1 d2 d3 d4 d5 arm hit trig  jd_afe
+Xafe    vdd 0 vdd 0 0 0 in iref en d0 d1 d2 d3 d4 d5 arm hit trig etot  jd_afe
 Ctrig   trig 0  50f
 
 .control

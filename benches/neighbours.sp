@@ -45,8 +45,8 @@ Xbvssi  0     vssin   jd_bond
 Xbvssi2 0     vssin2  jd_bond
 
 * ---- channels ---------------------------------------------------------------------------
-Xafe    vdd vss vddo vsso vssin  vsscl in  iref  en d0 d1 d2 d3 d4 d5 arm hit  trig   jd_afe
-Xafe2   vdd vss vddo vsso vssin2 vsscl in2 iref2 en d0 d1 d2 d3 d4 d5 arm hit2 trig2  jd_afe
+Xafe    vdd vss vddo vsso vssin  vsscl in  iref  en d0 d1 d2 d3 d4 d5 arm hit  trig  etot   jd_afe
+Xafe2   vdd vss vddo vsso vssin2 vsscl in2 iref2 en d0 d1 d2 d3 d4 d5 arm hit2 trig2 etot2  jd_afe
 
 * ---- output loads -----------------------------------------------------------------------
 Ctrig   trig  0  50f

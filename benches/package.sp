@@ -53,7 +53,7 @@ Xbvssin 0     vssin  jd_bond
 Xbvsscl 0     vsscl  jd_bond
 
 * ---- channel ----------------------------------------------------------------------------
-Xafe    vdd vss vddo vsso vssin vsscl in iref en d0 d1 d2 d3 d4 d5 arm hit trig  jd_afe
+Xafe    vdd vss vddo vsso vssin vsscl in iref en d0 d1 d2 d3 d4 d5 arm hit trig etot  jd_afe
 
 * ---- output loads -----------------------------------------------------------------------
 Ctrig   trig  0  50f

@@ -33,14 +33,17 @@ Rw    m out 1
 * Node amount holds the size in pe, shape selects a 1 ns pulse (0) or a scintillation event
 * (1) with a rise of about 0.75 ns (10-90 %) and a 40 ns decay, start holds the pulse's centre or
 * the event's onset in seconds, and probe the centre of a trailing 1 pe pulse. They are DC
-* sources in the deck, so .control moves them by alter between runs with no reset.
-.subckt jd_sipm_event out amount shape start probe rise=0.4n decay=40n
+* sources in the deck, so .control moves them by alter between runs with no reset. A second
+* event of size2 pe starts at start2 s where start2 is above 0.
+.subckt jd_sipm_event out amount shape start probe rise=0.4n decay=40n size2=0 start2=0
 .param qpe=160f sig=0.4247n
 Bsig  0 s  I = (v(shape) > 0.5 ?
 +        v(amount)*{qpe}/({decay}-{rise}) * (exp(-max(time - v(start), 0)/{decay}) -
 +        exp(-max(time - v(start), 0)/{rise})) :
 +        v(amount)*{qpe/(sig*sqrt(2*pi))} * exp(-pow(time - v(start), 2)/(2*sig*sig))) +
-+        {qpe/(sig*sqrt(2*pi))} * exp(-pow(time - v(probe), 2)/(2*sig*sig))
++        {qpe/(sig*sqrt(2*pi))} * exp(-pow(time - v(probe), 2)/(2*sig*sig)) +
++        ({start2} > 0 ? {size2*qpe/(decay-rise)} * (exp(-max(time - {start2}, 0)/{decay}) -
++        exp(-max(time - {start2}, 0)/{rise})) : 0)
 Cd    s 0  30p
 Lw    s m  1n
 Rw    m out 1

@@ -28,7 +28,7 @@ Xbvsso  0     vsso   jd_bond
 Xbvssin 0     vssin  jd_bond
 Xbvsscl 0     vsscl  jd_bond
 
-Xafe    vdd vss vddo vsso vssin vsscl in iref en d0 d1 d2 d3 d4 d5 arm hit trig  jd_afe
+Xafe    vdd vss vddo vsso vssin vsscl in iref en d0 d1 d2 d3 d4 d5 arm hit trig etot  jd_afe
 Ctrig   trig  0  50f
 Xtff    trig  vdig 0 0 vdig vdig tq  sky130_fd_sc_hd__dfxtp_1
 Xhitld  hit   0 0 vdig vdig hitb    sky130_fd_sc_hd__inv_1
