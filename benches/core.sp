@@ -19,9 +19,12 @@ Xdac    vdd   0  0  rep  ref  0  0  0  0  d4  0  0  vbn  vbp  jd_dac
 
 * ---- core with the sensor at rest ---------------------------------------------------------
 Xs      in    jd_sipm  npe=0
-Xcore   vdd   0  vdd  0  0  0  in  en  rep  ref  0  hit  trig  vbp  vbpc  jd_core
+Xcore   vdd   0  vdd  0  0  0  in  en  rep  ref  0  hit  trig  vbp  vbpc  copy  jd_core
 Chit    hit   0  15f
 Ctrig   trig  0  65f
+
+* copy idle, no mirror needed
+Rcopy   copy  vdd  1meg
 
 .control
 op

@@ -165,10 +165,13 @@ foreach event 1 10 500 1000 2000 3000 4000 5000
   * monotonic from 500 pe on
   if size > 50
     let measured = measured + (falls eq 1)
-    if width <= previous
-      let previous = 1e9
-    else
+    if width > previous
       let previous = width
+    else
+      let previous = 1e9
+    end
+    if falls ne 1
+      let previous = 1e9
     end
   end
   if size = 500
@@ -194,6 +197,7 @@ end
 end
 
 * ---- figures of the rows ----------------------------------------------------------------
+* An event without exactly one ETOT pulse breaks the rise.
 * Linearity is the largest departure from the line through the 500 and 5000 pe widths,
 * in percent of the 5000 pe width.
 if measured = 6
@@ -216,10 +220,10 @@ if measured = 6
   echo "gain_ns_per_pe = $&slope"
   echo "width_5000_ns = $&w5000"
   echo "dead_worst_ns = $&dead_worst"
-  let rising = previous lt 1e8
-  echo "monotonic = $&rising"
 end
 if measured > -1
+  let rising = previous lt 1e8
+  echo "monotonic = $&rising"
   echo "swing_5000_v = $&swing_5000"
 end
 if wped > 0

@@ -24,11 +24,14 @@ Xbias   vdd  0  iref  en  vbp  vbpc  vbn  jd_bias
 Xsipm   in   jd_sipm  npe=0 t0=20n
 
 * ---- core and its loads -------------------------------------------------------------------
-Xcore   vdd  0  vdd  0  0  0  in  en  rep  ref  arm  hit  trig  vbp  vbpc  jd_core
+Xcore   vdd  0  vdd  0  0  0  in  en  rep  ref  arm  hit  trig  vbp  vbpc  copy  jd_core
 Xwin    in   0  jd_pad_wires
 Xwcmp   0    0    arm  hit  trig  jd_cmp_wires
 Varm    arm  0  {vdd}
 Ctrig   trig 0  50f
+
+* copy idle, no mirror needed
+Rcopy   copy vdd  1meg
 
 * ---- REF drive ----------------------------------------------------------------------------
 * shape is the unit pulse (1 V at its peak) from replay.inc

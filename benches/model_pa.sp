@@ -20,11 +20,15 @@ Xbias   vdd  0  iref  en  vbp  vbpc  vbn  jd_bias
 Xsipm   in   jd_sipm  npe={npe} t0=20n
 
 * ---- core and its loads -------------------------------------------------------------------
-Xcore   vdd  0  vdd  0  0  0  in  en  rep  ref  arm  hit  trig  vbp  vbpc  jd_core
+Xcore   vdd  0  vdd  0  0  0  in  en  rep  ref  arm  hit  trig  vbp  vbpc  copy  jd_core
 Xwin    in   0  jd_pad_wires
 Xwcmp   0    0    arm  hit  trig  jd_cmp_wires
 Varm    arm  0  {vdd}
 Ctrig   trig 0  50f
+
+* The 30 and 100 pe runs turn the clamp on, so the copy drives a PMOS diode in place of the
+* mirror's input, which holds it between about 0.9 and 1.6 V as the mirror would.
+XMcopy  copy copy vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * REF as the DAC presents it, R_th and C_ref, set 35 mV (about 0.5 pe) below PA's rest once
 * the operating point gives it

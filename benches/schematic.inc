@@ -23,8 +23,8 @@
 .include benches/drive.inc
 
 * ---- core and macro -----------------------------------------------------------------------
-.subckt sch_core vdd vss vddo vsso vssin vsscl in en rep ref arm hit trig vbp vbpc
-Xpa     vdd vss vssin vsscl in pa vbp vbpc                   jd_pa
+.subckt sch_core vdd vss vddo vsso vssin vsscl in en rep ref arm hit trig vbp vbpc copy
+Xpa     vdd vss vssin vsscl in pa vbp vbpc copy              jd_pa
 Xparep  vdd vss vssin rep vbp vbpc                           jd_parep
 Xgs     vdd vss pa ref gp gn vbp                             jd_gs
 Xcmp    vdd vss vddo vsso gp gn en arm hit trig vbp c1p c1n  jd_cmp
@@ -37,12 +37,15 @@ Xwcmp   vss c1p c1n                                          jd_cmp_core_wires
 .ends sch_core
 
 .subckt sch_afe vdd vss vddo vsso vssin vsscl in iref en d0 d1 d2 d3 d4 d5 arm hit trig
-Xcore   vdd vss vddo vsso vssin vsscl in en rep ref arm hit trig vbp vbpc  sch_core
+Xcore   vdd vss vddo vsso vssin vsscl in en rep ref arm hit trig vbp vbpc copy  sch_core
 Xdac    vdd vss vssin rep ref d0 d1 d2 d3 d4 d5 arm vbn vbp   jd_dac
 Xbias   vdd vss iref en vbp vbpc vbn                          jd_bias
 Xwin    in vss                                                jd_pad_wires
 Xwcmp   vss vsso arm hit trig                                 jd_cmp_wires
 Xwdac   vss rep ref d0 d1 d2 d3 d4 d5                         jd_dac_wires
+
+* copy idle, no mirror needed
+Rcopy   copy vdd  1meg
 .ends sch_afe
 
 Xafe    vdd vss vddo 0 0 0 in iref en d0 d1 d2 d3 d4 d5 arm hit trig  sch_afe

@@ -24,10 +24,13 @@ Xb     vdd    0     iref  en  vbp  vbpc  vbn  jd_bias
 * The loop opens between the feedback resistor (fb, driving side) and the input gate (in).
 * The sensor and the input wiring stay on the gate side, as at the pin.
 Xs     in     jd_sipm  npe=0
-Xpa    vdd    0  0  0  in  fb  pa  vbp  vbpc  jd_pa_amp
+Xpa    vdd    0  0  0  in  fb  pa  vbp  vbpc  copy  jd_pa_amp
 Xwpa   in     pa  0  jd_pa_wires
 Vpa    in     fb  dc 0 ac 1
 Ipa    0      fb  dc 0 ac 0
+
+* copy idle, no mirror needed
+Rcopy  copy   vdd   1meg
 
 * ---- loads: gain stage, comparator and DAC at code 16 ------------------------------------
 Xgs    vdd    0  pa  ref  gp  gn  vbp  jd_gs

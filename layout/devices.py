@@ -144,7 +144,8 @@ def guard_ring(layout, cell, x1, y1, x2, y2, kind="p", width=TAP_W):
 # ---- MOS rows ----------------------------------------------------------------------------
 class Row:
     """A drawn row. pins maps each net to its met2 bars and stubs as (layer, Box) tuples,
-    all of which reach the row's left edge x. bbox and well are (x1, y1, x2, y2) in um."""
+    all of which reach the row's left edge x unless kept apart. bbox and well are (x1, y1,
+    x2, y2) in um."""
 
     def __init__(self):
         self.pins = {}
@@ -180,7 +181,8 @@ def _exit(layout, cell, x, centre):
     return rect(layout, cell, MET2, x, y1, x + PAD, y2)
 
 
-def mos_row(layout, cell, kind, x, y, segments, dummy=None, tap=None, south=(), order=None):
+def mos_row(layout, cell, kind, x, y, segments, dummy=None, tap=None, south=(), order=None,
+            apart=()):
     """Draw a row of MOS fingers with one shorted dummy at each end.
 
     kind is nfet_01v8, nfet_01v8_lvt, pfet_01v8 or pfet_01v8_lvt. (x, y) is the row's left
@@ -189,7 +191,9 @@ def mos_row(layout, cell, kind, x, y, segments, dummy=None, tap=None, south=(), 
     and between them; segments are separate diffusions. dummy is the dummies' net (vss or
     vdd by default), tap the net of an optional tap strip along the row (a pfet row needs
     one for its n-well). Gates of the nets in south are strapped below the row, the rest
-    above. Source and drain nets get met2 bars below the row, top to bottom in order.
+    above. Source and drain nets get met2 bars below the row, top to bottom in order. The
+    bars of the nets in apart span only their own contacts, for a net that leaves the row
+    by a route of its own.
     """
     polarity, lvt = KINDS[kind]
     if dummy is None:
@@ -303,8 +307,9 @@ def mos_row(layout, cell, kind, x, y, segments, dummy=None, tap=None, south=(), 
         bars[net] = (high - BAR, high)
     for net in nets:
         low, high = bars[net]
-        last = max(cx for cx, _, other, _ in contacts if other == net)
-        row.add(net, rect(layout, cell, MET2, x, low, last + STRIPE / 2, high))
+        own = [cx for cx, _, other, _ in contacts if other == net]
+        first = min(own) - STRIPE / 2 if net in apart else x
+        row.add(net, rect(layout, cell, MET2, first, low, max(own) + STRIPE / 2, high))
 
     # source and drain contacts
     for cx, width, net, is_dummy in contacts:

@@ -556,10 +556,12 @@ def clamp_straps(layout, core, drops, levels):
     """Place the input clamp below the band, under the preamplifier's pa drop, and wire it.
 
     The in and vsscl straps carry the clamp's current, so they are met3 as wide as half the
-    clamp row and run on to the core's bottom edge, where both pins are labelled. The
-    preamplifier's in pin carries no current and gets a plain line. pa rises straight into the
-    preamplifier's own pa drop, which keeps that net short, and the ring ties to the vss band.
-    Returns the clamp's outline and the two straps as (x1, x2, y of their lower end).
+    clamp row and run on to the core's bottom edge, where both pins are labelled. The copy
+    line runs beside the vsscl strap, on the side away from in, to a pin of its own there.
+    The preamplifier's in pin carries no current and gets a plain line. pa rises straight
+    into the preamplifier's own pa drop, which keeps that net short, and the ring ties to the
+    vss band. Returns the clamp's outline and the three straps as (x1, x2, y of their lower
+    end).
     """
     import jd_pa
 
@@ -586,6 +588,11 @@ def clamp_straps(layout, core, drops, levels):
     left, right = x0 + places["vsscl"][0], x0 + places["vsscl"][1]
     dv.wire(layout, core, "met3", left, y0, right, y0 + places["vsscl_top"])
     edges["vsscl"] = (left, right, y0 + 1.0)
+
+    # copy line
+    left, right = x0 + places["copy"][0], x0 + places["copy"][1]
+    dv.wire(layout, core, "met3", left, y0, right, y0 + places["copy_top"])
+    edges["copy"] = (left, right, y0 + 1.0)
 
     # pa into the preamplifier's drop, and a vss tie from the ring
     landing_x, landing_y = places["pa"]

@@ -270,6 +270,7 @@ def draw_jd_parep(layout, labelled=False):
 
 # ---- input clamp ---------------------------------------------------------------------------
 CLAMP_W    = 10.0    # clamp finger width, 12 fingers
+COPY_W     = 2.0     # copy finger width, one finger
 SENSE_W    = 4.0     # sense finger width, 2 fingers
 PULL_L     = 12.5    # each of the four pull-down resistors
 PULL_PITCH = 1.2     # so that their rpm merges
@@ -281,19 +282,23 @@ def draw_jd_clamp(layout):
 
     The clamp's in and vsscl bars drop via2 into two met3 straps that the core carries to its
     edge, the in strap over the left half of the row and the vsscl strap over the right half,
-    where a met2 plate over the diffusion also ties the vsscl stripes. The chain's vsscl end
+    where a met2 plate over the diffusion also ties the vsscl stripes. The copy device ends
+    the clamp row in a diffusion of its own, its source facing the clamp's last vsscl stripe,
+    and its drain lands on a third met3 line right of the vsscl strap. The chain's vsscl end
     reaches that strap on met2 over the ring's south side. The ring itself is vss. Returns
-    the cell and a dict of places in its own um: the two strap spans (x1, x2), the top of the
-    vsscl strap, the pa landing (x, y), the ring's north side (y1, y2) and the cell's size.
+    the cell and a dict of places in its own um: the three strap spans (x1, x2), the tops of
+    the vsscl and copy straps, the pa landing (x, y), the ring's north side (y1, y2) and the
+    cell's size.
     """
     block = Block(layout, "jd_clamp")
     cell = block.cell
     places = {}
 
-    # ---- clamp row ----
+    # ---- clamp row, copy at its right end ----
     clamp_row, clamp_y = block.row(
-        _mos("nfet_01v8", [(0.15, CLAMP_W, ["clamp"] * 12, ["vsscl", "in"] * 6 + ["vsscl"])],
-             dummy="vsscl", order=["in", "vsscl"]),
+        _mos("nfet_01v8", [(0.15, CLAMP_W, ["clamp"] * 12, ["vsscl", "in"] * 6 + ["vsscl"]),
+                           (0.15, COPY_W, ["clamp"], ["vsscl", "copy"])],
+             dummy="vsscl", order=["in", "vsscl", "copy"], apart=["copy"]),
         RING + MARGIN, RING + MARGIN)
     first = RING + MARGIN + dv.PAD + dv.EXIT_GAP + (2 * dv.SD + 0.15) + dv.BREAK + dv.SD / 2
     contacts = [first + index * (dv.SD + 0.15) for index in range(13)]
@@ -319,6 +324,14 @@ def draw_jd_clamp(layout):
     places["in"] = in_span
     places["vsscl"] = source_span
     places["vsscl_top"] = plate[3] + 0.1
+
+    # copy drain onto met3, below the vsscl bar
+    copy_bar = block.pieces["copy"][0][1]
+    drain = dv.snap((copy_bar.left + copy_bar.right) / 2000)
+    landing = (drain - 0.2, copy_bar.top / 1000 - 0.4, drain + 0.2, copy_bar.top / 1000)
+    dv.via_stack(layout, cell, *landing, "met2", "met3")
+    places["copy"] = (landing[0], landing[2])
+    places["copy_top"] = landing[3]
 
     # ---- sense row ----
     channel = clamp_row.bbox[2] + 0.6

@@ -10,9 +10,9 @@
 .include spice/jd_decap.spice
 .include spice/jd_decap_mim.spice
 
-.subckt jd_core vdd vss vddo vsso vssin vsscl in en rep ref arm hit trig vbp vbpc
+.subckt jd_core vdd vss vddo vsso vssin vsscl in en rep ref arm hit trig vbp vbpc copy
 
-Xpa     vdd vss vssin vsscl in pa vbp vbpc                   jd_pa
+Xpa     vdd vss vssin vsscl in pa vbp vbpc copy              jd_pa
 Xparep  vdd vss vssin rep vbp vbpc                           jd_parep
 Xgs     vdd vss pa ref gp gn vbp                             jd_gs
 Xcmp    vdd vss vddo vsso gp gn en arm hit trig vbp c1p c1n  jd_cmp

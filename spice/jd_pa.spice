@@ -5,7 +5,7 @@
 * ---- open-loop core ---------------------------------------------------------------------
 * The feedback resistor ends on fb and the input gate is gate, so the stability bench can
 * put its loop probe between them. jd_pa below ties the two together at IN.
-.subckt jd_pa_amp vdd vss vssin vsscl gate fb pa vbp vbpc
+.subckt jd_pa_amp vdd vss vssin vsscl gate fb pa vbp vbpc copy
 
 * input device
 * 0.38 mA at gm/Id near 19 gives gm of about 7 mS, which sets Zin. L=0.5 keeps ro near 10 kohm.
@@ -42,6 +42,10 @@ XMsen  clamp pa    gate  gate sky130_fd_pr__pfet_01v8      w=8   l=0.15 nf=2  ad
 * clamp, 120 um: 20 mA (5000 pe with a 40 ns decay) at 1.2 to 1.4 V on IN
 XMcl   gate  clamp vsscl vss  sky130_fd_pr__nfet_01v8      w=120 l=0.15 nf=12 ad=17.4  as=20.3  pd=123.5 ps=144.1
 
+* copy for the energy output, one 2 um finger beside the clamp: about 1/65 of its current at
+* equal V_DS. Its drain leaves the core, and a mirror outside holds it near 0.9 to 1.6 V.
+XMcp   copy  clamp vsscl vss  sky130_fd_pr__nfet_01v8      w=2   l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
 * gate pull-down, 50 kohm in four pieces: the gate stays low until IN - PA passes about
 * 0.6 V, and lets go in about 10 ns. It ends on vsscl, so the gate rests at the clamp's
 * source whatever the two grounds do.
@@ -53,6 +57,6 @@ XRcl4  clamp pull3 vss   sky130_fd_pr__res_high_po  w=0.35 l=12.5
 .ends jd_pa_amp
 
 * ---- closed loop ------------------------------------------------------------------------
-.subckt jd_pa vdd vss vssin vsscl in pa vbp vbpc
-Xamp   vdd   vss   vssin vsscl in    in    pa    vbp   vbpc  jd_pa_amp
+.subckt jd_pa vdd vss vssin vsscl in pa vbp vbpc copy
+Xamp   vdd   vss   vssin vsscl in    in    pa    vbp   vbpc  copy  jd_pa_amp
 .ends jd_pa

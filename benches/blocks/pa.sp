@@ -20,8 +20,11 @@ Xb     vdd    0     iref  en  vbp  vbpc  vbn  jd_bias
 
 * ---- preamplifier -----------------------------------------------------------------------
 Xs     in     jd_sipm  npe=1  t0=10n
-Xpa    vdpa   0  0  0  in  pa  vbp  vbpc  jd_pa
+Xpa    vdpa   0  0  0  in  pa  vbp  vbpc  copy  jd_pa
 Xwpa   in     pa  0  jd_pa_wires
+
+* copy idle, no mirror needed
+Rcopy  copy   vdpa  1meg
 
 * gain-stage input, assumed until jd_gs is sized
 Cgs    pa     0  60f

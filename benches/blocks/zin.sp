@@ -22,8 +22,11 @@ Xb     vdd    0     iref  en  vbp  vbpc  vbn  jd_bias
 Xs     pad    jd_sipm  npe=0
 Iac    0      pad   dc 0 ac 1
 Vsense pad    in    0
-Xpa    vdd    0  0  0  in  pa  vbp  vbpc  jd_pa
+Xpa    vdd    0  0  0  in  pa  vbp  vbpc  copy  jd_pa
 Xwpa   in     pa  0  jd_pa_wires
+
+* copy idle, no mirror needed
+Rcopy  copy   vdd   1meg
 
 * gain-stage load, both inputs on PA to hold its operating point
 * REF's route is not in this bench, so that port of the wire load is grounded.
