@@ -7,7 +7,7 @@ IVERILOG := iverilog -g2012
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/jd_search.sv
 
-.PHONY: results all rtl layout pex wires wires-check layout-picture trigger sim curves threshold-curve block-tables test reset-test search-test logic-test model-params model-records model-test signoff clean
+.PHONY: results all rtl layout pex wires wires-check layout-picture trigger sim curves threshold-curve energy-pileup block-tables test reset-test search-test logic-test model-params model-records model-test signoff clean
 
 all: rtl
 
@@ -105,19 +105,21 @@ logic-test: $(MODEL) model/tb_logic.sv $(RTL) $(wildcard model/params/*.svh)
 	    grep -q '^failures = 0$$' $(BUILD)/tests/logic/$$corner.log || exit 1; \
 	done
 
-# S-curve, pulse-height sweep, jitter histogram and recovery of the model at every corner,
-# too long for CI. Each corner is fitted afresh from its block runs; the records land in
-# build/records. Run with -j4 to take the corners side by side.
-RECORDS := $(CORNERS:%=$(BUILD)/records/%.txt)
+# S-curve, pulse-height sweep, jitter histogram, recovery and energy spectrum of the model at
+# every corner, too long for CI. Each corner is fitted afresh from its block runs; the records
+# land in build/records. Run with -j4 to take the corners side by side. MODEL_CONFIG names
+# the configuration whose model bench fits them.
+RECORDS      := $(CORNERS:%=$(BUILD)/records/%.txt)
+MODEL_CONFIG ?= signoff/jackdaw.toml
 
 model-records: $(RECORDS)
 	@for corner in $(CORNERS); do \
-	    echo "$$corner: $$(grep -E '^(mean_delay_ns|jitter_ps)' $(BUILD)/records/$$corner.txt | tr '\n' ' ')"; \
+	    echo "$$corner: $$(grep -E '^(mean_delay_ns|jitter_ps|photopeak_etot_ns)' $(BUILD)/records/$$corner.txt | tr '\n' ' ')"; \
 	done
 
 $(BUILD)/records/%.txt: $(MODEL) model/tb_records.sv model/fit.py $(wildcard benches/model_*.sp) | rtl layout pex
 	@mkdir -p $(BUILD)/records/$*
-	signoff sim signoff/jackdaw.toml model --corner $* --out $(BUILD)/records/fit_$* > $(BUILD)/records/fit_$*.log
+	signoff sim $(MODEL_CONFIG) model --corner $* --out $(BUILD)/records/fit_$* > $(BUILD)/records/fit_$*.log
 	cp $(BUILD)/records/fit_$*/spec/model/$*/params.svh $(BUILD)/records/$*/params.svh
 	$(IVERILOG) -I $(BUILD)/records/$* -o $(BUILD)/records/$*/sim model/tb_records.sv $(MODEL)
 	vvp -n $(BUILD)/records/$*/sim > $@.part && mv $@.part $@
@@ -140,7 +142,7 @@ results:
 # ---- datasheet curves and block tables ------------------------------------------------------
 # The PNGs in doc/curves are generated here from the last sign-off run, the model records and
 # the threshold curve runs, and need matplotlib.
-SIGNOFF_CURVES := pa_pulse zin loop_preamp delay recovery records
+SIGNOFF_CURVES := pa_pulse zin loop_preamp delay recovery etot records
 
 curves:
 	python3 scripts/curves.py $(BUILD)/signoff/jackdaw --records $(BUILD)/records --out doc/curves \
@@ -157,6 +159,13 @@ threshold-curve: rtl layout pex
 	    test -s $(BUILD)/threshold_curve/spec/threshold/$${corner}_curve_1.0/threshold_curve.txt || \
 	        { echo "threshold-curve: no curve at $$corner" >&2; exit 1; }; \
 	done
+
+# A second 1000 pe event 400 ns after the first, during its ETOT, once at tt. signoff's exit
+# status is ignored because the run prints none of the rows' figures; the edges are checked.
+energy-pileup: rtl layout pex
+	-signoff sim signoff/jackdaw.toml energy --corner tt --at pileup=4e-7 --out $(BUILD)/energy_pileup
+	@log=$$(ls $(BUILD)/energy_pileup/spec/energy/*/run.log | head -1); \
+	    grep -E '^pileup_' $$log || { echo "energy-pileup: no ETOT edges" >&2; exit 1; }
 
 BLOCK_BENCHES := blk_pa blk_gs blk_cmp blk_dac blk_zin blk_bias
 

@@ -68,8 +68,8 @@ let dead = 0
 let swing = 0
 let previous = -1
 let falls = 0
-let w1 = -1
-let w10 = -1
+let w1 = 0
+let w10 = 0
 let wped = -1
 let w500 = 0
 let w1000 = 0
@@ -150,16 +150,19 @@ foreach event 1 10 500 1000 2000 3000 4000 5000
   end
   echo int_swing_{$event}pe_v = $&swing
 
-  * pedestal alone, from the twin converter, on the 1 pe run
+  * pedestal alone, from the twin converter on the 500 pe run: a HIT of a few pulses ends
+  * before the converter's comparator has seen the pedestal, and then neither gives a pulse
   if size = 1
     let w1 = width
+  end
+  if size = 10
+    let w10 = width
+  end
+  if size = 500
     meas tran ped_up when v(etotp)=$&half rise=1
     meas tran ped_down when v(etotp)=$&half fall=1
     let wped = 1e9*(ped_down - ped_up)
     echo "pedestal_ns = $&wped"
-  end
-  if size = 10
-    let w10 = width
   end
 
   * monotonic from 500 pe on
@@ -226,9 +229,12 @@ if measured > -1
   echo "monotonic = $&rising"
   echo "swing_5000_v = $&swing_5000"
 end
+* A pulse that gives no ETOT counts as width 0 here.
 if wped > 0
   let over = w1 - wped
   echo "pedestal_1pe_over_ns = $&over"
+  let over = w10 - wped
+  echo "pedestal_10pe_over_ns = $&over"
 end
 .endc
 .end

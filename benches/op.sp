@@ -21,7 +21,9 @@ set pfetl = msky130_fd_pr__pfet_01v8_lvt
 * ---- sources, cascodes, input devices and pairs at the operating code --------------------
 * Pairs of row name and kit device. The comparator's XMnb is left out because at a quiet
 * operating code its drain (out) sits near vss, so it is in triode by design. The followers'
-* drains sit on vss by design and are left out too.
+* drains sit on vss by design and are left out too, as are the energy converter's run-down,
+* which holds int on its floor at rest, and its comparator's output load, whose drain sits
+* at vdd while int is below vth.
 set nfetl = msky130_fd_pr__nfet_01v8_lvt
 set core = ( pa_input            xafe.xcore.xpa.xamp.xmin.$nfetl
 +            rep_input           xafe.xcore.xparep.xamp.xmin.$nfetl
@@ -44,7 +46,11 @@ set core = ( pa_input            xafe.xcore.xpa.xamp.xmin.$nfetl
 +            cmp_second_a        xafe.xcore.xcmp.xmpa.$pfetl
 +            cmp_second_b        xafe.xcore.xcmp.xmpb.$pfetl
 +            bias_vbp            xafe.xbias.xmsp.$nfet
-+            bias_vbpc           xafe.xbias.xmsc.$nfet )
++            bias_vbpc           xafe.xbias.xmsc.$nfet
++            tot_standing        xafe.xtot.xmsb.$nfet
++            tot_cascode_bias    xafe.xtot.xmvs.$nfet
++            tot_threshold       xafe.xtot.xmth.$pfet
++            tot_tail            xafe.xtot.xmct.$pfet )
 
 * ---- DAC devices at codes 0 and 63 -------------------------------------------------------
 set dac  = ( dac_ref_sink        xafe.xdac.xmr0.$nfet

@@ -20,6 +20,7 @@
 .include spice/wires/jd_pad_wires.spice
 .include spice/wires/jd_cmp_wires.spice
 .include spice/wires/jd_dac_wires.spice
+.include spice/wires/jd_tot_wires.spice
 .include benches/drive.inc
 
 * ---- core and macro -----------------------------------------------------------------------
@@ -36,16 +37,15 @@ Xwgs    vss ref gp gn                                        jd_gs_wires
 Xwcmp   vss c1p c1n                                          jd_cmp_core_wires
 .ends sch_core
 
-.subckt sch_afe vdd vss vddo vsso vssin vsscl in iref en d0 d1 d2 d3 d4 d5 arm hit trig
+.subckt sch_afe vdd vss vddo vsso vssin vsscl in iref en d0 d1 d2 d3 d4 d5 arm hit trig etot
 Xcore   vdd vss vddo vsso vssin vsscl in en rep ref arm hit trig vbp vbpc copy  sch_core
 Xdac    vdd vss vssin rep ref d0 d1 d2 d3 d4 d5 arm vbn vbp   jd_dac
 Xbias   vdd vss iref en vbp vbpc vbn                          jd_bias
 Xwin    in vss                                                jd_pad_wires
 Xwcmp   vss vsso arm hit trig                                 jd_cmp_wires
+Xtot    vdd vss vddo vsso copy hit arm en vbn vbp etot        jd_tot
 Xwdac   vss rep ref d0 d1 d2 d3 d4 d5                         jd_dac_wires
-
-* copy idle, no mirror needed
-Rcopy   copy vdd  1meg
+Xwtot   vss vsso copy hit etot                                jd_tot_wires
 .ends sch_afe
 
-Xafe    vdd vss vddo 0 0 0 in iref en d0 d1 d2 d3 d4 d5 arm hit trig  sch_afe
+Xafe    vdd vss vddo 0 0 0 in iref en d0 d1 d2 d3 d4 d5 arm hit trig etot  sch_afe

@@ -308,6 +308,74 @@ temperature coefficient in R_th would track the drift, but the kit's res_xhigh_p
 temperature coefficient in ngspice. Tracking gm needs a reference voltage that the macro does
 not have, so the row stays unmet and pending with its best figure.
 
+1.22 Copy ratio against the drains' difference
+----------------------------------------------
+
+The copy's share of the clamp's current follows the difference of their drain voltages, because
+at L = 0.15 um both sit well within reach of drain-induced barrier lowering. The clamp's drain is
+IN, which rises from 0.92 V at 500 pe to 1.35 V at 5000 pe, while a copy loaded by a standard
+PMOS diode sat at VDD less about 1.1 V and fell with the current. With a 1 um copy the ratio
+moved from 210 to 172 between 500 and 5000 pe at ss_cold, and the copy's charge departed from
+its straight line by 4 % of the 5000 pe charge (the clamp's preamplifier schematic with the
+sensor, copy into a diode, runs while designing).
+
+Fix: the copy is 2 um wide and its diode is a wide lvt device, so the copy's drain sits 0.4 to
+0.6 V below VDD, within a few tenths of a volt of IN. The departure fell to 0.3 to 1.7 % over the
+corners in the same runs. A longer clamp (L = 0.3 or 0.5 um at two and three times the width)
+held the ratio better but lifted IN's peak at 5000 pe to 1.53 and 1.76 V at ss_cold, so the clamp
+was kept as it was. The narrow copy is not matched finger for finger, so its ratio is 61 to 77
+rather than 60 and its mismatch gives most of the gain's spread between channels.
+
+1.23 Mirror into C_int against its output voltage
+-------------------------------------------------
+
+The first converter mirrored the copy 20:1 with lvt devices of L = 0.35 um. Its output put
+1/10 to 1/14.5 of the copy onto int instead of 1/20, falling as the event grew, and the ETOT
+widths departed from their line by 6.7 % of the 5000 pe width at tt (jd_tot with the
+preamplifier's schematic and a 300 ns HIT, runs while designing). The output device's V_SD is
+VDD less int, up to 1.4 V, against the diode's few tenths of a volt, and the short lvt device
+follows that difference. An output cascode with its gate one diode drop below VDD did not
+remove it at L = 0.35 um.
+
+Fix: L = 1 um for the diode and its output, with the cascode. The departure fell to 0.3 to
+1.2 % over the corners in the same runs. A cascode on the diode's side as well was tried and
+dropped, because the diode's own drain, which is the copy's, leaves no room for it at 1.62 V.
+
+1.24 Small events lost in the mirror's gate charge
+--------------------------------------------------
+
+With the long mirror, a 500 pe event at ss_cold put only a fifth of its expected charge onto
+int, and its ETOT was 6 ns longer than the pedestal's (same runs). The diode's gate, about 4 pF
+of lvt device, must move from its resting V_SG to a working one before the mirror conducts, and
+that takes about 1 pC, more than the copy of a 500 pe event (0.7 pC). The charge returns only
+as the diode's current falls towards zero, far too slowly to count.
+
+Fix: the diode is held at 2 uA from vbn, and a sink of 90 % of the output's share (0.09 uA) is
+taken off at the cascode's source. The remaining 0.01 uA integrates during HIT and adds a few ns
+to every width, which the pedestal carries. A 500 pe event at ss_cold now gives 37 ns above the
+pedestal (energy, extracted core, a run while designing at commit 0c86a11).
+
+1.25 A second fall of HIT chopping ETOT
+---------------------------------------
+
+In the first whole-channel runs of the converter, ETOT at 4000 and 5000 pe at ff_cold carried a
+1 ns pulse at its start and the rows' width went unmeasured (energy, schematic core, runs while
+designing). HIT fell twice there. ETOT rose on HIT's first fall, and its edge on the shared VDDO
+and VSSO bonds came while the sensor's tail still crossed the comparator's threshold slowly,
+which is the likely path. It was not isolated further.
+
+Fix: run-down and ETOT now start on HIT's fall delayed by about 10 ns (a weak pull-up onto a
+small MIM capacitor), so ETOT's rising edge comes after the comparator has settled and a second
+fall within the delay merges into one pulse. HIT falls once in every energy run since.
+
+1.26 Threshold of the converter's comparator
+--------------------------------------------
+
+vth was sized as 1 uA into about 50 kohm, 50 um of res_high_po at 0.35 um width. The first run
+gave 111 mV, so the pedestal's step of 126 mV cleared it by only 15 mV (jd_tot with the
+preamplifier's schematic, tt, a run while designing). The resistor is now 22 um long, and vth is
+50 to 51 mV at every corner, 66 to 86 mV under the pedestal's step.
+
 2 Benches and tools
 ===================
 

@@ -6,7 +6,8 @@
 
 Runs under signoff as a command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
 SIGNOFF_CORNER come from the environment. Prints figures as "name = number". With --logic
-it runs the search logic's bench around the fitted corner instead of the comparison.
+it runs the search logic's bench around the fitted corner instead of the comparison, and
+leaves out the energy converter's runs, which that bench does not use.
 """
 
 import argparse
@@ -29,6 +30,12 @@ SEARCH_CODE = 16
 PULSE_TIME_NS = 20.0
 SIGMA_NS = 0.4247
 STEP_NS = 0.01
+SHARE_PE = [200, 300, 500, 700, 1000, 1500, 2000, 3000, 4000, 5000]
+TOT_RUNS = 10
+TOT_POINTS = 8
+ENERGY_PE = 2000
+SAME_HIT_NS = 5.0
+PEDESTAL_SPAN_NS = 50.0
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 
@@ -238,6 +245,73 @@ def search_step(armed_mv, searching_mv, lsb_mv):
     return step
 
 
+def line_fit(xs, ys):
+    """Slope and intercept of the least-squares line through the points."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise FitError("a line needs two points or more")
+    mean_x = sum(xs) / len(xs)
+    mean_y = sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise FitError("the points of a line share one abscissa")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def largest_departure(xs, ys, slope, intercept):
+    """Largest distance of the points from the line, in the units of ys."""
+    return max(abs(y - slope * x - intercept) for x, y in zip(xs, ys))
+
+
+def share_table(copy_pc):
+    """The share run's copy charge in pC at each size of SHARE_PE, which must rise with the
+    size; returns the two columns of the model's table."""
+    if len(copy_pc) != len(SHARE_PE):
+        raise FitError(f"{len(copy_pc)} copy charges for {len(SHARE_PE)} event sizes")
+    if any(later <= earlier for earlier, later in zip(copy_pc, copy_pc[1:])):
+        raise FitError("the copy charge does not rise with the event: "
+                       + ", ".join(f"{size} pe {charge:.3f} pC" for size, charge in zip(SHARE_PE, copy_pc)))
+    if copy_pc[0] < 0:
+        raise FitError(f"negative copy charge at {SHARE_PE[0]} pe: {copy_pc[0]:.4f} pC")
+    return [float(size) for size in SHARE_PE], list(copy_pc)
+
+
+def conversion_table(runs):
+    """The conversion run's (charge pC, HIT ns, width ns) as the model's table: the width
+    added per ns of HIT, the HIT length of the charged runs (the reference), and the
+    charges and widths at that length. The first point is the pedestal, from the line
+    through the runs with no charge.
+
+    Those runs are taken at several HIT lengths because the mirror's standing remainder
+    integrates while HIT is high, about 0.07 ns of width per ns of HIT."""
+    pedestals = [(hit, width) for charge, hit, width in runs if charge == 0]
+    charged = sorted((charge, hit, width) for charge, hit, width in runs if charge != 0)
+    lengths = [hit for hit, _ in pedestals]
+    if len(pedestals) < 2 or max(lengths) - min(lengths) < PEDESTAL_SPAN_NS:
+        raise FitError(f"the pedestal needs runs at two HIT lengths or more, {PEDESTAL_SPAN_NS:g} ns apart")
+    if len(charged) < 2:
+        raise FitError("the conversion needs two charged runs or more")
+    if charged[0][0] < 0:
+        raise FitError(f"negative charge {charged[0][0]:g} pC")
+    slope, intercept = line_fit(*zip(*pedestals))
+    reference = sum(hit for _, hit, _ in charged) / len(charged)
+    if any(abs(hit - reference) > SAME_HIT_NS for _, hit, _ in charged):
+        raise FitError("the charged runs do not share one HIT length")
+    charges = [0.0] + [charge for charge, _, _ in charged]
+    widths = [intercept + slope * reference] + [width + slope * (reference - hit) for _, hit, width in charged]
+    if any(later <= earlier for earlier, later in zip(widths, widths[1:])):
+        raise FitError("ETOT width does not rise with the charge: "
+                       + ", ".join(f"{charge:g} pC {width:.1f} ns" for charge, width in zip(charges, widths)))
+    return slope, reference, charges, widths
+
+
+def percent_error(model, transistor):
+    """Model's departure from the transistors in percent of the latter."""
+    if transistor <= 0:
+        raise FitError(f"transistor figure of {transistor:g}")
+    return 100.0 * abs(model - transistor) / transistor
+
+
 def bisect(function, low, high, steps=30):
     """Root of an increasing function between low and high."""
     if function(low) > 0 or function(high) < 0:
@@ -354,8 +428,9 @@ def model_delay(binary, code, npe):
 
 # ---- fit from the block runs -----------------------------------------------------------------
 
-def fit(directory, corner):
-    """Writes params.svh from the preamplifier, comparator and DAC runs; returns the report."""
+def fit(directory, corner, energy=True):
+    """Writes params.svh from the preamplifier, comparator and DAC runs, and with energy from
+    the share and conversion runs too; returns the report."""
     # preamplifier: pulse shape, gain, noise and swing
     preamp = parse_figures(run_deck("model_pa", directory), ["pa_rest", "rep_rest", "pa_noise"])
     times, pa = read_columns(directory / "pa_1pe.txt")
@@ -396,14 +471,16 @@ def fit(directory, corner):
     half_step = search_step(dac[f"ref_mv_{SEARCH_CODE}"], dac[f"ref_mv_search_{SEARCH_CODE}"], lsb_mv)
 
     noise_mv = 1000.0 * preamp["pa_noise"]
+    converter, converter_report = fit_energy(directory) if energy else ([], {})
     values = [("pe_mv", pe_mv), ("tau_rise_ns", tau_rise), ("tau_decay_ns", tau_decay),
               ("swing_mv", swing_mv), ("tau_slow_ns", tau_slow), ("clamp_mv", clamp_mv),
               ("lsb_mv", lsb_mv), ("balance_code", balance_code), ("half_step", half_step),
               ("noise_mv", noise_mv), ("noise_tau_ns", tau_rise), ("od_mv", overdrive), ("delay_ns", delay_table),
               ("fall_delay_ns", fall_delay)]
+    values += converter
     (directory / "params.svh").write_text(params_text(corner, values))
 
-    return {
+    report = {
         "pe_mv": pe_mv, "pa_rise_ns": rise_ns, "pa_decay_ns": decay_ns, "pa_half_ns": half_ns,
         "tau_rise_ns": tau_rise, "tau_decay_ns": tau_decay, "swing_mv": swing_mv,
         "below_30pe_ns": below[SLOW_PE], "model_below_30pe_ns": model_slow,
@@ -413,6 +490,37 @@ def fit(directory, corner):
         "noise_mv": noise_mv, "chain_noise_mv": 1000.0 * comparator["c1_noise"] / comparator["stage_gain"],
         "delay_od_low_ns": delay_table[0], "delay_od_high_ns": delay_table[-1],
     }
+    report.update(converter_report)
+    return report
+
+
+def fit_energy(directory):
+    """The energy converter's parameters from the share and conversion runs, and the
+    figures of the report."""
+    names = [f"copy_{size}pe_pc" for size in SHARE_PE]
+    share = parse_figures(run_deck("model_share", directory), names)
+    share_pe, share_pc = share_table([share[name] for name in names])
+
+    names = [f"tot_{kind}_{index}" for index in range(TOT_RUNS) for kind in ("charge", "hit", "width", "delay")]
+    tot = parse_figures(run_deck("model_tot", directory), names)
+    runs = [(tot[f"tot_charge_{index}"], tot[f"tot_hit_{index}"], tot[f"tot_width_{index}"]) for index in range(TOT_RUNS)]
+    hit_slope, reference, charges, widths = conversion_table(runs)
+    if len(charges) != TOT_POINTS:
+        raise FitError(f"{len(charges)} points in the conversion table, the model takes {TOT_POINTS}")
+    delay = sum(tot[f"tot_delay_{index}"] for index in range(TOT_RUNS)) / TOT_RUNS
+
+    # The model interpolates the table. The least-squares line is only reported, since its
+    # gain is a mean over a gain that falls by about a sixth from 0 to 13 pC.
+    gain, offset = line_fit(charges, widths)
+    values = [("share_pe", share_pe), ("share_pc", share_pc), ("tot_charge_pc", charges),
+              ("tot_width_ns", widths), ("tot_hit_ns", reference), ("hit_slope", hit_slope),
+              ("etot_delay_ns", delay)]
+    report = {
+        f"copy_{ENERGY_PE}pe_pc": share[f"copy_{ENERGY_PE}pe_pc"], "etot_pedestal_ns": widths[0],
+        "etot_hit_slope": hit_slope, "etot_delay_ns": delay, "etot_gain_ns_per_pc": gain,
+        "etot_line_worst_ns": largest_departure(charges, widths, gain, offset),
+    }
+    return values, report
 
 
 # ---- model against the transistors -----------------------------------------------------------
@@ -447,6 +555,18 @@ def compare(directory, report):
         report[f"transistor_delay{suffix}_ns"] = transistor
         report[f"model_delay{suffix}_ns"] = model
         report[f"delay_error{suffix}_ps"] = 1000.0 * abs(model - transistor)
+
+    # ETOT at 2000 pe, whole channel against the model at the same code
+    energy = parse_figures(run_deck("model_energy", directory),
+                           ["code_run", f"etot_width_{ENERGY_PE}pe_ns", f"etot_start_{ENERGY_PE}pe_ns"])
+    text = run_model(binary, f"+code={int(round(energy['code_run']))}", f"+event={ENERGY_PE}")
+    model = parse_figures(text, ["model_etot_ns", "model_etot_start_ns"])
+    transistor = energy[f"etot_width_{ENERGY_PE}pe_ns"]
+    report[f"transistor_etot_{ENERGY_PE}pe_ns"] = transistor
+    report[f"model_etot_{ENERGY_PE}pe_ns"] = model["model_etot_ns"]
+    report["etot_error_pct"] = percent_error(model["model_etot_ns"], transistor)
+    report["transistor_etot_start_ns"] = energy[f"etot_start_{ENERGY_PE}pe_ns"]
+    report["model_etot_start_ns"] = model["model_etot_start_ns"]
     return report
 
 
@@ -467,7 +587,7 @@ def main(argv=None):
         directory = Path(os.environ["SIGNOFF_DIR"])
         corner = os.environ["SIGNOFF_CORNER"]
         prepare(directory, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        report = fit(directory, corner)
+        report = fit(directory, corner, energy=not args.logic)
         if args.logic:
             report.update(logic(directory, corner))
         else:

@@ -8,7 +8,8 @@ module jd_channel_model (
     input  logic [5:0] dac,
     input  logic       arm,
     output logic       hit,
-    output logic       trig
+    output logic       trig,
+    output logic       etot
 );
 
     // ---- parameters, set by the testbench from a fitted corner ----------------------------
@@ -27,9 +28,21 @@ module jd_channel_model (
     real delay_ns[0:5];         // comparator delay from the threshold crossing
     real fall_delay_ns = 0.5;
     int  seed          = 1;
+    real step_ns       = 0.01;  // time step; long runs that time no TRIG edge may coarsen it
 
-    localparam real SIGMA_NS = 0.4247;   // 1 ns FWHM
-    localparam real STEP_NS  = 0.01;
+    // energy converter: copy charge against event size, ETOT width against copy charge
+    real share_pe[0:9]      = '{200.0, 300.0, 500.0, 700.0, 1000.0, 1500.0, 2000.0, 3000.0, 4000.0, 5000.0};
+    real share_pc[0:9]      = '{0.05, 0.22, 0.63, 1.08, 1.78, 2.98, 4.19, 6.62, 9.05, 11.46};
+    real tot_charge_pc[0:7] = '{0.0, 1.0, 2.0, 4.0, 6.0, 8.0, 10.0, 13.0};
+    real tot_width_ns[0:7]  = '{146.2, 198.1, 247.0, 341.8, 434.6, 526.3, 616.9, 751.2};
+    real tot_hit_ns    = 300.0; // HIT length of the conversion run
+    real hit_slope     = 0.07;  // ETOT width per ns of HIT
+    real etot_delay_ns = 19.7;  // HIT fall to ETOT rise
+
+    localparam real SIGMA_NS   = 0.4247;   // 1 ns FWHM
+    localparam int  SHARE_LAST = 9;
+    localparam int  TOT_LAST   = 7;
+    localparam real PENDING_NS = 20.0;     // copy of an event that raised no HIT is lost
 
     // ---- state ----------------------------------------------------------------------------
     real pulse_time[$];
@@ -44,10 +57,13 @@ module jd_channel_model (
     real noise     = 0.0;
     real pa_dev    = 0.0;       // PA minus its rest level, mV
     real last_npe  = 0.0;
+    real copy_time[$];
+    real copy_pc[$];
     logic above;
 
     initial begin
         hit   = 1'b0;
+        etot  = 1'b0;
         above = 1'b0;
     end
 
@@ -58,6 +74,8 @@ module jd_channel_model (
         pulse_time.push_back($realtime + delay_from_now_ns);
         pulse_npe.push_back(npe);
         last_npe = npe;
+        copy_time.push_back($realtime + delay_from_now_ns);
+        copy_pc.push_back(copy_charge(npe));
     endtask
 
     // A scintillation event: npe spread over a rise and a decay time, from its start.
@@ -68,6 +86,8 @@ module jd_channel_model (
         event_rise.push_back(rise_ns);
         event_decay.push_back(decay_ns);
         last_npe = npe;
+        copy_time.push_back($realtime + delay_from_now_ns);
+        copy_pc.push_back(copy_charge(npe));
     endtask
 
     function automatic real input_current(input real now);
@@ -110,11 +130,11 @@ module jd_channel_model (
         real one = 0.0;
         real two = 0.0;
         real peak = 0.0;
-        for (real now = -5.0; now < 60.0; now += STEP_NS) begin
+        for (real now = -5.0; now < 60.0; now += step_ns) begin
             real current = $exp(-now * now / (2.0 * SIGMA_NS * SIGMA_NS))
                            / (SIGMA_NS * $sqrt(2.0 * 3.141592653589793));
-            one += STEP_NS * (current - one) / tau_rise_ns;
-            two += STEP_NS * (one - two / tau_decay_ns);
+            one += step_ns * (current - one) / tau_rise_ns;
+            two += step_ns * (one - two / tau_decay_ns);
             if (two > peak) peak = two;
         end
         scale = pe_mv / peak;
@@ -140,6 +160,36 @@ module jd_channel_model (
         return delay_ns[index - 1] + fraction * (delay_ns[index] - delay_ns[index - 1]);
     endfunction
 
+    // ---- energy converter tables --------------------------------------------------------------
+    // Copy charge in pC, interpolated in log pe. Below the table it falls in proportion to
+    // the size; above it, it follows the last segment in pe, as the clamp's share has
+    // settled by then.
+    function automatic real copy_charge(input real npe);
+        real fraction;
+        int  index;
+        if (npe <= 0.0) return 0.0;
+        if (npe <= share_pe[0]) return share_pc[0] * npe / share_pe[0];
+        if (npe >= share_pe[SHARE_LAST])
+            return share_pc[SHARE_LAST] + (npe - share_pe[SHARE_LAST])
+                 * (share_pc[SHARE_LAST] - share_pc[SHARE_LAST - 1]) / (share_pe[SHARE_LAST] - share_pe[SHARE_LAST - 1]);
+        index = 1;
+        while (npe > share_pe[index]) index = index + 1;
+        fraction = ($ln(npe) - $ln(share_pe[index - 1])) / ($ln(share_pe[index]) - $ln(share_pe[index - 1]));
+        return share_pc[index - 1] + fraction * (share_pc[index] - share_pc[index - 1]);
+    endfunction
+
+    // ETOT width that a copy charge adds to the pedestal, linear between the table's points
+    // and along the last segment beyond them
+    function automatic real charge_width(input real charge);
+        real fraction;
+        int  index;
+        if (charge <= 0.0) return 0.0;
+        index = 1;
+        while (index < TOT_LAST && charge > tot_charge_pc[index]) index = index + 1;
+        fraction = (charge - tot_charge_pc[index - 1]) / (tot_charge_pc[index] - tot_charge_pc[index - 1]);
+        return tot_width_ns[index - 1] + fraction * (tot_width_ns[index] - tot_width_ns[index - 1]) - tot_width_ns[0];
+    endfunction
+
     // ---- time stepping ---------------------------------------------------------------------
     real threshold_mv;
     real now;
@@ -147,19 +197,31 @@ module jd_channel_model (
     real due_time  = 0.0;
     logic due_value = 1'b0;
 
+    // ---- energy converter state ---------------------------------------------------------------
+    // etot_left_ns is C_int above vth as ETOT width still to run. copy_sum_pc is the charge
+    // taken since the converter went busy, so that a second event's copy adds along the
+    // table from the first's, not from zero.
+    real  etot_left_ns   = 0.0;
+    real  copy_sum_pc    = 0.0;
+    real  pending_pc     = 0.0;
+    real  pending_time   = 0.0;
+    real  hit_fall_time  = -1.0e9;
+    logic busy           = 1'b0;
+    logic hit_before     = 1'b0;
+
     always begin
-        #(STEP_NS);
+        #(step_ns);
         now = $realtime;
         prune(now);
 
-        stage_one += STEP_NS * (input_current(now) - stage_one) / tau_rise_ns;
-        level     += STEP_NS * (scale * stage_one - leak(level));
+        stage_one += step_ns * (input_current(now) - stage_one) / tau_rise_ns;
+        level     += step_ns * (scale * stage_one - leak(level));
         if (level > clamp_mv) level = clamp_mv;
 
         // first-order noise with correlation time noise_tau_ns and rms noise_mv
         if (noise_mv > 0.0)
-            noise = noise * (1.0 - STEP_NS / noise_tau_ns)
-                  + noise_mv * $sqrt(2.0 * STEP_NS / noise_tau_ns) * $dist_normal(seed, 0, 1000) / 1000.0;
+            noise = noise * (1.0 - step_ns / noise_tau_ns)
+                  + noise_mv * $sqrt(2.0 * step_ns / noise_tau_ns) * $dist_normal(seed, 0, 1000) / 1000.0;
 
         pa_dev       = -(level < swing_mv ? level : swing_mv) + noise;
         threshold_mv = (real'(dac) + (arm ? 0.0 : half_step) - balance_code) * lsb_mv;
@@ -178,6 +240,51 @@ module jd_channel_model (
             due_time  = now + fall_delay_ns;
         end
         if (hit !== due_value && now >= due_time) hit = due_value;
+
+        // ---- energy converter ----------------------------------------------------------------
+        // Each event's copy arrives at its start. HIT's rise lifts C_int by the pedestal
+        // unless the converter is still busy, and the run-down and ETOT wait etot_delay_ns
+        // after HIT's fall. While HIT is high the mirror's standing remainder integrates.
+        if (copy_time.size() > 0) begin
+            for (int index = copy_time.size() - 1; index >= 0; index--) begin
+                if (copy_time[index] <= now) begin
+                    if (pending_pc == 0.0) pending_time = copy_time[index];
+                    pending_pc += copy_pc[index];
+                    copy_time.delete(index);
+                    copy_pc.delete(index);
+                end
+            end
+        end
+
+        if (hit !== hit_before) begin
+            if (hit && !busy) begin
+                busy         = 1'b1;
+                etot_left_ns = tot_width_ns[0] - hit_slope * tot_hit_ns;
+                copy_sum_pc  = 0.0;
+            end
+            if (!hit) hit_fall_time = now;
+            hit_before = hit;
+        end
+
+        if (busy) begin
+            if (pending_pc > 0.0) begin
+                etot_left_ns += charge_width(copy_sum_pc + pending_pc) - charge_width(copy_sum_pc);
+                copy_sum_pc  += pending_pc;
+                pending_pc    = 0.0;
+            end
+            if (hit) begin
+                etot_left_ns += hit_slope * step_ns;
+            end else if (now - hit_fall_time >= etot_delay_ns) begin
+                etot_left_ns -= step_ns;
+                if (etot_left_ns <= 0.0) begin
+                    busy         = 1'b0;
+                    etot_left_ns = 0.0;
+                end
+            end
+            etot = busy && !hit && now - hit_fall_time >= etot_delay_ns && arm;
+        end else if (pending_pc > 0.0 && now - pending_time > PENDING_NS) begin
+            pending_pc = 0.0;
+        end
     end
 
     assign trig = hit & arm;

@@ -6,13 +6,15 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
-RECORD_SERIES = ("scurve", "height", "bin")
-RECORD_FIGURES = ("mean_delay_ns", "jitter_ps")
+RECORD_SERIES = ("scurve", "height", "bin", "etot", "energy")
+RECORD_FIGURES = ("mean_delay_ns", "jitter_ps", "photopeak_etot_ns")
+ETOT_WIDTH = re.compile(r"^etot_width_([0-9]+)pe_ns\s*=(.*)$")
 
 
 class CurveError(Exception):
@@ -88,7 +90,32 @@ def read_records(path):
             raise CurveError(f"{path}: no '{name} = X' line")
     if sum(count for _, count in records["bin"]) <= 0:
         raise CurveError(f"{path}: no pulse falls in the jitter histogram's bins")
+    if sum(count for _, count in records["energy"]) <= 0:
+        raise CurveError(f"{path}: no event falls in the energy spectrum's bins")
     return records
+
+
+def read_etot_widths(path):
+    """Returns [(pe, width_ns)], by size, from the ETOT widths in the energy bench's log."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise CurveError(f"{path}: {error.strerror}")
+    widths = {}
+    for number, line in enumerate(lines, start=1):
+        match = ETOT_WIDTH.match(line.strip())
+        if not match:
+            continue
+        values = _numbers(match.group(2).split())
+        if values is None or len(values) != 1 or values[0] <= 0:
+            raise CurveError(f"{path}:{number}: expected 'etot_width_NNNpe_ns = X', found {line.strip()!r}")
+        size = int(match.group(1))
+        if size in widths:
+            raise CurveError(f"{path}:{number}: the width at {size} pe printed twice")
+        widths[size] = values[0]
+    if len(widths) < 2:
+        raise CurveError(f"{path}: {len(widths)} ETOT widths, a curve needs at least 2")
+    return sorted((float(size), width) for size, width in widths.items())
 
 
 # ---- curves ------------------------------------------------------------------------------------
@@ -101,7 +128,7 @@ RUN_FILES = {
     "recovery":    ("large_signal", "recovery.txt",    ("event_pe", "recovery_ns", "in_peak_v", "trig_width_ns")),
     "threshold":   ("threshold",    "threshold_curve.txt", ("offset", "dc_pe", "pulse_pe"), "{corner}_curve_1.0"),
 }
-CURVES = [*RUN_FILES, "records"]
+CURVES = [*RUN_FILES, "etot", "records"]
 
 
 def read_inputs(root, records_dir, names):
@@ -110,6 +137,11 @@ def read_inputs(root, records_dir, names):
     for name in names:
         if name == "records":
             data[name] = {corner: read_records(Path(records_dir) / f"{corner}.txt") for corner in CORNERS}
+        elif name == "etot":
+            # the energy bench's widths, and the model's from the records beside them
+            data[name] = {corner: (read_etot_widths(Path(root) / "spec" / "energy" / corner / "run.log"),
+                                   read_records(Path(records_dir) / f"{corner}.txt")["etot"])
+                          for corner in CORNERS}
         else:
             bench, file, columns, *folder = RUN_FILES[name]
             folder = folder[0] if folder else "{corner}"
@@ -222,6 +254,20 @@ def draw(data, out):
         save(shape, "threshold")
         written.append("threshold")
 
+    if "etot" in data:
+        shape, (axis,) = figure()
+        for corner, (transistor, model) in data["etot"].items():
+            axis.plot(column(transistor, 0), column(transistor, 1), color=COLOURS[corner], marker="o", markersize=3,
+                      label=corner)
+            model = [row for row in model if row[1] > 0]
+            axis.plot(column(model, 0), column(model, 1), color=COLOURS[corner], linestyle="--")
+        axis.set(xlabel="event size (pe), 40 ns decay", ylabel="ETOT width (ns)",
+                 title="ETOT width, transistors (solid) and model (dashed)")
+        axis.legend()
+        axis.grid(alpha=0.3)
+        save(shape, "etot_width")
+        written.append("etot_width")
+
     if "records" in data:
         shape, axes = pyplot.subplots(1, 2, figsize=(6, 4), dpi=100)
         scurve, height = axes
@@ -246,7 +292,18 @@ def draw(data, out):
         axis.legend()
         axis.grid(alpha=0.3)
         save(shape, "jitter_histogram")
-        written += ["scurve", "jitter_histogram"]
+
+        shape, (axis,) = figure()
+        for corner, records in data["records"].items():
+            bins = records["energy"]
+            axis.step(column(bins, 0), column(bins, 1), where="mid", color=COLOURS[corner],
+                      label=f"{corner}, photopeak at {records['photopeak_etot_ns']:g} ns")
+        axis.set(xlabel="ETOT width (ns)", ylabel="events in 5 ns",
+                 title="Model energy spectrum at 511 keV")
+        axis.legend()
+        axis.grid(alpha=0.3)
+        save(shape, "energy_spectrum")
+        written += ["scurve", "jitter_histogram", "energy_spectrum"]
 
     return written
 

@@ -24,7 +24,26 @@ bin 1.110 12
 bin 1.120 30
 mean_delay_ns = 1.1200
 jitter_ps = 17.20
+# etot: pe, ETOT width in ns, -1 for no pulse
+etot 1 125.60
+etot 500 172.90
+etot 5000 682.70
+# energy: ETOT width histogram in 5 ns bins, 2000 events, 694 in the photopeak (350 per mille assumed)
+energy 207.5 5
+energy 212.5 32
+energy 572.5 208
+photopeak_etot_ns = 574.35
+photopeak_sigma_ns = 6.85
 model/tb_records.sv:80: $finish called at 1000 (1ps)
+"""
+
+ENERGY_LOG = """baseline_code = 16
+etot_width_1pe_ns = 125.449
+dead_1pe_ns = 150.9
+etot_width_2000pe_ns = 347.108
+etot_width_500pe_ns = 173.134
+etot_5000pe: 2 ETOT falls, width withheld
+width_5000_ns = 680.536
 """
 
 
@@ -77,6 +96,63 @@ class Curves(unittest.TestCase):
         self.assertEqual(records["bin"], [(1.11, 12), (1.12, 30)])
         self.assertEqual(records["jitter_ps"], 17.2)
         self.assertEqual(records["mean_delay_ns"], 1.12)
+
+    def test_records_energy(self):
+        records = curves.read_records(self.write("tt.txt", RECORDS))
+        self.assertEqual(records["etot"], [(1.0, 125.6), (500.0, 172.9), (5000.0, 682.7)])
+        self.assertEqual(records["energy"], [(207.5, 5), (212.5, 32), (572.5, 208)])
+        self.assertEqual(records["photopeak_etot_ns"], 574.35)
+
+    def test_records_without_spectrum_fail(self):
+        text = "".join(line + "\n" for line in RECORDS.splitlines() if not line.startswith("energy "))
+        with self.assertRaisesRegex(curves.CurveError, "'energy'"):
+            curves.read_records(self.write("tt.txt", text))
+
+    def test_records_with_an_empty_spectrum_fail(self):
+        text = RECORDS.replace("energy 207.5 5", "energy 207.5 0").replace("energy 212.5 32", "energy 212.5 0")
+        with self.assertRaisesRegex(curves.CurveError, "energy spectrum"):
+            curves.read_records(self.write("tt.txt", text.replace("energy 572.5 208", "energy 572.5 0")))
+
+    def test_records_without_photopeak_fail(self):
+        with self.assertRaisesRegex(curves.CurveError, "photopeak_etot_ns"):
+            curves.read_records(self.write("tt.txt", RECORDS.replace("photopeak_etot_ns = 574.35\n", "")))
+
+    def test_etot_widths_by_size(self):
+        rows = curves.read_etot_widths(self.write("run.log", ENERGY_LOG))
+        self.assertEqual(rows, [(1.0, 125.449), (500.0, 173.134), (2000.0, 347.108)])
+
+    def test_etot_garbled_width_fails(self):
+        with self.assertRaisesRegex(curves.CurveError, ":4: expected"):
+            curves.read_etot_widths(self.write("run.log", ENERGY_LOG.replace("347.108", "347.1.08")))
+
+    def test_etot_negative_width_fails(self):
+        with self.assertRaises(curves.CurveError):
+            curves.read_etot_widths(self.write("run.log", ENERGY_LOG.replace("347.108", "-347.108")))
+
+    def test_etot_width_printed_twice_fails(self):
+        with self.assertRaisesRegex(curves.CurveError, "twice"):
+            curves.read_etot_widths(self.write("run.log", ENERGY_LOG + "etot_width_500pe_ns = 173.2\n"))
+
+    def test_etot_single_width_fails(self):
+        with self.assertRaisesRegex(curves.CurveError, "1 ETOT widths"):
+            curves.read_etot_widths(self.write("run.log", "etot_width_500pe_ns = 173.1\n"))
+
+    def test_etot_reads_each_corner_with_its_records(self):
+        for corner in curves.CORNERS:
+            self.write(f"run/spec/energy/{corner}/run.log", ENERGY_LOG)
+            self.write(f"records/{corner}.txt", RECORDS)
+        data = curves.read_inputs(self.folder / "run", self.folder / "records", ["etot"])
+        transistor, model = data["etot"]["ff_cold"]
+        self.assertEqual(transistor[1], (500.0, 173.134))
+        self.assertEqual(model[2], (5000.0, 682.7))
+
+    def test_etot_missing_corner_fails(self):
+        for corner in curves.CORNERS:
+            self.write(f"records/{corner}.txt", RECORDS)
+            if corner != "ss_hot":
+                self.write(f"run/spec/energy/{corner}/run.log", ENERGY_LOG)
+        with self.assertRaisesRegex(curves.CurveError, "ss_hot"):
+            curves.read_inputs(self.folder / "run", self.folder / "records", ["etot"])
 
     def test_records_garbled_line_fails(self):
         with self.assertRaisesRegex(curves.CurveError, ":3: expected 'scurve X Y'"):

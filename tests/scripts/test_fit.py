@@ -3,6 +3,8 @@
 # ==========================================================================================
 
 import math
+import shutil
+import subprocess
 import tempfile
 import unittest
 from pathlib import Path
@@ -277,6 +279,161 @@ class Replay(unittest.TestCase):
         self.assertAlmostEqual(values[20.5], 1.0)
         self.assertAlmostEqual(values[10.0], 0.0)
         self.assertIn(".csparam pe_peak = 0.066", text)
+
+
+class LineFit(unittest.TestCase):
+
+    def test_known_answer(self):
+        slope, intercept = fit.line_fit([100.0, 300.0, 500.0], [132.0, 146.0, 160.0])
+        self.assertAlmostEqual(slope, 0.07)
+        self.assertAlmostEqual(intercept, 125.0)
+
+    def test_falling_line_keeps_its_sign(self):
+        slope, intercept = fit.line_fit([0.0, 1.0, 2.0], [5.0, 3.0, 1.0])
+        self.assertAlmostEqual(slope, -2.0)
+        self.assertAlmostEqual(intercept, 5.0)
+
+    def test_one_point_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.line_fit([1.0], [2.0])
+
+    def test_one_abscissa_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.line_fit([3.0, 3.0], [1.0, 2.0])
+
+    def test_departure_known_answer(self):
+        self.assertAlmostEqual(fit.largest_departure([0.0, 1.0, 2.0], [0.0, 3.0, 4.0], 2.0, 0.0), 1.0)
+        self.assertAlmostEqual(fit.largest_departure([0.0, 1.0, 2.0], [0.0, 1.0, 4.0], 2.0, 0.0), 1.0)
+
+
+class ShareTable(unittest.TestCase):
+
+    charges = [0.05, 0.22, 0.63, 1.08, 1.78, 2.98, 4.19, 6.62, 9.05, 11.46]
+
+    def test_known_answer(self):
+        sizes, charges = fit.share_table(self.charges)
+        self.assertEqual(sizes, [200.0, 300.0, 500.0, 700.0, 1000.0, 1500.0, 2000.0, 3000.0, 4000.0, 5000.0])
+        self.assertEqual(charges[6], 4.19)
+
+    def test_charge_falling_with_size_fails(self):
+        with self.assertRaisesRegex(fit.FitError, "does not rise"):
+            fit.share_table(self.charges[:6] + [2.5] + self.charges[7:])
+
+    def test_negative_charge_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.share_table([-0.05] + self.charges[1:])
+
+    def test_missing_size_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.share_table(self.charges[:-1])
+
+
+class ConversionTable(unittest.TestCase):
+
+    # 125 ns at no HIT, 0.07 ns a ns of HIT and 50 ns a pC
+    @staticmethod
+    def width(charge, hit):
+        return 125.0 + 0.07 * hit + 50.0 * charge
+
+    def runs(self, charges=(0, 1, 2, 4, 6, 8, 10, 13), hit=300.0):
+        runs = [(float(charge), hit, self.width(charge, hit)) for charge in charges]
+        return runs + [(0.0, 100.0, self.width(0, 100.0)), (0.0, 500.0, self.width(0, 500.0))]
+
+    def test_known_answer(self):
+        slope, reference, charges, widths = fit.conversion_table(self.runs())
+        self.assertAlmostEqual(slope, 0.07)
+        self.assertAlmostEqual(reference, 300.0)
+        self.assertEqual(charges, [0.0, 1.0, 2.0, 4.0, 6.0, 8.0, 10.0, 13.0])
+        self.assertAlmostEqual(widths[0], 146.0)
+        self.assertAlmostEqual(widths[3], 346.0)
+
+    def test_charged_runs_are_moved_to_the_reference(self):
+        runs = self.runs()
+        runs[2] = (2.0, 302.0, self.width(2, 302.0))
+        slope, reference, _, widths = fit.conversion_table(runs)
+        self.assertAlmostEqual(reference, 300.0 + 2.0 / 7)
+        self.assertAlmostEqual(widths[2], self.width(2, reference))
+
+    def test_order_of_runs_does_not_matter(self):
+        self.assertEqual(fit.conversion_table(self.runs()), fit.conversion_table(self.runs()[::-1]))
+
+    def test_width_falling_with_charge_fails(self):
+        runs = self.runs()
+        runs[3] = (4.0, 300.0, self.width(1.5, 300.0))
+        with self.assertRaisesRegex(fit.FitError, "does not rise"):
+            fit.conversion_table(runs)
+
+    def test_one_pedestal_length_fails(self):
+        runs = [run for run in self.runs() if run[1] == 300.0]
+        with self.assertRaisesRegex(fit.FitError, "two HIT lengths"):
+            fit.conversion_table(runs)
+
+    def test_charged_runs_at_two_lengths_fail(self):
+        runs = self.runs()
+        runs[5] = (8.0, 250.0, self.width(8, 250.0))
+        with self.assertRaisesRegex(fit.FitError, "one HIT length"):
+            fit.conversion_table(runs)
+
+
+class PercentError(unittest.TestCase):
+
+    def test_known_answer_either_side(self):
+        self.assertAlmostEqual(fit.percent_error(357.0, 350.0), 2.0)
+        self.assertAlmostEqual(fit.percent_error(343.0, 350.0), 2.0)
+
+    def test_no_transistor_figure_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.percent_error(350.0, 0.0)
+
+
+# ---- model's ETOT --------------------------------------------------------------------------------
+# The model at tt's front-end parameters, with a share of 2 fC a pe and a conversion of 100 ns
+# plus 50 ns a pC. With no HIT term the width of an event is the table's alone.
+CONVERTER = """channel.share_pe[{index}] = {size};
+channel.share_pc[{index}] = {charge};
+"""
+TABLE = """channel.tot_charge_pc[{index}] = {charge};
+channel.tot_width_ns[{index}] = {width};
+"""
+
+
+@unittest.skipUnless(shutil.which("iverilog") and shutil.which("vvp"), "needs Icarus Verilog")
+class ModelEtot(unittest.TestCase):
+
+    def run_model(self, hit_slope=0.0, *arguments):
+        folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, folder)
+        text = (fit.ROOT / "model/params/tt.svh").read_text()
+        text += "".join(CONVERTER.format(index=index, size=size, charge=0.002 * size)
+                        for index, size in enumerate(fit.SHARE_PE))
+        text += "".join(TABLE.format(index=index, charge=2.0 * index, width=100.0 + 100.0 * index)
+                        for index in range(fit.TOT_POINTS))
+        text += f"channel.tot_hit_ns = 300;\nchannel.hit_slope = {hit_slope};\nchannel.etot_delay_ns = 20;\n"
+        (folder / "params.svh").write_text(text)
+        binary = folder / "tb_delay"
+        subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(binary),
+                        str(fit.ROOT / "model/tb_delay.sv"), str(fit.ROOT / "model/jd_channel_model.sv")],
+                       check=True, capture_output=True)
+        result = subprocess.run(["vvp", "-n", str(binary), "+code=26", *arguments],
+                                check=True, capture_output=True, text=True)
+        return fit.parse_figures(result.stdout, ["model_etot_ns", "model_etot_start_ns"])
+
+    def test_width_of_the_table(self):
+        figures = self.run_model(0.0, "+event=2000")
+        self.assertAlmostEqual(figures["model_etot_ns"], 100.0 + 50.0 * 4.0, delta=0.05)
+
+    def test_width_between_sizes(self):
+        # 2500 pe lies between 2000 and 3000 pe at ln(1.25)/ln(1.5) of the way
+        figures = self.run_model(0.0, "+event=2500")
+        charge = 4.0 + 2.0 * math.log(1.25) / math.log(1.5)
+        self.assertAlmostEqual(figures["model_etot_ns"], 100.0 + 50.0 * charge, delta=0.05)
+
+    def test_hit_term_follows_the_reference(self):
+        # The width at the reference HIT length is the table's, so a HIT of its own length
+        # t adds hit_slope * (t - 300) to it; t is ETOT's start after TRIG less the delay.
+        figures = self.run_model(0.1, "+event=2000")
+        hit = figures["model_etot_start_ns"] - 20.0
+        self.assertAlmostEqual(figures["model_etot_ns"], 300.0 + 0.1 * (hit - 300.0), delta=0.1)
 
 
 if __name__ == "__main__":

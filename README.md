@@ -13,8 +13,9 @@ meant to be tiled once per pixel.
  160 fC/pe -- 1 nH -- 1 ohm -- IN --> jd_pa --- PA ---+
  sensor return = VSSIN: input devices, C_rep, C_ref   |
  IN clamp --> VSSCL                                   +--> jd_gs --> jd_cmp --+--> TRIG  (VDDO, VSSO)
-            C_rep --> jd_parep -- REP --> jd_dac -- REF --+   (diff)  (2 stage) +--> HIT --> jd_search
-                                            ^ code[5:0], ARM                       ARM <----+
+ copy (1/65) -- COPY --> jd_tot --> ETOT (VDDO)       |   (diff)  (2 stage) +--> HIT --> jd_search
+            C_rep --> jd_parep -- REP --> jd_dac -- REF --+         HIT --> jd_tot      ARM <----+
+                                            ^ code[5:0], ARM
  IREF 10 uA --> jd_bias --> every block           CLK 50 MHz, EN, OFS[4:0] ----> jd_search
  damped decoupling: VDD-VSS (PMOS), VDDO-VSSO (MIM)
 ```

@@ -7,12 +7,13 @@ jackdaw-edge turns a single-photoelectron current pulse from a silicon photomult
 detector chip in SKY130 (sky130A, 1.8 V devices only) and works from 1.62 V to 1.98 V and from
 -10 C to 85 C. A 6-bit threshold DAC of its own and a baseline search after reset remove the
 channel's offset, so the threshold can be set in steps of about 0.05 pe from the channel's own
-baseline.
+baseline. A second output, ETOT, gives each event's energy as a pulse whose width is linear in
+the charge from 500 to 5000 pe.
 
 Every figure in this datasheet is marked with the netlist it comes from. The core (preamplifier,
 replica, gain stage, comparator and the supply decoupling) is drawn, and every bench that includes it simulates its
-extracted netlist with wiring capacitance. The DAC and the bias block are not drawn and are
-simulated as schematics with estimated wire loads, and the figures of the real-number model are
+extracted netlist with wiring capacitance. The DAC, the bias block and the energy converter are
+not drawn and are simulated as schematics with estimated wire loads, and the figures of the real-number model are
 marked as such.
 
 ## 2 Pins
@@ -31,6 +32,7 @@ The channel's pins are listed in the following table.
 | EN | in | enable; low powers the channel down and holds the logic in reset; must be low until VDD is valid |
 | OFS[4:0] | in | threshold above the baseline, in steps of 0.05 pe; sampled 16 cycles before CAL_DONE rises |
 | TRIG | out | trigger edge, armed once the search is done |
+| ETOT | out | energy pulse, from HIT's fall for a width linear in the event's charge, armed with TRIG |
 | CAL_DONE | out | the search has finished and the channel is armed |
 | THR[5:0] | out | applied DAC code, the baseline code plus OFS |
 
@@ -51,6 +53,7 @@ jd_pa, the preamplifier, has the following pins.
 | pa | analog out | output, falling with the pulse at IN |
 | vbp | bias in | load source gate, filtered inside the block |
 | vbpc | bias in | load cascode gate |
+| copy | analog out | drain of the clamp's copy, 1/61 to 1/77 of the clamp's current, to jd_tot |
 
 jd_parep, the quarter-size replica, has the following pins.
 
@@ -154,8 +157,25 @@ jd_core, the drawn core (jd_pa, jd_parep, jd_gs, jd_cmp, jd_decap and jd_decap_m
 | trig | out | trigger output |
 | vbp | bias in | PMOS source gate line |
 | vbpc | bias in | PMOS cascode gate line |
+| copy | analog out | drain of the clamp's copy, to jd_tot |
 
-jd_afe, the analog macro (jd_core, jd_dac and jd_bias with their routes), has the following pins.
+jd_tot, the energy converter, has the following pins.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | mirror, comparator, logic and run-down |
+| vss | ground | C_int's floor, run-down, comparator and logic |
+| vddo | supply | ETOT buffer |
+| vsso | ground | ETOT buffer |
+| copy | analog in | copy current from jd_core, sunk into the mirror's diode |
+| hit | in | comparator output of jd_core |
+| arm | in | gate of ETOT |
+| en | in | low holds the comparator's output at "below"; the bias lines cut every current |
+| vbn | bias in | run-down, standing current and cascode-bias sinks |
+| vbp | bias in | comparator tail and load, threshold current |
+| etot | out | energy pulse |
+
+jd_afe, the analog macro (jd_core, jd_dac, jd_bias and jd_tot with their routes), has the following pins.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -172,6 +192,7 @@ jd_afe, the analog macro (jd_core, jd_dac and jd_bias with their routes), has th
 | arm | in | TRIG gate and the DAC's half step, from jd_search |
 | hit | out | comparator output to jd_search |
 | trig | out | trigger output |
+| etot | out | energy output |
 
 jd_search, the search logic, has the following ports.
 
