@@ -352,8 +352,10 @@ as the diode's current falls towards zero, far too slowly to count.
 
 Fix: the diode is held at 2 uA from vbn, and a sink of 90 % of the output's share (0.09 uA) is
 taken off at the cascode's source. The remaining 0.01 uA integrates during HIT and adds a few ns
-to every width, which the pedestal carries. A 500 pe event at ss_cold now gives 37 ns above the
-pedestal (energy, extracted core, a run while designing at commit 0c86a11).
+to every width, which the pedestal carries. A 500 pe event at ss_cold gave 37 ns above the
+pedestal (energy, extracted core, a run while designing at commit 0c86a11), and 22 ns with the
+converter of commit e7fc879, whose pedestal includes a slower comparator. The model's fit found
+the remainder worth about 0.07 ns of width for each ns of HIT, more than first estimated.
 
 1.25 A second fall of HIT chopping ETOT
 ---------------------------------------
@@ -364,9 +366,10 @@ designing). HIT fell twice there. ETOT rose on HIT's first fall, and its edge on
 and VSSO bonds came while the sensor's tail still crossed the comparator's threshold slowly,
 which is the likely path. It was not isolated further.
 
-Fix: run-down and ETOT now start on HIT's fall delayed by about 10 ns (a weak pull-up onto a
-small MIM capacitor), so ETOT's rising edge comes after the comparator has settled and a second
-fall within the delay merges into one pulse. HIT falls once in every energy run since.
+Fix: run-down and ETOT now start on HIT's fall delayed by about 10 ns, so ETOT's rising edge
+comes after the comparator has settled and a second fall within the delay merges into one
+pulse. HIT falls once in every energy run since. After the review of the energy path (E2) the
+run-down is also a latch, which a HIT during the run-down leaves set.
 
 1.26 Threshold of the converter's comparator
 --------------------------------------------
@@ -375,6 +378,29 @@ vth was sized as 1 uA into about 50 kohm, 50 um of res_high_po at 0.35 um width.
 gave 111 mV, so the pedestal's step of 126 mV cleared it by only 15 mV (jd_tot with the
 preamplifier's schematic, tt, a run while designing). The resistor is now 22 um long, and vth is
 50 to 51 mV at every corner, 66 to 86 mV under the pedestal's step.
+
+1.27 Converter's switching against a neighbour's timestamp
+----------------------------------------------------------
+
+With the converter in place the neighbours row read 6.7 ps at tt and 7.0 ps at ff_cold, and
+8.2 to 8.4 ps once the delay's and pedestal's drivers were starved with L = 4 um devices on HIT,
+against 5 ps (neighbours, extracted core, runs while designing). With jd_tot's HIT input tied
+to vss the row read 4.79 ps at ff_cold, so the converter's gates on HIT and its fast charge on
+VDD at each HIT were the cause. The pedestal alone draws about 0.14 pC from VDD.
+
+Fix: HIT drives two minimum inverters, the pedestal's plate is driven from 3 uA and 1.5 uA
+sources, and the HIT delay recharges from a 5 uA source. The row reads 3.66 ps at tt and
+4.31 ps at ff_cold (same benches at the circuit of commit e7fc879). The slow pedestal means that
+an event whose HIT ends before int has passed vth, about 40 ns, starts no conversion, so pulses
+of 1 and 10 pe give no ETOT.
+
+1.28 Floating delay node with EN low
+------------------------------------
+
+The CI run of commit e7fc879 failed powerdown_current at ss_hot with 6.03 uA against 5 uA. With
+EN low the HIT delay's 5 uA source is cut, so hsb floated into the threshold of the inverter it
+drives. Fix: a minimum pfet gated by EN pulls hsb up. The startup bench at ss_hot then gives
+0.84 uA (schematic converter, extracted core, a single run after that CI run).
 
 2 Benches and tools
 ===================

@@ -239,8 +239,9 @@ drawn core.
 The drawn core was reviewed again with single runs in a scratch copy, and the plan's sections on
 energy, neighbours and the whole macro were reviewed by hand calculation. Figures marked CI come
 from the sign-off run of commit f005e8c in CI on a clean clone, on the drawn core's extraction.
-R28, R31 and R32 have no covering run yet and stand in the pending list. The entries of R24 and
-R27 give their figures from the CI run of commit f9c1aa6.
+R31 has no covering run yet and stands in the pending list. The entries of R24 and R27 give
+their figures from the CI run of commit f9c1aa6, and those of R28 and R32 from runs of the
+energy and model benches at commit e7fc879 (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -297,8 +298,13 @@ R27 give their figures from the CI run of commit f9c1aa6.
      - A run-down current that flows during the integration swallows events below about
        800 pe.
      - high
-     - Not covered yet; the energy path is not built.
-     - pending (review_r28)
+     - The run-down is held off while HIT is high and for about 10 ns after, by a latch in
+       jd_tot, and ETOT covers only the run-down. A pedestal lifts int at each trigger, so a
+       500 pe event gives 22 to 37 ns above the pedestal. The widths rise monotonically at every
+       corner and depart from their line by 0.30 to 1.03 % of the 5000 pe width (energy,
+       extracted core). The planted fault rundown_not_held, the switch's gate tied to vdd, gives
+       no ETOT at 500 and 1000 pe and fails energy_monotonic.
+     - energy rows energy_monotonic and energy_linearity, every corner; fault rundown_not_held
    * - R29
      - An output supply split by pins alone merges with VSS in the extraction and in LVS.
      - high
@@ -327,8 +333,12 @@ R27 give their figures from the CI run of commit f9c1aa6.
    * - R32
      - An energy model fitted from jd_tot alone ignores the charge split.
      - medium
-     - Not covered yet; the energy path is not built.
-     - pending (review_r32)
+     - The model takes the copy's charge against pe from a large-signal run of the drawn core
+       with the sensor and its copy loaded as in jd_tot (benches/model_share.sp), and the
+       conversion from jd_tot alone (benches/model_tot.sp). Its 2000 pe width is compared with
+       the whole channel's in the model bench; the schematic runs while designing agreed within
+       0.2 to 0.5 %, and the CI run gives the extracted figure (results table, model_energy).
+     - model row model_energy, every corner
 
 4 Review of the threshold change
 ================================
@@ -401,3 +411,80 @@ figures, and worked through by hand. Its findings T1 to T7 are listed in the fol
        this project's file.
      - channel, jitter and model benches
 
+5 Review of the energy path
+===========================
+
+The energy path as built (the copy device, jd_tot and the energy figures of the first design)
+was read by one reviewer who had no part in it, given only the specification, the plan, the
+converter's netlist and a description with its design-time figures, and worked through by hand.
+Its findings E1 to E9 are listed in the following table. Figures come from runs of the energy
+and neighbours benches on the extracted core while designing, at the circuit of commit e7fc879.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - vth was estimated at 22 mV from the kit's sheet resistance, within 2 to 3 sigma of the
+       comparator's offset above int's floor.
+     - high
+     - The simulated vth is 50 to 51 mV at every corner. The pair is now W 8 L 2 and its mirror
+       W 4 L 2, which halves the offset's sigma. The 50 mismatch samples of energy_gain run the
+       converter from rest.
+     - energy_gain (50 samples, tt)
+   * - E2
+     - Any HIT during the run-down, such as a photoelectron of the event's own tail, cut ETOT
+       into pieces.
+     - high
+     - A run-down latch in jd_tot is set once HIT has been low for about 10 ns and cleared
+       when int passes vth, and a HIT during the run-down leaves it set. No bench injects a
+       discrete photoelectron tail, so this stands on the netlist's logic.
+     - energy and pile-up runs (make energy-pileup)
+   * - E3
+     - The pedestal's fall left int about 75 mV below its floor, and an event soon after read
+       short.
+     - medium
+     - A reset switch holds int at vss whenever the converter is idle.
+     - energy rows
+   * - E4
+     - int is undefined with EN low, and a long HIT during the search could leave charge on
+       int at ARM's rise.
+     - medium
+     - The reset switch also holds int at vss while ARM is low.
+     - not run as a case of its own
+   * - E5
+     - The converter's fast charge on VDD and VSS at each HIT moves a neighbour's timestamp.
+     - medium
+     - Confirmed: with the first converter the neighbours row read 6.7 to 8.4 ps against 5 ps.
+       HIT now drives two minimum inverters only, the pedestal's plate is driven at 3 uA up
+       and 1.5 uA down, and the HIT delay recharges from a 5 uA source. The row reads 3.66 ps
+       at tt and 4.31 ps at ff_cold (design notes, 1.27).
+     - neighbours_timestamp, every corner
+   * - E6
+     - A model run of the preamplifier with COPY at a fixed voltage misreads the copy's share.
+     - medium
+     - The share run loads COPY with a replica of jd_tot's input (the lvt diode and its 2 uA).
+     - model_energy
+   * - E7
+     - The gain is 0.094 to 0.113 ns/pe against the plan's 0.15.
+     - low
+     - Kept, so that int stays below 0.7 V at 5000 pe at every corner. The datasheet states the
+       gain.
+     - datasheet
+   * - E8
+     - Linearity is judged at the corners only, while the copy's mismatch changes its share.
+     - low
+     - Not run over mismatch; only the gain's spread is (9.6 % sigma at tt on the first
+       design). Listed here as not covered.
+     - not covered
+   * - E9
+     - The pedestal follows VDD, and the HIT delay followed VDD through a weak pull-up.
+     - low
+     - The HIT delay now recharges from a bias current. The pedestal still follows VDD (about
+       0.13 V at 1.8 V), and only the gain is calibrated per channel; the datasheet states it.
+     - datasheet

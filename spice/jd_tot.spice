@@ -84,6 +84,9 @@ XMsn    hsb   hitp  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       
 XMsp    hsb   hitp  hs    vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMss    hs    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=0.5         ad=1.16 as=1.16 pd=8.58  ps=8.58
 XCs     hsb   vss   sky130_fd_pr__cap_mim_m3_1  w=5  l=5
+* With EN low the 5 uA source is cut and hsb would float into the inverter's threshold, where
+* the inverter drew about 5 uA at ss and 85 C, so hsb is pulled up.
+XMhe    hsb   en    vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMdn    hitd  hsb   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMdp    hitd  hsb   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1   l=0.15        ad=0.29 as=0.29 pd=2.58  ps=2.58
 

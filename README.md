@@ -37,7 +37,13 @@ and a half step that the DAC removes as the channel is armed centres the search'
 smallest 1 ns pulse that fires the drawn channel is 0.49 to 0.56 pe at OFS 10 and 0.98 to
 1.12 pe at OFS 20 over the corners (threshold bench, same run). A real-number
 SystemVerilog model of the channel is fitted at every corner from runs of the preamplifier, the
-comparator and the DAC, and the search logic's self-checking bench runs around it. The datasheet
+comparator and the DAC, and the search logic's self-checking bench runs around it. A second
+output, ETOT, carries each event's energy as a pulse from HIT's fall whose width is linear in the
+charge: a copy device beside the IN clamp feeds jd_tot, which integrates the copy while HIT is
+high and runs it down at 1 uA. Over 500 to 5000 pe the widths depart from their straight line by
+at most 1.03 % of the 5000 pe width, with a gain of 0.094 to 0.113 ns/pe (energy bench,
+extracted core, runs at commit e7fc879), and the model carries ETOT from a run of the
+preamplifier with the sensor and a run of jd_tot alone. The datasheet
 in `doc/datasheet.md` gives the pins, the operation, the curves and the figures in full.
 
 ## Results

@@ -374,6 +374,48 @@ neighbour's pulse 1.5 ns ahead, so that its TRIG edge lands while the channel's 
 What remains of it follows the extracted coupling of VDDO and VSSO to the substrate, about 77 fF
 each, mostly the output wells and the MIM bottom plates (design notes, 1.14).
 
+### 3.6 Energy
+
+A copy device of 2 um beside the 120 um IN clamp shares the clamp's gate and source, so it sinks
+1/61 to 1/77 of the clamp's current. jd_tot mirrors that copy 20:1 into C_int, a 1 pF MIM
+capacitor on VSS. The charge integrates while HIT is high. About 10 ns after HIT falls, a 1 uA
+run-down current discharges C_int, and ETOT is high from then until C_int passes a threshold of
+50 mV above VSS. At each trigger a pedestal of about 0.13 V (at 1.8 V, in proportion to VDD)
+lifts C_int, so every event of a few hundred pe or more crosses the threshold. A HIT shorter than
+about 40 ns ends before that, and pulses of 1 and 10 pe give no ETOT. ETOT is gated by ARM and
+driven from VDDO and VSSO. C_int is held at VSS while the converter is idle and while ARM is low.
+
+The copy's share of the clamp's current follows the difference of the two drains, so the mirror's
+diode is a wide lvt device that holds COPY within a few tenths of a volt of IN (design notes,
+1.22). The diode carries a standing 2 uA so that a small event's copy is not spent on its gate
+(design notes, 1.24). Every width carries the pedestal, so each channel's energy scale is
+calibrated on its own photopeak with an offset and a gain.
+
+The figures from the energy bench are listed in the following table (extracted core, bonds of the
+neighbours bench, 0.5 pe code, events with a 40 ns decay, runs at the circuit of commit e7fc879).
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| ETOT width at 500 pe | 213.8 ns | 194.5 ns | 238.3 ns | 192.3 ns |
+| ETOT width at 5000 pe | 721.7 ns | 618.6 ns | 708.5 ns | 636.1 ns |
+| Pedestal (no copy, a 500 pe HIT) | 180.9 ns | 173.0 ns | 201.5 ns | 164.3 ns |
+| Gain | 0.113 ns/pe | 0.094 ns/pe | 0.104 ns/pe | 0.099 ns/pe |
+| Largest departure from the 500 to 5000 pe line | 0.76 % | 0.79 % | 0.30 % | 1.03 % |
+| TRIG's rise to ETOT's fall, worst event | 1039 ns | 942 ns | 1032 ns | 951 ns |
+| C_int above its floor at 5000 pe | 0.67 V | 0.51 V | 0.56 V | 0.69 V |
+
+The gain's spread over 50 mismatch samples at tt is about 10 % (sigma over mean, energy_gain
+bench, block schematics; the results table gives the figure of the CI run). The gain is below
+the plan's 0.15 ns/pe so that C_int stays under 0.7 V at 5000 pe. A second event during the run-down
+adds its copy to C_int and ends ETOT while its own HIT is high; ETOT then rises again and runs
+until C_int reaches the threshold. With two 1000 pe events 400 ns apart at tt, ETOT was high
+from 274 to 402 ns and from 664 to 867 ns (`make energy-pileup`, extracted core, the first
+converter at commit 0c86a11). A second event during the first one's HIT merges with it.
+
+The curve of ETOT width against charge (`etot_width.png`) and the model's energy spectrum
+(`energy_spectrum.png`) are drawn by `make curves` after `make model-records`; neither was drawn
+for this datasheet, because the model records were not rerun on the final converter.
+
 ## 4 Characteristics
 
 The figures below are those of the sign-off run in CI of commit f9c1aa6 on a clean clone, one
@@ -671,6 +713,9 @@ fit nothing. Its decks are listed in the following table.
 | `benches/model_cmp.sp` | drawn core, bias, quiet sensor, REF driven with the 1 pe shape of the first run | REF at which HIT trips with PA at rest, then the delay from that crossing to TRIG and back for overdrives of 5 to 300 mV (od_mv, delay_ns, fall_delay_ns) |
 | `benches/model_dac.sp` | whole macro at DC, quiet sensor, every second code from 0 to 40 armed, and code 16 with ARM low | REF - PA at each code, so the step per code (lsb_mv), the code at which REF meets the trip (balance_code) and the half step (half_step) |
 | `benches/model_channel.sp` | whole macro with the search at DC, 0.5 pe code | transistor trigger delay for 0.8, 1, 2, 3, 5 and 10 pe, compared with the model at the same code |
+| `benches/model_share.sp` | drawn core with the sensor, COPY into a replica of jd_tot's input | the copy's charge for events of 200 to 5000 pe, the share table |
+| `benches/model_tot.sp` | jd_tot alone, an event-shaped current into COPY and a HIT pulse | ETOT width against the copy's charge and the pedestal against HIT's length, the conversion table |
+| `benches/model_energy.sp` | whole macro at the 0.5 pe code, one 2000 pe event | transistor ETOT width, compared with the model's (row model_energy) |
 
 The model's 1 pe delay against the transistors is the model_agreement row. The model bench also
 prints the difference at 0.8 pe and 3 pe, and the row model_lsb holds the fitted step between 0.04
@@ -753,7 +798,7 @@ extraction (`make pex`), each counting every capacitor on the net.
 
 | Figure | Value |
 |---|---|
-| Size | 287.0 um x 148.7 um |
+| Size | 288.0 um x 148.7 um |
 | Area | 42678 um2 |
 | DRC (KLayout deck and Magic), LVS | clean |
 | PA | 142.3 fF, 60.6 fF of it to the supplies |
@@ -792,6 +837,8 @@ The benches are listed in the following table. Each runs at the four corners unl
 | neighbours | two channels on shared VDD, VSS, VDDO, VSSO and VSSCL bonds: timestamp move for 3 pe at the neighbour from 3 ns before to 0.5 ns after a 1 pe pulse, 0.8 pe and 0.25 pe pulses under the neighbour's TRIG edges and its clamp onset at 5000 pe, an idle channel beside a 5000 pe event |
 | supply | impedance of VDD-VSS and VDDO-VSSO through their bonds, 1 MHz to 4 GHz, against the bonds alone (AC) |
 | core | the drawn core alone, PA against REP at rest (signoff/jd_core.toml, with the core's DRC and LVS) |
+| energy | events of 500 to 5000 pe and pulses of 1 and 10 pe on the neighbours bench's bonds: ETOT width, dead time, C_int's swing, linearity, and the pedestal from a second converter on the same HIT |
+| energy_gain | ETOT gain from 500 and 5000 pe, block schematics, 50 mismatch samples at tt |
 | large_signal | 1, 10 and 100 pe pulses and 1000 and 5000 pe events on bonded supplies, with a quiet second channel: IN peak, TRIG edges and width, recovery for a following 1 pe pulse |
 | model | model fit from the preamplifier, comparator and DAC runs, and its delay against the whole channel at 0.8, 1 and 3 pe (section 5) |
 | logic | the same fit, then the search logic's self-checking bench around it |
@@ -813,6 +860,7 @@ table.
 | half_step_swapped | the half step's switches swapped | pulse_threshold_10 |
 | cmp_tail_halved | the comparator's tail with half its fingers, layout and netlist | pulse_threshold_10, a listed miss (design notes, 2.35) |
 | decap_resistor_shorted | the analog decoupling's resistors shorted, layout and netlist | supply_impedance |
+| rundown_not_held | jd_tot's run-down switch on while HIT is high | energy_monotonic |
 | dac_reset_missing | the DAC code register left out of the reset | logic_reset |
 | deep_nwell_dropped | the input devices' deep n-well dropped (jd_core configuration) | lvs |
 
@@ -849,7 +897,10 @@ follower-source margin reads 36 mV at the first crossing, where the whole channe
 121 mV. The leakage with EN low at ff, 1.62 V and 85 C, 6.81 uA before the comparator's header,
 is now 0.72 uA. The jitter, channel and trim benches were not run at the crossings, and none
 was rerun there after the threshold change of commit f9c1aa6 (threshold step, half step and
-comparator), nor the threshold bench.
+comparator), nor the threshold bench. The energy bench ran at the three crossings on the first
+converter (commit 0c86a11) and every energy row held: linearity 0.75 to 1.35 %, 5000 pe width
+564 to 715 ns, dead time 901 to 1043 ns and C_int's swing 0.60 to 0.78 V. It was not rerun
+there on the converter of commit e7fc879.
 
 ## 8 Open items
 
