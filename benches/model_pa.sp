@@ -26,9 +26,10 @@ Xwcmp   0    0    arm  hit  trig  jd_cmp_wires
 Varm    arm  0  {vdd}
 Ctrig   trig 0  50f
 
-* The 30 and 100 pe runs turn the clamp on, so the copy drives a PMOS diode in place of the
-* mirror's input, which holds it between about 0.9 and 1.6 V as the mirror would.
-XMcopy  copy copy vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* The 30 and 100 pe runs turn the clamp on, so the copy drives a replica of jd_tot's input,
+* its diode and 2 uA standing sink, as in the share run.
+XMcopy  copy  copy  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=400 l=1   nf=20  ad=58.0 as=63.8 pd=405.8 ps=446.38
+XMcsb   copy  vbn   0     0     sky130_fd_pr__nfet_01v8     w=10  l=8           ad=2.9  as=2.9  pd=20.58 ps=20.58
 
 * REF as the DAC presents it, R_th and C_ref, set 35 mV (about 0.5 pe) below PA's rest once
 * the operating point gives it

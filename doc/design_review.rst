@@ -444,7 +444,7 @@ and neighbours benches on the extracted core while designing, at the circuit of 
      - A run-down latch in jd_tot is set once HIT has been low for about 10 ns and cleared
        when int passes vth, and a HIT during the run-down leaves it set. No bench injects a
        discrete photoelectron tail, so this stands on the netlist's logic.
-     - energy and pile-up runs (make energy-pileup)
+     - pending (review_e2)
    * - E3
      - The pedestal's fall left int about 75 mV below its floor, and an event soon after read
        short.
@@ -456,7 +456,7 @@ and neighbours benches on the extracted core while designing, at the circuit of 
        int at ARM's rise.
      - medium
      - The reset switch also holds int at vss while ARM is low.
-     - not run as a case of its own
+     - pending (review_e4)
    * - E5
      - The converter's fast charge on VDD and VSS at each HIT moves a neighbour's timestamp.
      - medium
@@ -481,7 +481,7 @@ and neighbours benches on the extracted core while designing, at the circuit of 
      - low
      - Not run over mismatch; only the gain's spread is (9.6 % sigma at tt on the first
        design). Listed here as not covered.
-     - not covered
+     - pending (review_e8)
    * - E9
      - The pedestal follows VDD, and the HIT delay followed VDD through a weak pull-up.
      - low
