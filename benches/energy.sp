@@ -159,10 +159,17 @@ foreach event 1 10 500 1000 2000 3000 4000 5000
     let w10 = width
   end
   if size = 500
-    meas tran ped_up when v(etotp)=$&half rise=1
-    meas tran ped_down when v(etotp)=$&half fall=1
-    let wped = 1e9*(ped_down - ped_up)
-    echo "pedestal_ns = $&wped"
+    let highp = v(etotp) gt half
+    let changep = highp[1,points-1] - highp[0,points-2]
+    let fallsp = floor(mean((abs(changep) - changep)/2)*(points-1) + 0.5)
+    if fallsp = 1
+      meas tran ped_up when v(etotp)=$&half rise=1
+      meas tran ped_down when v(etotp)=$&half fall=1
+      let wped = 1e9*(ped_down - ped_up)
+      echo "pedestal_ns = $&wped"
+    else
+      echo "pedestal: $&fallsp ETOT falls of the second converter, width withheld"
+    end
   end
 
   * monotonic from 500 pe on

@@ -402,6 +402,15 @@ EN low the HIT delay's 5 uA source is cut, so hsb floated into the threshold of 
 drives. Fix: a minimum pfet gated by EN pulls hsb up. The startup bench at ss_hot then gives
 0.84 uA (schematic converter, extracted core, a single run after that CI run).
 
+1.29 Planted fault voided by the pedestal reference
+---------------------------------------------------
+
+In the CI run of commit 65c7fcd the fault rundown_not_held did not count as caught. The patch
+reaches the energy bench's second converter too, which then gave no pulse, and the deck's
+arithmetic on the missing measurement was an ngspice error that voided the run. The deck now
+counts the second converter's pulses first and withholds the pedestal when there is not
+exactly one. With the fault, energy_monotonic reads 0 at tt (a single run).
+
 2 Benches and tools
 ===================
 
