@@ -418,7 +418,7 @@ for this datasheet, because the model records were not rerun on the final conver
 
 ## 4 Characteristics
 
-The figures below are those of the sign-off run in CI of commit f9c1aa6 on a clean clone, one
+The figures below are those of the sign-off run in CI of commit 7d72648 on a clean clone, one
 column for each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, high
 resistors and capacitors), ss_hot (ss, 1.62 V, 85 C, high) and ff_cold (ff, 1.98 V, -10 C, low).
 The bench of each figure is named in section 7.
@@ -435,16 +435,16 @@ The table below lists every row of `signoff run signoff/jackdaw.toml` (verdict O
 |---|---|---|---|---|---|---|---|---|---|
 | jitter |  | 25 | ps | 16.76 met | 14.34 met | 20.44 met | 14.89 met | extracted | pass |
 | jitter_stretch |  | 15 | ps | 16.76 missed | 14.34 met | 20.44 missed | 14.89 met | extracted | stretch |
-| rise_time | 0.8 | 2 | ns | 1.595 met | 1.657 met | 1.77 met | 1.455 met | extracted | pass |
-| input_impedance | 150 | 300 | ohm | 215.3 met | 217.5 met | 257.2 met | 188.1 met | extracted | pass |
-| trim_yield | 0.975 |  |  |  | 0.99 (mean of 200 samples) met |  |  | extracted | pass |
-| offset_before_trim |  |  | pe |  | -0.3197 to 0.3268 (3sigma of 200 samples) |  |  | extracted | stretch |
+| rise_time | 0.8 | 2 | ns | 1.596 met | 1.658 met | 1.771 met | 1.455 met | extracted | pass |
+| input_impedance | 150 | 300 | ohm | 215.3 met | 217.4 met | 257.2 met | 188.1 met | extracted | pass |
+| trim_yield | 0.975 |  |  |  | 0.995 (mean of 200 samples) met |  |  | extracted | pass |
+| offset_before_trim |  |  | pe |  | -0.3046 to 0.2821 (3sigma of 200 samples) |  |  | extracted | stretch |
 | search_completes | 1 |  |  | 1 met | 1 met | 1 met | 1 met | extracted | pass |
 | fires_0p8pe | 10 | 10 |  | 10 met | 10 met | 10 met | 10 met | extracted | pass |
 | quiet_0p25pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
-| power |  | 9 | mW | 2.692 met |  |  |  | extracted | pass |
-| model_agreement |  | 100 | ps | 3.96 met | 8.95 met | 2.39 met | 5.39 met | model | pass |
-| walk_stretch |  | 1.5 | ns | 1.15 met | 1.154 met | 1.319 met | 1 met | extracted | stretch |
+| power |  | 9 | mW | 2.713 met |  |  |  | extracted | pass |
+| model_agreement |  | 100 | ps | 16.37 met | 23.03 met | 25.16 met | 21.71 met | model | pass |
+| walk_stretch |  | 1.5 | ns | 1.15 met | 1.154 met | 1.319 met | 1.001 met | extracted | stretch |
 | trigger_typical | 1 | 1 |  | 1 met |  |  |  | extracted | pass |
 | stability_preamp | 45 |  | deg | 80.84 met | 80.06 met | 80.49 met | 81.47 met | schematic | pass |
 | stability_replica | 45 |  | deg | 74.96 met | 76.28 met | 75.62 met | 74.36 met | schematic | pass |
@@ -462,29 +462,37 @@ The table below lists every row of `signoff run signoff/jackdaw.toml` (verdict O
 | package_3pe | 1 | 1 |  | 1 met | 1 met | 1 met | 1 met | extracted | pass |
 | package_10pe | 1 | 1 |  | 1 met | 1 met | 1 met | 1 met | extracted | pass |
 | package_quiet |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
-| powerdown_hit |  | 0.1 | V | 3.305e-07 met | 1.768e-09 met | 1.085e-06 met | 5.437e-07 met | extracted | pass |
-| powerdown_current |  | 5 | uA | 0.2108 met | 0.2093 met | 0.6945 met | 0.1363 met | extracted | pass |
-| large_signal_in_peak |  | 1.8 | V | 1.268 met | 1.376 met | 1.287 met | 1.209 met | extracted | pass |
+| powerdown_hit |  | 0.1 | V | 3.304e-07 met | 1.695e-09 met | 1.085e-06 met | 5.439e-07 met | extracted | pass |
+| powerdown_current |  | 5 | uA | 0.3066 met | 0.2597 met | 0.8401 met | 0.1565 met | extracted | pass |
+| large_signal_in_peak |  | 1.8 | V | 1.271 met | 1.38 met | 1.291 met | 1.213 met | extracted | pass |
 | large_signal_single_edge |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
 | large_signal_neighbour |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
-| package_vss_bounce |  | 30 | mV | 6.526 met | 4.048 met | 3.284 met | 12.18 met | extracted | pass |
-| powerdown_crossing |  | 5 | uA |  |  |  | 0.7127 met | extracted | pass |
-| neighbours_timestamp |  | 5 | ps | 3.777 met | 2.704 met | 2.79 met | 4.53 met | extracted | pass |
+| package_vss_bounce |  | 30 | mV | 6.777 met | 4.263 met | 3.556 met | 11.32 met | extracted | pass |
+| powerdown_crossing |  | 5 | uA |  |  |  | 1.125 met | extracted | pass |
+| neighbours_timestamp |  | 5 | ps | 3.648 met | 2.188 met | 2.36 met | 4.298 met | extracted | pass |
 | neighbours_trig_0p8pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
 | neighbours_trig_0p25pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
 | neighbours_clamp_0p8pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
 | neighbours_clamp_0p25pe |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
 | neighbours_idle |  | 0 |  | 0 met | 0 met | 0 met | 0 met | extracted | pass |
-| supply_impedance |  | 1 |  | 0.4299 met | 0.4094 met | 0.4107 met | 0.4843 met | extracted | pass |
+| supply_impedance |  | 1 |  | 0.4301 met | 0.4093 met | 0.4106 met | 0.4846 met | extracted | pass |
 | logic_bench_corners |  | 0 |  | 0 met | 0 met | 0 met | 0 met | logic | pass |
 | model_lsb | 0.04 | 0.06 | pe | 0.05065 met | 0.04876 met | 0.0546 met | 0.04811 met | model | pass |
 | trim_yield_offset_0 |  |  |  |  | 1 (mean of 200 samples) |  |  | extracted | stretch |
 | trim_yield_offset_10 |  |  |  |  | 1 (mean of 200 samples) |  |  | extracted | stretch |
 | trim_yield_offset_20 |  |  |  |  | 1 (mean of 200 samples) |  |  | extracted | stretch |
-| trim_yield_offset_31 |  |  |  |  | 0.99 (mean of 200 samples) |  |  | extracted | stretch |
+| trim_yield_offset_31 |  |  |  |  | 0.995 (mean of 200 samples) |  |  | extracted | stretch |
 | step_typical | 0.049 | 0.051 | pe | 0.05064 met |  |  |  | extracted | pass |
-| pulse_threshold_10 | 0.4 | 0.6 | pe | 0.5403 met | 0.5118 met | 0.5644 met | 0.4935 met | extracted | pass |
-| pulse_threshold_20 | 0.9 | 1.1 | pe | 1.058 met | 1.013 met | 1.124 missed | 0.9849 met | extracted | open |
+| pulse_threshold_10 | 0.4 | 0.6 | pe | 0.5408 met | 0.5123 met | 0.565 met | 0.4941 met | extracted | pass |
+| pulse_threshold_20 | 0.9 | 1.1 | pe | 1.059 met | 1.014 met | 1.124 missed | 0.9859 met | extracted | open |
+| energy_monotonic | 1 |  |  | 1 met | 1 met | 1 met | 1 met | extracted | pass |
+| energy_linearity |  | 3 | % | 0.763 met | 0.7958 met | 0.2981 met | 1.032 met | extracted | pass |
+| energy_width |  | 1000 | ns | 721.7 met | 618.6 met | 708.5 met | 636.1 met | extracted | pass |
+| energy_dead_time |  | 1500 | ns | 1039 met | 942.1 met | 1032 met | 950.6 met | extracted | pass |
+| energy_1pe |  | 0 | ns | -180.9 met | -173 met | -201.5 met | -164.3 met | extracted | pass |
+| energy_swing |  | 0.9 | V | 0.6716 met | 0.5121 met | 0.5563 met | 0.6921 met | extracted | pass |
+| energy_gain_spread |  | 0.1 |  | 0.09618 (sigma/mean of 50 samples) met |  |  |  | schematic | stretch |
+| model_energy |  | 3 | % | 0.4259 met | 0.2046 met | 0.2244 met | 0.4562 met | model | pass |
 <!-- end of results table -->
 
 ### 4.1 Curves
